@@ -6,12 +6,38 @@ PYTHON ?= python3
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+STIMULI := build/stimulus/macro.spice build/stimulus/access.spice
+MEASURE := $(wildcard python/nitrow/*.py)
+CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all xschem sim check test signoff clean
+.PHONY: all xschem stimulus sim check test signoff clean
 
-all: xschem
+all: xschem stimulus
 
 xschem: $(NETLISTS)
+
+stimulus: $(STIMULI)
+
+# Run the macro pattern bench at the typical corner
+sim: all
+	signoff sim signoff/nitrow.toml macro --corner tt
+
+# Run the measurement tests and sign off every configuration
+check: all test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+# Write the long pin stimuli of the macro benches
+build/stimulus/%.spice: python/nitrow/%.py $(MEASURE)
+	@mkdir -p $(@D)
+	PYTHONPATH=python $(PYTHON) -m nitrow.$* stimulus $(@D)
 
 # Netlist each leaf cell as a subcircuit
 build/xschem/%.spice: xschem/%.sch

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second set of cases was
+worked through it later. Each finding is kept here with the run or test that
+covers it. A result says which run made it and whether it comes from the
+schematic. "Not run yet" means exactly that.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R1
+     - The whole-macro bench over 128 cycles takes 28 to 47 CPU minutes a
+       corner, past the run limit.
+     - high
+     - The pattern is split into two runs a corner (``pattern`` 0 and 1),
+       64 cycles each, with every write flipping its cell.
+     - CPU time of one tt macro run and of one whole ``signoff run``, in the
+       README. RESULT_R1
+   * - R2
+     - An off trim unit switched at its bottom plate floats down with the
+       line and loads it after the first read, so the first read is slow.
+     - high
+     - Each unit's top plate is switched by a transmission gate and its
+       bottom plate sits on VSS, so an off unit is isolated.
+     - Trim bench at tt, delays from the operating point and after ten
+       warm-up reads within 2 % at every code. RESULT_R2
+   * - R3
+     - The array's precharge cell restores the replica lines far too slowly,
+       so the next read starts with RBLM low and SAE fires early.
+     - high
+     - Own replica precharge for the code-7 load, RWL ended by SAE,
+       replica restore as soon as RWL is low, SAE armed after RWL rises.
+     - Access bench at ss -40 C, codes 1 and 7, back-to-back reads at
+       6 ns, RBLM within 20 mV of VDD at each CLK rise. RESULT_R3
+   * - R4
+     - A registered front end lets the previous row's wordline fire.
+     - high
+     - Latches transparent while CLK is low.
+     - Macro bench with the front end at ss -40 C. Not run yet: the front
+       end is not built.
+   * - R5
+     - At code 1 the replica discharge is under 150 ps and a small detector
+       adds trip spread, so the sigma ratio misses 0.85 too often.
+     - medium
+     - A fixed load per replica line, a detector of at least 2.5 um2 at
+       L of 0.3 um or more.
+     - Trim bench, replica discharge time at code 1 at tt. RESULT_R5
+   * - R6
+     - The reference generator is slower than the shipped one, which
+       flatters the sigma ratio.
+     - medium
+     - The reference's own fixed load equalises its mean delay at tt.
+     - Sense bench at tt without mismatch, the two delays within 1 %.
+       RESULT_R6
+   * - R7
+     - Minimum-size sense amplifier devices give 10 to 14 mV of offset.
+     - medium
+     - Input pair of 2 um2 or more at L of 0.5 um or more, latch devices
+       of 1 um2 or more at L of 0.3 um or more.
+     - Offset bench, 50 samples at every corner in CI. RESULT_R7
+
+Second set of cases
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - C1
+     - Front-end latches that open at CLK fall pass new inputs to the
+       decoder and write drivers while WLEN and WDEN are still falling, so
+       a word that was not addressed can be written.
+     - high
+     - The latches open only while both CLK and PCH_B are low, and PCH_B
+       falls only after every wordline and WDEN are low.
+     - A front-end run that changes every input during CLK high. Not built
+       yet, listed in ``signoff/pending``.
+   * - C2
+     - A late address meets the latch setup but the decoder is still
+       settling when WLEN rises, so the previous row's wordline pulses
+       during a write.
+     - high
+     - The front end's outputs must settle 1 ns before CLK rises, and the
+       resulting input setup time is published.
+     - A transistor write with the inputs changing at that limit. Not built
+       yet, listed in ``signoff/pending``.
+   * - C3
+     - RWL made from WLEN alone rises on a write, so SAE fires and loads
+       the write data into Q.
+     - high
+     - RWL has its own enable RWLEN_B from the timing control, asserted on
+       reads only and ended by SAE.
+     - Macro bench, where any change of Q across a write cycle counts as a
+       bit error. RESULT_C3
+   * - C4
+     - An offset search by ``alterparam`` and ``reset`` can draw a new
+       mismatch sample at every step and read a sigma that is too low.
+     - high
+     - The differential input is stepped by ``alter`` with no reset, so one
+       sample lasts the whole search, and the search is repeated on the
+       same sample.
+     - Offset bench prints the repeat difference. RESULT_C4
+   * - C5
+     - The drawn replica column has no DRC or LVS gate, and the trim bench
+       runs on the schematic, so an open trim unit would ship.
+     - high
+     - A configuration of kind analog for the drawn column, with DRC and
+       LVS, and the trim bench on its extracted netlist.
+     - Not built yet, listed in ``signoff/pending``.

@@ -1,0 +1,1 @@
+"""Nitrow stimulus and measurement."""
