@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
-STIMULI := build/stimulus/macro.spice build/stimulus/access.spice
+STIMULI := build/stimulus/macro.spice build/stimulus/access.spice build/stimulus/recovery.spice
 MEASURE := $(wildcard python/nitrow/*.py)
 CONFIGS := $(wildcard signoff/*.toml)
 

@@ -25,7 +25,7 @@ Findings on the plan
      - The pattern is split into two runs a corner (``pattern`` 0 and 1),
        64 cycles each, with every write flipping its cell.
      - CPU time of one tt macro run and of one whole ``signoff run``, in the
-       README. RESULT_R1
+       README. Run, schematic: one tt pattern run took 392 s of CPU with the present 200 ps maximum step (493 s with 50 ps). The whole ``signoff run`` took 252 CPU minutes, 32 minutes on 8 cores, with pattern runs of 16 to 17 minutes each while eight shared the cores.
    * - R2
      - An off trim unit switched at its bottom plate floats down with the
        line and loads it after the first read, so the first read is slow.
@@ -33,7 +33,7 @@ Findings on the plan
      - Each unit's top plate is switched by a transmission gate and its
        bottom plate sits on VSS, so an off unit is isolated.
      - Trim bench at tt, delays from the operating point and after ten
-       warm-up reads within 2 % at every code. RESULT_R2
+       warm-up reads within 2 % at every code. Run in ``signoff run`` (row trim_history), schematic: the first and the eleventh read differ by 0.03 % at worst over the eight codes.
    * - R3
      - The array's precharge cell restores the replica lines far too slowly,
        so the next read starts with RBLM low and SAE fires early.
@@ -41,7 +41,7 @@ Findings on the plan
      - Own replica precharge for the code-7 load, RWL ended by SAE,
        replica restore as soon as RWL is low, SAE armed after RWL rises.
      - Access bench at ss -40 C, codes 1 and 7, back-to-back reads at
-       6 ns, RBLM within 20 mV of VDD at each CLK rise. RESULT_R3
+       6 ns, RBLM within 20 mV of VDD at each CLK rise. Recovery bench in ``signoff run`` (rows replica_restore, recovery_reads, recovery_sae_spread), schematic, ss: RBLM is at VDD at every CLK rise at codes 1 and 7, no read error, and the SAE delay varies by 0.47 % (code 1) and 0.51 % (code 7) over ten reads. The trim bench gives a code-7 restore of 894 ps at ss (row replica_precharge).
    * - R4
      - A registered front end lets the previous row's wordline fire.
      - high
@@ -54,20 +54,20 @@ Findings on the plan
      - medium
      - A fixed load per replica line, a detector of at least 2.5 um2 at
        L of 0.3 um or more.
-     - Trim bench, replica discharge time at code 1 at tt. RESULT_R5
+     - Trim bench, replica discharge time at code 1 at tt. Row replica_discharge in ``signoff run``, schematic: 290 ps at tt.
    * - R6
      - The reference generator is slower than the shipped one, which
        flatters the sigma ratio.
      - medium
      - The reference's own fixed load equalises its mean delay at tt.
      - Sense bench at tt without mismatch, the two delays within 1 %.
-       RESULT_R6
+       Row reference_match in ``signoff run``, schematic: the reference is 0.06 % faster than the shipped generator at tt, code 1.
    * - R7
      - Minimum-size sense amplifier devices give 10 to 14 mV of offset.
      - medium
      - Input pair of 2 um2 or more at L of 0.5 um or more, latch devices
        of 1 um2 or more at L of 0.3 um or more.
-     - Offset bench, 50 samples at every corner in CI. RESULT_R7
+     - Offset bench, 50 samples at every corner in CI. Row sa_offset_sigma in ``signoff run``, schematic: 7.8 (tt), 7.0 (ss), 8.6 (ff), 7.3 (sf) and 8.6 mV (fs). A separate run of 200 samples at tt (``signoff sim signoff/nitrow.toml offset --corner tt --samples 200``) gave 6.97 mV.
 
 Second set of cases
 -------------------
@@ -106,7 +106,7 @@ Second set of cases
      - RWL has its own enable RWLEN_B from the timing control, asserted on
        reads only and ended by SAE.
      - Macro bench, where any change of Q across a write cycle counts as a
-       bit error. RESULT_C3
+       bit error. Rows function_typical and pattern_errors in ``signoff run``, schematic: 0 bit errors for both patterns at every corner. RWL is now also ended by the detector output.
    * - C4
      - An offset search by ``alterparam`` and ``reset`` can draw a new
        mismatch sample at every step and read a sigma that is too low.
@@ -114,7 +114,7 @@ Second set of cases
      - The differential input is stepped by ``alter`` with no reset, so one
        sample lasts the whole search, and the search is repeated on the
        same sample.
-     - Offset bench prints the repeat difference. RESULT_C4
+     - Offset bench prints the repeat difference. Row sa_offset_sigma in ``signoff run``: the repeated search gave the same offset in every sample at every corner.
    * - C5
      - The drawn replica column has no DRC or LVS gate, and the trim bench
        runs on the schematic, so an open trim unit would ship.

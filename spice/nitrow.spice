@@ -12,7 +12,7 @@ xarray
 + VDD VSS array
 
 * Row decoder and wordline drivers
-xrows A1 A2 A3 A4 WLEN_B RWLEN_B
+xrows A1 A2 A3 A4 WLEN_B RWLEN_B DET
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL VDD VSS row_decoder
 
@@ -24,7 +24,7 @@ xcolumns
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS column_periphery
 
 * Replica timing generator
-xreplica RWL RPCH_B TRIM0 TRIM1 TRIM2 ARM SAE RBLM VDD VSS replica_column
+xreplica RWL RPCH_B TRIM0 TRIM1 TRIM2 ARM SAE RBLM DET VDD VSS replica_column
 xtiming CLK EN WE RWL SAE PCH_B WLEN_B RWLEN_B RPCH_B WDEN ARM VDD VSS timing_control
 
 * Wires across the array, 0.15 fF/um

@@ -88,6 +88,20 @@ def pin_levels(cycles):
     return levels
 
 
+def transient(stop, max_step=None):
+    """Transient line of a macro bench.
+
+    The run starts from the cell presets with every other node at 0 V (uic),
+    because the operating point of the whole macro, with its many latches and
+    isolated trim plates, can need minutes of gmin stepping or fail. The
+    bitlines and latches settle during the first precharge, before the first
+    CLK rise. Without max_step ngspice caps its step at the 50 ps print step.
+    """
+    if max_step is None:
+        return f".tran 50p {stop:.6e} uic"
+    return f".tran 50p {stop:.6e} 0 {max_step:.6e} uic"
+
+
 def pin_source(name, points):
     """PWL source and its series resistor, six points to a line."""
     node = name.lower()

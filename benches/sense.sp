@@ -1,0 +1,180 @@
+* Bitline split and SAE delay against the reference generator
+
+* One bit's two columns read a 1 at the trimmed code, while the shipped
+* generator and the single replica bitline reference run side by side from
+* the same wordline enable. Figures:
+* - sae_delay_ps: RWL rising through 50 % to SAE rising through 50 %
+* - sae_delay_reference_ps: the same from RWL_REF to SAE_REF
+* - reference_offset_pct: the reference's delay less the shipped one, in
+*   percent of the shipped one
+* - split_mv: DL - DLB at the amplifier input when SAE rises through 50 %
+
+.param corner_index=0
+.include trim/codes.spice
+.include spice/replica_column.spice
+.include benches/reference_cell.spice
+.include benches/reference_replica.spice
+
+* Reference fixed load, MIM side in um
+* It makes the reference's mean SAE delay without mismatch equal to the
+* shipped one within 1 % at tt at the trimmed code.
+.param reference_fixed_w=1.4
+
+* Supplies
+vdd VDD 0 {vdd}
+vss VSS 0 0
+
+* Read timing
+* PCH_B and RPCH_B rise first, then WLEN_B and RWLEN_B fall together. ARM
+* rises once RWL is high. Each detector ends its own replica wordline as in
+* the macro, but the read wordline stays high past SAE because no timing
+* control ends it here.
+vpch PCH_SRC 0 pwl 0 0 0.1n 0 0.2n {vdd}
+vwlen WLEN_SRC 0 pwl 0 {vdd} 0.2n {vdd} 0.3n 0 2.2n 0 2.3n {vdd}
+varm ARM_SRC 0 pwl 0 0 0.5n 0 0.6n {vdd}
+va0 A0_SRC 0 0
+vdlb DLB_SRC 0 {vdd-0.1}
+vtrim0 TRIM0_SRC 0 {vdd*trim_bit0}
+vtrim1 TRIM1_SRC 0 {vdd*trim_bit1}
+vtrim2 TRIM2_SRC 0 {vdd*trim_bit2}
+
+* Read row wordline, one row of load
+rwlen WLEN_SRC wlen_b 500
+xrg_wl VSS VSS wlen_b wl_in VDD VSS row_gate
+xwd_wl wl_in WL VDD VSS wordline_driver
+xwlo_wl WL VSS wordline_load
+xwl_extra0 VDD VDD WL VDD VSS bitcell
+xwl_extra1 VDD VDD WL VDD VSS bitcell
+cwire_wl WL VSS 8.4f
+
+* Two columns of one bit, the read cell is row 0 of column 0
+xc0_0 BL0 BLB0 WL VDD VSS bitcell
+xc0_1 BL0 BLB0 VSS VDD VSS bitcell
+xc0_2 BL0 BLB0 VSS VDD VSS bitcell
+xc0_3 BL0 BLB0 VSS VDD VSS bitcell
+xc0_4 BL0 BLB0 VSS VDD VSS bitcell
+xc0_5 BL0 BLB0 VSS VDD VSS bitcell
+xc0_6 BL0 BLB0 VSS VDD VSS bitcell
+xc0_7 BL0 BLB0 VSS VDD VSS bitcell
+xc0_8 BL0 BLB0 VSS VDD VSS bitcell
+xc0_9 BL0 BLB0 VSS VDD VSS bitcell
+xc0_10 BL0 BLB0 VSS VDD VSS bitcell
+xc0_11 BL0 BLB0 VSS VDD VSS bitcell
+xc0_12 BL0 BLB0 VSS VDD VSS bitcell
+xc0_13 BL0 BLB0 VSS VDD VSS bitcell
+xc0_14 BL0 BLB0 VSS VDD VSS bitcell
+xc0_15 BL0 BLB0 VSS VDD VSS bitcell
+cwire_bl0 BL0 VSS 6f
+cwire_blb0 BLB0 VSS 6f
+
+xc1_0 BL1 BLB1 WL VDD VSS bitcell
+xc1_1 BL1 BLB1 VSS VDD VSS bitcell
+xc1_2 BL1 BLB1 VSS VDD VSS bitcell
+xc1_3 BL1 BLB1 VSS VDD VSS bitcell
+xc1_4 BL1 BLB1 VSS VDD VSS bitcell
+xc1_5 BL1 BLB1 VSS VDD VSS bitcell
+xc1_6 BL1 BLB1 VSS VDD VSS bitcell
+xc1_7 BL1 BLB1 VSS VDD VSS bitcell
+xc1_8 BL1 BLB1 VSS VDD VSS bitcell
+xc1_9 BL1 BLB1 VSS VDD VSS bitcell
+xc1_10 BL1 BLB1 VSS VDD VSS bitcell
+xc1_11 BL1 BLB1 VSS VDD VSS bitcell
+xc1_12 BL1 BLB1 VSS VDD VSS bitcell
+xc1_13 BL1 BLB1 VSS VDD VSS bitcell
+xc1_14 BL1 BLB1 VSS VDD VSS bitcell
+xc1_15 BL1 BLB1 VSS VDD VSS bitcell
+cwire_bl1 BL1 VSS 6f
+cwire_blb1 BLB1 VSS 6f
+
+* Column periphery of the bit
+rpch PCH_SRC pch_b 500
+xpre0 BL0 BLB0 pch_b VDD precharge
+xpre1 BL1 BLB1 pch_b VDD precharge
+ra0 A0_SRC a0 500
+xmux BL0 BLB0 BL1 BLB1 DL DLB a0 VDD VSS column_mux
+xwrite VSS VSS DL DLB VDD VSS write_driver
+cwire_dl DL VSS 1.5f
+cwire_dlb DLB VSS 1.5f
+xsa DL DLB SAE Q VDD VSS sense_amp
+cq Q VSS 10f
+
+* Shipped generator
+rrwlen WLEN_SRC rwlen_b 500
+xrg_rwl DET VSS rwlen_b rwl_in VDD VSS row_gate
+xwd_rwl rwl_in RWL VDD VSS wordline_driver
+xwlo_rwl RWL VSS wordline_load
+cwire_rwl RWL VSS 8.4f
+rrpch PCH_SRC rpch_b 500
+rarm ARM_SRC arm 500
+rtrim0 TRIM0_SRC trim0 500
+rtrim1 TRIM1_SRC trim1 500
+rtrim2 TRIM2_SRC trim2 500
+xgen RWL rpch_b trim0 trim1 trim2 arm SAE RBLM DET VDD VSS replica_column
+cwire_sae SAE VSS 11.4f
+rdlb DLB_SRC dlb_load 500
+xsa_load1 VDD dlb_load SAE q_load1 VDD VSS sense_amp
+xsa_load2 VDD dlb_load SAE q_load2 VDD VSS sense_amp
+xsa_load3 VDD dlb_load SAE q_load3 VDD VSS sense_amp
+xsa_load4 VDD dlb_load SAE q_load4 VDD VSS sense_amp
+xsa_load5 VDD dlb_load SAE q_load5 VDD VSS sense_amp
+xsa_load6 VDD dlb_load SAE q_load6 VDD VSS sense_amp
+xsa_load7 VDD dlb_load SAE q_load7 VDD VSS sense_amp
+
+* Reference generator, same drive and SAE load
+rrwlen_ref WLEN_SRC rwlen_b_ref 500
+xrg_ref DET_REF VSS rwlen_b_ref rwl_in_ref VDD VSS row_gate
+xwd_ref rwl_in_ref RWL_REF VDD VSS wordline_driver
+xwlo_ref RWL_REF VSS wordline_load
+cwire_rwl_ref RWL_REF VSS 8.4f
+rrpch_ref PCH_SRC rpch_b_ref 500
+rarm_ref ARM_SRC arm_ref 500
+rtrim0_ref TRIM0_SRC trim0_ref 500
+rtrim1_ref TRIM1_SRC trim1_ref 500
+rtrim2_ref TRIM2_SRC trim2_ref 500
+xref RWL_REF rpch_b_ref trim0_ref trim1_ref trim2_ref arm_ref SAE_REF RBL_REF DET_REF VDD VSS reference_replica
+cwire_sae_ref SAE_REF VSS 11.4f
+rdlb_ref DLB_SRC dlb_load_ref 500
+xsa_ref0 VDD dlb_load_ref SAE_REF q_ref0 VDD VSS sense_amp
+xsa_ref1 VDD dlb_load_ref SAE_REF q_ref1 VDD VSS sense_amp
+xsa_ref2 VDD dlb_load_ref SAE_REF q_ref2 VDD VSS sense_amp
+xsa_ref3 VDD dlb_load_ref SAE_REF q_ref3 VDD VSS sense_amp
+xsa_ref4 VDD dlb_load_ref SAE_REF q_ref4 VDD VSS sense_amp
+xsa_ref5 VDD dlb_load_ref SAE_REF q_ref5 VDD VSS sense_amp
+xsa_ref6 VDD dlb_load_ref SAE_REF q_ref6 VDD VSS sense_amp
+xsa_ref7 VDD dlb_load_ref SAE_REF q_ref7 VDD VSS sense_amp
+
+* Stored data
+* Column 0 row 0 holds a 1 (Q high), so BLB0 falls and DL - DLB is
+* positive for a right-way split. The rest is a checkerboard, and the
+* dummies alternate, so no cell starts at its metastable point.
+.ic v(xc0_0.q)={vdd} v(xc0_0.qb)=0 v(xc0_1.q)=0 v(xc0_1.qb)={vdd} v(xc0_2.q)={vdd} v(xc0_2.qb)=0 v(xc0_3.q)=0 v(xc0_3.qb)={vdd} v(xc0_4.q)={vdd} v(xc0_4.qb)=0 v(xc0_5.q)=0 v(xc0_5.qb)={vdd} v(xc0_6.q)={vdd} v(xc0_6.qb)=0 v(xc0_7.q)=0 v(xc0_7.qb)={vdd}
+.ic v(xc0_8.q)={vdd} v(xc0_8.qb)=0 v(xc0_9.q)=0 v(xc0_9.qb)={vdd} v(xc0_10.q)={vdd} v(xc0_10.qb)=0 v(xc0_11.q)=0 v(xc0_11.qb)={vdd} v(xc0_12.q)={vdd} v(xc0_12.qb)=0 v(xc0_13.q)=0 v(xc0_13.qb)={vdd} v(xc0_14.q)={vdd} v(xc0_14.qb)=0 v(xc0_15.q)=0 v(xc0_15.qb)={vdd}
+.ic v(xc1_0.q)=0 v(xc1_0.qb)={vdd} v(xc1_1.q)={vdd} v(xc1_1.qb)=0 v(xc1_2.q)=0 v(xc1_2.qb)={vdd} v(xc1_3.q)={vdd} v(xc1_3.qb)=0 v(xc1_4.q)=0 v(xc1_4.qb)={vdd} v(xc1_5.q)={vdd} v(xc1_5.qb)=0 v(xc1_6.q)=0 v(xc1_6.qb)={vdd} v(xc1_7.q)={vdd} v(xc1_7.qb)=0
+.ic v(xc1_8.q)=0 v(xc1_8.qb)={vdd} v(xc1_9.q)={vdd} v(xc1_9.qb)=0 v(xc1_10.q)=0 v(xc1_10.qb)={vdd} v(xc1_11.q)={vdd} v(xc1_11.qb)=0 v(xc1_12.q)=0 v(xc1_12.qb)={vdd} v(xc1_13.q)={vdd} v(xc1_13.qb)=0 v(xc1_14.q)=0 v(xc1_14.qb)={vdd} v(xc1_15.q)={vdd} v(xc1_15.qb)=0
+.ic v(xwl_extra0.q)={vdd} v(xwl_extra0.qb)=0 v(xwl_extra1.q)=0 v(xwl_extra1.qb)={vdd}
+.ic v(xgen.xdum0.q)=0 v(xgen.xdum0.qb)={vdd} v(xgen.xdum1.q)={vdd} v(xgen.xdum1.qb)=0 v(xgen.xdum2.q)=0 v(xgen.xdum2.qb)={vdd} v(xgen.xdum3.q)={vdd} v(xgen.xdum3.qb)=0 v(xgen.xdum4.q)=0 v(xgen.xdum4.qb)={vdd} v(xgen.xdum5.q)={vdd} v(xgen.xdum5.qb)=0
+.ic v(xgen.xdum6.q)=0 v(xgen.xdum6.qb)={vdd} v(xgen.xdum7.q)={vdd} v(xgen.xdum7.qb)=0 v(xgen.xdum8.q)=0 v(xgen.xdum8.qb)={vdd} v(xgen.xdum9.q)={vdd} v(xgen.xdum9.qb)=0 v(xgen.xdum10.q)=0 v(xgen.xdum10.qb)={vdd} v(xgen.xdum11.q)={vdd} v(xgen.xdum11.qb)=0
+.ic v(xref.xdum0.q)=0 v(xref.xdum0.qb)={vdd} v(xref.xdum1.q)={vdd} v(xref.xdum1.qb)=0 v(xref.xdum2.q)=0 v(xref.xdum2.qb)={vdd} v(xref.xdum3.q)={vdd} v(xref.xdum3.qb)=0 v(xref.xdum4.q)=0 v(xref.xdum4.qb)={vdd} v(xref.xdum5.q)={vdd} v(xref.xdum5.qb)=0
+.ic v(xref.xdum6.q)=0 v(xref.xdum6.qb)={vdd} v(xref.xdum7.q)={vdd} v(xref.xdum7.qb)=0 v(xref.xdum8.q)=0 v(xref.xdum8.qb)={vdd} v(xref.xdum9.q)={vdd} v(xref.xdum9.qb)=0 v(xref.xdum10.q)=0 v(xref.xdum10.qb)={vdd} v(xref.xdum11.q)={vdd} v(xref.xdum11.qb)=0
+
+* SAE delays, RWL 50 % rise to SAE 50 % rise
+.meas tran delay trig v(RWL) val='vdd/2' rise=1 targ v(SAE) val='vdd/2' rise=1
+.meas tran delay_reference trig v(RWL_REF) val='vdd/2' rise=1 targ v(SAE_REF) val='vdd/2' rise=1
+.meas tran sae_delay_ps param='1e12*delay'
+.meas tran sae_delay_reference_ps param='1e12*delay_reference'
+.meas tran reference_offset_pct param='100*(delay_reference - delay)/delay'
+
+* Split at the amplifier input when SAE crosses 50 %
+* The read cell holds a 1, so DL - DLB is taken as it is.
+.meas tran dl_at_sae find v(DL) when v(SAE)='vdd/2' rise=1
+.meas tran dlb_at_sae find v(DLB) when v(SAE)='vdd/2' rise=1
+.meas tran split_mv param='1000*(dl_at_sae - dlb_at_sae)'
+
+.tran 5p 1.6n
+.save v(DET) v(DET_REF) v(RWL) v(SAE) v(RWL_REF) v(SAE_REF) v(DL) v(DLB) v(Q) v(RBLM) v(RBL_REF)
+
+.control
+set num_threads=1
+.endc
+
+.end

@@ -1,0 +1,100 @@
+Design failures
+===============
+
+Each failure met while the macro was brought up, with its cause and the fix
+that was made. Figures come from schematic runs of the benches named.
+
+Operating point of the whole macro
+----------------------------------
+
+The access bench at tt stopped in gmin stepping for more than 10 minutes at
+27 C in one run and at 105 C in another, while the same deck converged at
+-40 C. The macro has 256 cells, eight sense amplifier latches and the SAE
+and ARM latches, all bistable, and the off trim units leave plates that are
+tied to the line only through junction leakage, so Newton's method has no
+good start. The cells' ``.ic`` values do not help the operating point
+enough.
+
+The macro benches now start the transient from the cell presets with
+``uic``. Every other node starts at 0 V and settles during the first
+precharge, 2 ns before the first CLK rise. The access bench at tt gave the
+same access time within 1 % and the same read energy within 0.5 % both ways.
+
+Simulation time of the macro benches
+------------------------------------
+
+With a 20 ps print step and ``uic`` one access run took 5 CPU minutes,
+because ngspice caps its time step at the print step. The benches use a
+50 ps step. The PWL corners of every pin set break points, so the 100 ps
+edges are still followed.
+
+In the first whole ``signoff run`` each pattern run took 16 to 17 minutes
+while eight of them shared the eight cores, over the 15 CPU minutes that a
+macro run may take, although the same deck took 8.2 CPU minutes on a lightly
+loaded machine. The pattern bench only samples Q levels, so it now allows
+steps of up to 200 ps between edges, which took the tt run from 493 s to
+392 s of CPU with the same bit-error count.
+
+Replica line discharged to ground
+---------------------------------
+
+At tt the read energy was 5.58 pJ against the specification's 5 pJ. RBLM
+fell to 0.06 V in every read, because RWL was ended by SAE through the
+timing control, about 400 ps after the detector tripped, and the restore of
+about 0.4 pF from near ground cost about 1.2 pJ. The detector output DET now
+drives the replica row gate, so it ends RWL directly, which gave 5.51 pJ on
+its own.
+
+Precharge started before the amplifiers reset
+---------------------------------------------
+
+In the access bench at tt PCH_B fell about 0.2 ns before SAE, because PCH_B
+followed CLK at once on a read while SAE falls only after the ARM latch and
+the SAE driver have cleared. The precharge then recharged the input gates of
+amplifiers that were still enabled, the selected bitlines restored about
+0.3 ns behind the others, and BL15 overshot to 1.91 V when SAE fell. SAE_B
+now joins WLEN_B and RWLEN_B in the gate that holds PCH_B high, so the
+precharge starts one delay gate after SAE has fallen. BL15 then peaks at
+1.80 V.
+
+Replica load far above its need
+-------------------------------
+
+The first replica column carried a fixed MIM of 4.6 um by 4.6 um per line and
+trim units of about 30 um2, so RBLM held about 0.3 pF at code 1 and its
+discharge took about 440 ps at tt, against the 150 ps that the SAE sigma
+budget needs. The restore of that charge took close to 1 pJ of every read.
+The fixed load is now 2.2 um by 2.2 um per line and a trim unit is 3.6 um by
+3.6 um, which leaves about 160 fF at code 1 and a discharge of 290 ps. The
+fixed load stays because the single-line reference carries the whole
+detector gate on one line and could not be matched to a lighter shipped
+generator.
+
+Uneven trim steps
+-----------------
+
+With small transmission gates the trim steps rose from 61 ps to 103 ps over
+the codes, because a gate's own resistance and junctions weigh more on the
+larger codes. The switches are now 1.5 um NMOS and 3 um PMOS in two
+fingers, so an off unit leaves half a drain on the line, and the steps lie
+between 71 ps and 85 ps at tt.
+
+Detector trip near the PMOS threshold
+-------------------------------------
+
+At ss, 1.62 V and -40 C the first detector (PMOS 7/0.3, NMOS 2/0.3) tripped
+only when RBLM was near 0.45 V, because its PMOS barely conducts until the
+input is one threshold below VDD, and at code 7 SAE fired only as CLK fell.
+The detector is now an 8/0.3 PMOS over a 1/0.3 NMOS, which raises the trip
+point, and the rest of the SAE driver is sized for a fast rising SAE (DET to
+SAE in about 128 ps at tt).
+
+Sense amplifier kickback
+------------------------
+
+When SAE rises, the winning input device of the StrongARM latch draws about
+20 fC from its data line, so the high bitline of the selected column droops
+from 1.81 V to 1.32 V until precharge. The charge returns when SAE falls, and
+a run without SAE drew the same precharge energy within 1 %, so the droop is
+kept. The input pair of 2 um2 each that the offset needs is the cause, and
+the only other cure, an isolation switch in the mux, would change its ports.

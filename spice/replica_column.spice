@@ -1,0 +1,61 @@
+* Dual replica bitline SAE generator
+
+.subckt replica_column RWL RPCH_B TRIM0 TRIM1 TRIM2 ARM SAE RBLM DET VDD VSS
+
+* Replica cells, both lines discharge
+* RBL and RBLB meet at the detector with negligible wire resistance, so
+* both lines are the one node RBLM here and each device row lists it twice.
+xrep0 RBLM RBLM RWL VDD VSS replica_cell
+xrep1 RBLM RBLM RWL VDD VSS replica_cell
+xrep2 RBLM RBLM RWL VDD VSS replica_cell
+xrep3 RBLM RBLM RWL VDD VSS replica_cell
+
+* Dummy cells, wordline off
+xdum0 RBLM RBLM VSS VDD VSS bitcell
+xdum1 RBLM RBLM VSS VDD VSS bitcell
+xdum2 RBLM RBLM VSS VDD VSS bitcell
+xdum3 RBLM RBLM VSS VDD VSS bitcell
+xdum4 RBLM RBLM VSS VDD VSS bitcell
+xdum5 RBLM RBLM VSS VDD VSS bitcell
+xdum6 RBLM RBLM VSS VDD VSS bitcell
+xdum7 RBLM RBLM VSS VDD VSS bitcell
+xdum8 RBLM RBLM VSS VDD VSS bitcell
+xdum9 RBLM RBLM VSS VDD VSS bitcell
+xdum10 RBLM RBLM VSS VDD VSS bitcell
+xdum11 RBLM RBLM VSS VDD VSS bitcell
+
+* Line precharge
+xpch RBLM RBLM RPCH_B VDD replica_precharge
+
+* Fixed load per line
+* The single-line reference carries the whole detector gate on RBL, so this
+* load leaves it room to match the SAE delay with a smaller load of its own.
+xfixl RBLM VSS sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+xfixr RBLM VSS sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+
+* Trim units on RBL, weights 1 2 4
+xtl0 RBLM TRIM0 VDD VSS trim_cap
+xtl1 RBLM TRIM1 VDD VSS trim_cap
+xtl2 RBLM TRIM1 VDD VSS trim_cap
+xtl3 RBLM TRIM2 VDD VSS trim_cap
+xtl4 RBLM TRIM2 VDD VSS trim_cap
+xtl5 RBLM TRIM2 VDD VSS trim_cap
+xtl6 RBLM TRIM2 VDD VSS trim_cap
+
+* Trim units on RBLB, weights 1 2 4
+xtr0 RBLM TRIM0 VDD VSS trim_cap
+xtr1 RBLM TRIM1 VDD VSS trim_cap
+xtr2 RBLM TRIM1 VDD VSS trim_cap
+xtr3 RBLM TRIM2 VDD VSS trim_cap
+xtr4 RBLM TRIM2 VDD VSS trim_cap
+xtr5 RBLM TRIM2 VDD VSS trim_cap
+xtr6 RBLM TRIM2 VDD VSS trim_cap
+
+* Line wires, 16 rows of 2.5 um at 0.15 fF/um
+cwire_rbl RBLM VSS 6f
+cwire_rblb RBLM VSS 6f
+
+* Detector and SAE driver
+xsae RBLM ARM SAE DET VDD VSS sae_driver
+
+.ends replica_column
