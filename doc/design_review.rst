@@ -25,7 +25,7 @@ Findings on the plan
      - The pattern is split into two runs a corner (``pattern`` 0 and 1),
        64 cycles each, with every write flipping its cell.
      - CPU time of one tt macro run and of one whole ``signoff run``, in the
-       README. Run, schematic: one tt pattern run took 392 s of CPU with the present 200 ps maximum step (493 s with 50 ps). The whole ``signoff run`` took 252 CPU minutes, 32 minutes on 8 cores, with pattern runs of 16 to 17 minutes each while eight shared the cores.
+       README. Run, schematic: one tt pattern run took 392 s of CPU with the present 200 ps maximum step (493 s with 50 ps) on a lightly loaded machine. The whole of ``.ci/run`` with its ``signoff run`` took 142 CPU minutes, 19 minutes on 8 cores, with pattern runs of 8 to 9 minutes while eight shared the cores.
    * - R2
      - An off trim unit switched at its bottom plate floats down with the
        line and loads it after the first read, so the first read is slow.

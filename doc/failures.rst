@@ -33,7 +33,8 @@ while eight of them shared the eight cores, over the 15 CPU minutes that a
 macro run may take, although the same deck took 8.2 CPU minutes on a lightly
 loaded machine. The pattern bench only samples Q levels, so it now allows
 steps of up to 200 ps between edges, which took the tt run from 493 s to
-392 s of CPU with the same bit-error count.
+392 s of CPU with the same bit-error count. With eight runs sharing the
+cores each pattern run then took 8 to 9 minutes.
 
 Replica line discharged to ground
 ---------------------------------

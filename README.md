@@ -58,9 +58,10 @@ The model, the logic front end and its flow are not built yet, so their rows are
 ## Simulation time
 
 One pattern run of the whole macro at tt took 392 s of CPU (`/usr/bin/time` on the deck that `signoff` writes, on a
-lightly loaded machine). The whole `signoff run` above took 252 CPU minutes and 32 minutes on 8 cores. In that run
-the ten pattern runs still used a 50 ps maximum step and took 16 to 17 minutes each while eight of them shared the
-cores; the 200 ps step that they use now takes about a fifth off.
+lightly loaded machine). The whole of `.ci/run` on a fresh clone, with its `signoff run`, took 142 CPU minutes and
+19 minutes on 8 cores, and each pattern run took 8 to 9 minutes there while eight of them shared the cores. Its
+figures equal those in the tables above. The first whole run, with a 50 ps maximum step in the pattern bench, took
+252 CPU minutes.
 
 ## Pins
 
