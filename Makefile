@@ -7,12 +7,19 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 STIMULI := build/stimulus/macro.spice build/stimulus/access.spice build/stimulus/recovery.spice
+SPLIT := build/energy/nitrow_split.spice
+SPICE := spice/array.spice spice/replica_wordline.spice spice/row_decoder.spice spice/column_periphery.spice spice/replica_column.spice spice/nitrow.spice
 MEASURE := $(wildcard python/nitrow/*.py)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all xschem stimulus sim check test signoff clean
+COLUMN_CELLS := bitcell replica_cell replica_precharge trim_cap sae_driver
+COLUMN_LEAVES := $(addprefix build/xschem/,$(addsuffix .spice,$(COLUMN_CELLS)))
 
-all: xschem stimulus
+.PHONY: all xschem stimulus layout sim energy check test signoff clean
+
+all: xschem stimulus layout $(SPLIT)
+
+layout: build/layout/replica_column.gds build/lvs/replica_column.spice
 
 xschem: $(NETLISTS)
 
@@ -20,7 +27,12 @@ stimulus: $(STIMULI)
 
 # Run the macro pattern bench at the typical corner
 sim: all
+	@echo "== macro pattern bench at tt: two runs of 64 cycles, about 8 CPU minutes each"
 	signoff sim signoff/nitrow.toml macro --corner tt
+
+# Split the read energy by block at the typical corner
+energy: all
+	signoff sim signoff/nitrow.toml energy --corner tt --samples 0 -j 1
 
 # Run the measurement tests and sign off every configuration
 check: all test signoff
@@ -29,15 +41,32 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config; \
-	done
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Write the long pin stimuli of the macro benches
 build/stimulus/%.spice: python/nitrow/%.py $(MEASURE)
 	@mkdir -p $(@D)
 	PYTHONPATH=python $(PYTHON) -m nitrow.$* stimulus $(@D)
+
+# Give each block of the macro its own supply
+$(SPLIT): $(NETLISTS) $(SPICE) python/nitrow/energy.py
+	@mkdir -p $(@D)
+	PYTHONPATH=python $(PYTHON) -m nitrow.energy netlist $@ $(NETLISTS) $(SPICE)
+
+# Draw the replica column
+build/layout/replica_column.gds: layout/replica_column.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+	@test -s $@
+
+# Join the column's leaves and its level into one schematic for LVS
+build/lvs/replica_column.spice: $(COLUMN_LEAVES) spice/replica_column.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 # Netlist each leaf cell as a subcircuit
 build/xschem/%.spice: xschem/%.sch

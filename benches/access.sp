@@ -17,6 +17,7 @@ Nitrow macro access bench
 .param corner_index=0
 
 .include spice/array.spice
+.include spice/replica_wordline.spice
 .include spice/row_decoder.spice
 .include spice/column_periphery.spice
 .include spice/replica_column.spice

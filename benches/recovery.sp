@@ -17,6 +17,7 @@ Nitrow replica recovery bench
 .param code_bit2={floor(code/4) - 2*floor(code/8)}
 
 .include spice/array.spice
+.include spice/replica_wordline.spice
 .include spice/row_decoder.spice
 .include spice/column_periphery.spice
 .include spice/replica_column.spice

@@ -11,6 +11,7 @@
 
 .param corner_index=0
 .include trim/codes.spice
+.include spice/replica_wordline.spice
 .include spice/replica_column.spice
 .include benches/reference_cell.spice
 .include benches/reference_replica.spice
@@ -18,19 +19,19 @@
 * Reference fixed load, MIM side in um
 * It makes the reference's mean SAE delay without mismatch equal to the
 * shipped one within 1 % at tt at the trimmed code.
-.param reference_fixed_w=1.4
+.param reference_fixed_w=3.3
 
 * Supplies
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * Read timing
-* PCH_B and RPCH_B rise first, then WLEN_B and RWLEN_B fall together. ARM
+* PCH_B and RPCH_B rise first, then WLEN and RWLEN rise together. ARM
 * rises once RWL is high. Each detector ends its own replica wordline as in
 * the macro, but the read wordline stays high past SAE because no timing
 * control ends it here.
 vpch PCH_SRC 0 pwl 0 0 0.1n 0 0.2n {vdd}
-vwlen WLEN_SRC 0 pwl 0 {vdd} 0.2n {vdd} 0.3n 0 2.2n 0 2.3n {vdd}
+vwlen WLEN_SRC 0 pwl 0 0 0.2n 0 0.3n {vdd} 2.2n {vdd} 2.3n 0
 varm ARM_SRC 0 pwl 0 0 0.5n 0 0.6n {vdd}
 va0 A0_SRC 0 0
 vdlb DLB_SRC 0 {vdd-0.1}
@@ -39,13 +40,12 @@ vtrim1 TRIM1_SRC 0 {vdd*trim_bit1}
 vtrim2 TRIM2_SRC 0 {vdd*trim_bit2}
 
 * Read row wordline, one row of load
-rwlen WLEN_SRC wlen_b 500
-xrg_wl VSS VSS wlen_b wl_in VDD VSS row_gate
-xwd_wl wl_in WL VDD VSS wordline_driver
-xwlo_wl WL VSS wordline_load
+* The replica wordline path with DET held low rises as a decoded row does.
+rwlen WLEN_SRC wlen 500
+xwl_path wlen VSS WL VDD VSS replica_wordline
 xwl_extra0 VDD VDD WL VDD VSS bitcell
 xwl_extra1 VDD VDD WL VDD VSS bitcell
-cwire_wl WL VSS 8.4f
+cwire_wl WL VSS 10.4f
 
 * Two columns of one bit, the read cell is row 0 of column 0
 xc0_0 BL0 BLB0 WL VDD VSS bitcell
@@ -64,8 +64,8 @@ xc0_12 BL0 BLB0 VSS VDD VSS bitcell
 xc0_13 BL0 BLB0 VSS VDD VSS bitcell
 xc0_14 BL0 BLB0 VSS VDD VSS bitcell
 xc0_15 BL0 BLB0 VSS VDD VSS bitcell
-cwire_bl0 BL0 VSS 6f
-cwire_blb0 BLB0 VSS 6f
+cwire_bl0 BL0 VSS 3.5f
+cwire_blb0 BLB0 VSS 3.5f
 
 xc1_0 BL1 BLB1 WL VDD VSS bitcell
 xc1_1 BL1 BLB1 VSS VDD VSS bitcell
@@ -83,8 +83,8 @@ xc1_12 BL1 BLB1 VSS VDD VSS bitcell
 xc1_13 BL1 BLB1 VSS VDD VSS bitcell
 xc1_14 BL1 BLB1 VSS VDD VSS bitcell
 xc1_15 BL1 BLB1 VSS VDD VSS bitcell
-cwire_bl1 BL1 VSS 6f
-cwire_blb1 BLB1 VSS 6f
+cwire_bl1 BL1 VSS 3.5f
+cwire_blb1 BLB1 VSS 3.5f
 
 * Column periphery of the bit
 rpch PCH_SRC pch_b 500
@@ -99,18 +99,16 @@ xsa DL DLB SAE Q VDD VSS sense_amp
 cq Q VSS 10f
 
 * Shipped generator
-rrwlen WLEN_SRC rwlen_b 500
-xrg_rwl DET VSS rwlen_b rwl_in VDD VSS row_gate
-xwd_rwl rwl_in RWL VDD VSS wordline_driver
-xwlo_rwl RWL VSS wordline_load
-cwire_rwl RWL VSS 8.4f
+rrwlen WLEN_SRC rwlen 500
+xrwl_path rwlen DET RWL VDD VSS replica_wordline
+cwire_rwl RWL VSS 10.4f
 rrpch PCH_SRC rpch_b 500
 rarm ARM_SRC arm 500
 rtrim0 TRIM0_SRC trim0 500
 rtrim1 TRIM1_SRC trim1 500
 rtrim2 TRIM2_SRC trim2 500
 xgen RWL rpch_b trim0 trim1 trim2 arm SAE RBLM DET VDD VSS replica_column
-cwire_sae SAE VSS 11.4f
+cwire_sae SAE VSS 13.5f
 rdlb DLB_SRC dlb_load 500
 xsa_load1 VDD dlb_load SAE q_load1 VDD VSS sense_amp
 xsa_load2 VDD dlb_load SAE q_load2 VDD VSS sense_amp
@@ -121,18 +119,16 @@ xsa_load6 VDD dlb_load SAE q_load6 VDD VSS sense_amp
 xsa_load7 VDD dlb_load SAE q_load7 VDD VSS sense_amp
 
 * Reference generator, same drive and SAE load
-rrwlen_ref WLEN_SRC rwlen_b_ref 500
-xrg_ref DET_REF VSS rwlen_b_ref rwl_in_ref VDD VSS row_gate
-xwd_ref rwl_in_ref RWL_REF VDD VSS wordline_driver
-xwlo_ref RWL_REF VSS wordline_load
-cwire_rwl_ref RWL_REF VSS 8.4f
+rrwlen_ref WLEN_SRC rwlen_ref 500
+xref_path rwlen_ref DET_REF RWL_REF VDD VSS replica_wordline
+cwire_rwl_ref RWL_REF VSS 10.4f
 rrpch_ref PCH_SRC rpch_b_ref 500
 rarm_ref ARM_SRC arm_ref 500
 rtrim0_ref TRIM0_SRC trim0_ref 500
 rtrim1_ref TRIM1_SRC trim1_ref 500
 rtrim2_ref TRIM2_SRC trim2_ref 500
 xref RWL_REF rpch_b_ref trim0_ref trim1_ref trim2_ref arm_ref SAE_REF RBL_REF DET_REF VDD VSS reference_replica
-cwire_sae_ref SAE_REF VSS 11.4f
+cwire_sae_ref SAE_REF VSS 13.5f
 rdlb_ref DLB_SRC dlb_load_ref 500
 xsa_ref0 VDD dlb_load_ref SAE_REF q_ref0 VDD VSS sense_amp
 xsa_ref1 VDD dlb_load_ref SAE_REF q_ref1 VDD VSS sense_amp
@@ -152,8 +148,6 @@ xsa_ref7 VDD dlb_load_ref SAE_REF q_ref7 VDD VSS sense_amp
 .ic v(xc1_0.q)=0 v(xc1_0.qb)={vdd} v(xc1_1.q)={vdd} v(xc1_1.qb)=0 v(xc1_2.q)=0 v(xc1_2.qb)={vdd} v(xc1_3.q)={vdd} v(xc1_3.qb)=0 v(xc1_4.q)=0 v(xc1_4.qb)={vdd} v(xc1_5.q)={vdd} v(xc1_5.qb)=0 v(xc1_6.q)=0 v(xc1_6.qb)={vdd} v(xc1_7.q)={vdd} v(xc1_7.qb)=0
 .ic v(xc1_8.q)=0 v(xc1_8.qb)={vdd} v(xc1_9.q)={vdd} v(xc1_9.qb)=0 v(xc1_10.q)=0 v(xc1_10.qb)={vdd} v(xc1_11.q)={vdd} v(xc1_11.qb)=0 v(xc1_12.q)=0 v(xc1_12.qb)={vdd} v(xc1_13.q)={vdd} v(xc1_13.qb)=0 v(xc1_14.q)=0 v(xc1_14.qb)={vdd} v(xc1_15.q)={vdd} v(xc1_15.qb)=0
 .ic v(xwl_extra0.q)={vdd} v(xwl_extra0.qb)=0 v(xwl_extra1.q)=0 v(xwl_extra1.qb)={vdd}
-.ic v(xgen.xdum0.q)=0 v(xgen.xdum0.qb)={vdd} v(xgen.xdum1.q)={vdd} v(xgen.xdum1.qb)=0 v(xgen.xdum2.q)=0 v(xgen.xdum2.qb)={vdd} v(xgen.xdum3.q)={vdd} v(xgen.xdum3.qb)=0 v(xgen.xdum4.q)=0 v(xgen.xdum4.qb)={vdd} v(xgen.xdum5.q)={vdd} v(xgen.xdum5.qb)=0
-.ic v(xgen.xdum6.q)=0 v(xgen.xdum6.qb)={vdd} v(xgen.xdum7.q)={vdd} v(xgen.xdum7.qb)=0 v(xgen.xdum8.q)=0 v(xgen.xdum8.qb)={vdd} v(xgen.xdum9.q)={vdd} v(xgen.xdum9.qb)=0 v(xgen.xdum10.q)=0 v(xgen.xdum10.qb)={vdd} v(xgen.xdum11.q)={vdd} v(xgen.xdum11.qb)=0
 .ic v(xref.xdum0.q)=0 v(xref.xdum0.qb)={vdd} v(xref.xdum1.q)={vdd} v(xref.xdum1.qb)=0 v(xref.xdum2.q)=0 v(xref.xdum2.qb)={vdd} v(xref.xdum3.q)={vdd} v(xref.xdum3.qb)=0 v(xref.xdum4.q)=0 v(xref.xdum4.qb)={vdd} v(xref.xdum5.q)={vdd} v(xref.xdum5.qb)=0
 .ic v(xref.xdum6.q)=0 v(xref.xdum6.qb)={vdd} v(xref.xdum7.q)={vdd} v(xref.xdum7.qb)=0 v(xref.xdum8.q)=0 v(xref.xdum8.qb)={vdd} v(xref.xdum9.q)={vdd} v(xref.xdum9.qb)=0 v(xref.xdum10.q)=0 v(xref.xdum10.qb)={vdd} v(xref.xdum11.q)={vdd} v(xref.xdum11.qb)=0
 

@@ -16,7 +16,17 @@
 
 .param corner_index=0
 .param code=0
+.include spice/replica_wordline.spice
 .include spice/replica_column.spice
+
+* RWL driver and SAE loads stay schematic
+* The replica wordline and the eight amplifiers are the macro's own schematic
+* cells, included here so that the drawn column's sign-off can run this deck.
+.include build/xschem/predecoder.spice
+.include build/xschem/row_gate.spice
+.include build/xschem/wordline_driver.spice
+.include build/xschem/wordline_load.spice
+.include build/xschem/sense_amp.spice
 
 * Supplies and trim pins
 vdd VDD 0 {vdd}
@@ -26,20 +36,18 @@ vtrim1 TRIM1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 vtrim2 TRIM2 0 {vdd*floor(code/4)}
 
 * Read cycle of 4 ns, as the timing control runs it
-* RPCH_B rises first, then RWLEN_B falls and ARM rises with RWL. DET ends
-* RWL. RWLEN_B rises once SAE is up even for code 7 at ss, then RPCH_B
+* RPCH_B rises first, then RWLEN rises and ARM rises with RWL. DET ends
+* RWL. RWLEN falls once SAE is up even for code 7 at ss, then RPCH_B
 * falls to restore the lines and ARM falls to reset SAE.
-vrwlen RWLEN_SRC 0 pwl 0 {vdd} 0.3n {vdd} 0.4n 0 2.4n 0 2.5n {vdd} 4n {vdd} r=0
+vrwlen RWLEN_SRC 0 pwl 0 0 0.3n 0 0.4n {vdd} 2.4n {vdd} 2.5n 0 4n 0 r=0
 vrpch RPCH_SRC 0 pwl 0 0 0.1n 0 0.2n {vdd} 2.6n {vdd} 2.7n 0 4n 0 r=0
 varm ARM_SRC 0 pwl 0 0 0.5n 0 0.6n {vdd} 2.7n {vdd} 2.8n 0 4n 0 r=0
 vdlb DLB_SRC 0 {vdd-0.1}
 
 * Replica wordline, ended by the detector as in the macro
-rrwlen RWLEN_SRC rwlen_b 500
-xrg DET VSS rwlen_b rwl_in VDD VSS row_gate
-xwd rwl_in RWL VDD VSS wordline_driver
-xwlo RWL VSS wordline_load
-cwire_rwl RWL VSS 8.4f
+rrwlen RWLEN_SRC rwlen 500
+xrwl rwlen DET RWL VDD VSS replica_wordline
+cwire_rwl RWL VSS 10.4f
 
 * Generator
 rrpch RPCH_SRC rpch_b 500
@@ -47,7 +55,7 @@ rarm ARM_SRC arm 500
 xgen RWL rpch_b TRIM0 TRIM1 TRIM2 arm SAE RBLM DET VDD VSS replica_column
 
 * Eight amplifiers on SAE
-cwire_sae SAE VSS 11.4f
+cwire_sae SAE VSS 13.5f
 rdlb DLB_SRC dlb 500
 xsa0 VDD dlb SAE q0 VDD VSS sense_amp
 xsa1 VDD dlb SAE q1 VDD VSS sense_amp
@@ -58,22 +66,18 @@ xsa5 VDD dlb SAE q5 VDD VSS sense_amp
 xsa6 VDD dlb SAE q6 VDD VSS sense_amp
 xsa7 VDD dlb SAE q7 VDD VSS sense_amp
 
-* Dummy cells in alternating states
-* Without a start state the symmetric dummies settle at their metastable
-* point in the operating point and draw crowbar current.
-.ic v(xgen.xdum0.q)={vdd*0} v(xgen.xdum0.qb)={vdd*1} v(xgen.xdum1.q)={vdd*1} v(xgen.xdum1.qb)={vdd*0} v(xgen.xdum2.q)={vdd*0} v(xgen.xdum2.qb)={vdd*1} v(xgen.xdum3.q)={vdd*1} v(xgen.xdum3.qb)={vdd*0} v(xgen.xdum4.q)={vdd*0} v(xgen.xdum4.qb)={vdd*1} v(xgen.xdum5.q)={vdd*1} v(xgen.xdum5.qb)={vdd*0}
-.ic v(xgen.xdum6.q)={vdd*0} v(xgen.xdum6.qb)={vdd*1} v(xgen.xdum7.q)={vdd*1} v(xgen.xdum7.qb)={vdd*0} v(xgen.xdum8.q)={vdd*0} v(xgen.xdum8.qb)={vdd*1} v(xgen.xdum9.q)={vdd*1} v(xgen.xdum9.qb)={vdd*0} v(xgen.xdum10.q)={vdd*0} v(xgen.xdum10.qb)={vdd*1} v(xgen.xdum11.q)={vdd*1} v(xgen.xdum11.qb)={vdd*0}
-
 .control
 set num_threads=1
 
 * Sweep the codes, one run each from the operating point
-* A measure that fails leaves its code at 0, which fails both step rows.
+* A failed meas in ngspice keeps the value of an earlier run, so each
+* measure starts from -1 and a code whose measure failed stops the figures.
 let first = vector(8)
 let warm = vector(8)
 let discharge = vector(8)
 let restore = vector(8)
 let rblm_low = vector(8)
+let failed = 0
 foreach code 0 1 2 3 4 5 6 7
   alterparam code = $code
   reset
@@ -81,11 +85,19 @@ foreach code 0 1 2 3 4 5 6 7
   tran 20p 44n
   let half = v(VDD)[0]/2
   let near = v(VDD)[0] - 0.02
+  let delay_first = -1
+  let delay_warm = -1
+  let delay_det = -1
+  let delay_restore = -1
   meas tran delay_first trig v(RWL) val=$&half rise=1 targ v(SAE) val=$&half rise=1
   meas tran delay_warm trig v(RWL) val=$&half rise=11 targ v(SAE) val=$&half rise=11
   meas tran delay_det trig v(RWL) val=$&half rise=1 targ v(DET) val=$&half rise=1
   meas tran delay_restore trig v(rpch_b) val=$&half fall=1 targ v(RBLM) val=$&near rise=1
   meas tran low_first min v(RBLM) from=0 to=2.6n
+  if delay_first <= 0 | delay_warm <= 0 | delay_det <= 0 | delay_restore <= 0
+    echo "trim: code $code has a measure that failed"
+    let const.failed = const.failed + 1
+  end
   let first[$code] = delay_first
   let warm[$code] = delay_warm
   let discharge[$code] = delay_det
@@ -106,7 +118,11 @@ let rblm_low_code1_v = rblm_low[1]
 let sae_first_ps = 1e12*first
 let sae_warm_ps = 1e12*warm
 print sae_first_ps sae_warm_ps
-print step_min_ps step_max_ps trim_history_pct replica_discharge_ps restore_code7_ps rblm_low_code1_v
+if failed > 0
+  echo "trim: no figures, $&failed codes without a measure"
+else
+  print step_min_ps step_max_ps trim_history_pct replica_discharge_ps restore_code7_ps rblm_low_code1_v
+end
 .endc
 
 .end

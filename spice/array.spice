@@ -19,8 +19,8 @@ xc13 BL13 BLB13 WL VDD VSS bitcell
 xc14 BL14 BLB14 WL VDD VSS bitcell
 xc15 BL15 BLB15 WL VDD VSS bitcell
 
-* Wordline wire, 16 cells of 3.5 um at 0.15 fF/um
-cwl WL VSS 8.4f
+* Wordline wire, 16 cells of 4.35 um at 0.15 fF/um
+cwl WL VSS 10.4f
 .ends array_row
 
 .subckt array
@@ -79,37 +79,37 @@ xr15
 + BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 
 + WL15 VDD VSS array_row
 
-* Bitline wire, 16 cells of 2.5 um at 0.15 fF/um
-cbl0 BL0 VSS 6f
-cblb0 BLB0 VSS 6f
-cbl1 BL1 VSS 6f
-cblb1 BLB1 VSS 6f
-cbl2 BL2 VSS 6f
-cblb2 BLB2 VSS 6f
-cbl3 BL3 VSS 6f
-cblb3 BLB3 VSS 6f
-cbl4 BL4 VSS 6f
-cblb4 BLB4 VSS 6f
-cbl5 BL5 VSS 6f
-cblb5 BLB5 VSS 6f
-cbl6 BL6 VSS 6f
-cblb6 BLB6 VSS 6f
-cbl7 BL7 VSS 6f
-cblb7 BLB7 VSS 6f
-cbl8 BL8 VSS 6f
-cblb8 BLB8 VSS 6f
-cbl9 BL9 VSS 6f
-cblb9 BLB9 VSS 6f
-cbl10 BL10 VSS 6f
-cblb10 BLB10 VSS 6f
-cbl11 BL11 VSS 6f
-cblb11 BLB11 VSS 6f
-cbl12 BL12 VSS 6f
-cblb12 BLB12 VSS 6f
-cbl13 BL13 VSS 6f
-cblb13 BLB13 VSS 6f
-cbl14 BL14 VSS 6f
-cblb14 BLB14 VSS 6f
-cbl15 BL15 VSS 6f
-cblb15 BLB15 VSS 6f
+* Bitline wire, 16 cells of 1.46 um at 0.15 fF/um
+cbl0 BL0 VSS 3.5f
+cblb0 BLB0 VSS 3.5f
+cbl1 BL1 VSS 3.5f
+cblb1 BLB1 VSS 3.5f
+cbl2 BL2 VSS 3.5f
+cblb2 BLB2 VSS 3.5f
+cbl3 BL3 VSS 3.5f
+cblb3 BLB3 VSS 3.5f
+cbl4 BL4 VSS 3.5f
+cblb4 BLB4 VSS 3.5f
+cbl5 BL5 VSS 3.5f
+cblb5 BLB5 VSS 3.5f
+cbl6 BL6 VSS 3.5f
+cblb6 BLB6 VSS 3.5f
+cbl7 BL7 VSS 3.5f
+cblb7 BLB7 VSS 3.5f
+cbl8 BL8 VSS 3.5f
+cblb8 BLB8 VSS 3.5f
+cbl9 BL9 VSS 3.5f
+cblb9 BLB9 VSS 3.5f
+cbl10 BL10 VSS 3.5f
+cblb10 BLB10 VSS 3.5f
+cbl11 BL11 VSS 3.5f
+cblb11 BLB11 VSS 3.5f
+cbl12 BL12 VSS 3.5f
+cblb12 BLB12 VSS 3.5f
+cbl13 BL13 VSS 3.5f
+cblb13 BLB13 VSS 3.5f
+cbl14 BL14 VSS 3.5f
+cblb14 BLB14 VSS 3.5f
+cbl15 BL15 VSS 3.5f
+cblb15 BLB15 VSS 3.5f
 .ends array

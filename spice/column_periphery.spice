@@ -67,8 +67,8 @@ cdlb6 DLB6 VSS 1.5f
 cdl7 DL7 VSS 1.5f
 cdlb7 DLB7 VSS 1.5f
 
-* A0 and WDEN wires, 56 um across eight bit slices
-ca0 A0 VSS 8.4f
-cwden WDEN VSS 8.4f
+* A0 and WDEN wires, 70 um across eight bit slices
+ca0 A0 VSS 10.4f
+cwden WDEN VSS 10.4f
 
 .ends

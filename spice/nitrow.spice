@@ -12,7 +12,7 @@ xarray
 + VDD VSS array
 
 * Row decoder and wordline drivers
-xrows A1 A2 A3 A4 WLEN_B RWLEN_B DET
+xrows A1 A2 A3 A4 WLEN RWLEN DET
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL VDD VSS row_decoder
 
@@ -25,15 +25,16 @@ xcolumns
 
 * Replica timing generator
 xreplica RWL RPCH_B TRIM0 TRIM1 TRIM2 ARM SAE RBLM DET VDD VSS replica_column
-xtiming CLK EN WE RWL SAE PCH_B WLEN_B RWLEN_B RPCH_B WDEN ARM VDD VSS timing_control
+xtiming CLK EN WE RWL SAE PCH_B WLEN RWLEN RPCH_B WDEN ARM VDD VSS timing_control
 
 * Wires across the array, 0.15 fF/um
-* RWL runs a row (56 um) to the replica column, SAE and PCH_B run the
-* 56 um of the periphery plus 20 um to their drivers, ARM and RPCH_B
-* cross from the timing control to the replica column and up it.
-cwire_rwl RWL VSS 8.4f
-cwire_sae SAE VSS 11.4f
-cwire_pch PCH_B VSS 11.4f
-cwire_arm ARM VSS 11.4f
-cwire_rpch RPCH_B VSS 14.4f
+* The drawn cell is 4.35 um by 1.46 um. RWL runs a row (70 um) to the
+* replica column. SAE and PCH_B run the 70 um of the periphery plus 20 um
+* to their drivers, and ARM and RPCH_B cross the same 90 um from the timing
+* control to the column, whose own wiring is extracted.
+cwire_rwl RWL VSS 10.4f
+cwire_sae SAE VSS 13.5f
+cwire_pch PCH_B VSS 13.5f
+cwire_arm ARM VSS 13.5f
+cwire_rpch RPCH_B VSS 13.5f
 .ends nitrow

@@ -27,12 +27,6 @@ xdum11 RBLM RBLM VSS VDD VSS bitcell
 * Line precharge
 xpch RBLM RBLM RPCH_B VDD replica_precharge
 
-* Fixed load per line
-* The single-line reference carries the whole detector gate on RBL, so this
-* load leaves it room to match the SAE delay with a smaller load of its own.
-xfixl RBLM VSS sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
-xfixr RBLM VSS sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
-
 * Trim units on RBL, weights 1 2 4
 xtl0 RBLM TRIM0 VDD VSS trim_cap
 xtl1 RBLM TRIM1 VDD VSS trim_cap
@@ -50,10 +44,6 @@ xtr3 RBLM TRIM2 VDD VSS trim_cap
 xtr4 RBLM TRIM2 VDD VSS trim_cap
 xtr5 RBLM TRIM2 VDD VSS trim_cap
 xtr6 RBLM TRIM2 VDD VSS trim_cap
-
-* Line wires, 16 rows of 2.5 um at 0.15 fF/um
-cwire_rbl RBLM VSS 6f
-cwire_rblb RBLM VSS 6f
 
 * Detector and SAE driver
 xsae RBLM ARM SAE DET VDD VSS sae_driver

@@ -5,12 +5,69 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 0 -800 0 0 {name=p1 lab=BL}
-C {devices/iopin.sym} 0 -780 0 0 {name=p2 lab=BLB}
-C {devices/ipin.sym} 0 -760 0 0 {name=p3 lab=WL}
-C {devices/iopin.sym} 0 -740 0 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} 0 -720 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=MAL
+T {access 0.42/0.15, sets read current near 140 uA} 135 -322 0 0 0.2 0.2 {}
+T {minimum pull-up, weaker than the access so a write flips it} 469 -405 0 1 0.2 0.2 {}
+T {pull-down twice the access width for read stability} 469 -255 0 1 0.2 0.2 {}
+T {minimum pull-up, weaker than the access so a write flips it} 771 -405 0 0 0.2 0.2 {}
+T {pull-down twice the access width for read stability} 771 -255 0 0 0.2 0.2 {}
+T {access 0.42/0.15, sets read current near 140 uA} 1105 -322 0 1 0.2 0.2 {}
+N 0 -640 100 -640 {}
+N 100 -640 1140 -640 {}
+N 100 -640 100 -340 {}
+N 1140 -640 1140 -340 {}
+N 0 -300 70 -300 {}
+N 130 -300 480 -300 {}
+N 100 -300 100 -80 {}
+N 480 -410 480 -340 {}
+N 480 -340 480 -300 {}
+N 480 -300 480 -230 {}
+N 520 -440 560 -440 {}
+N 520 -200 560 -200 {}
+N 560 -440 560 -300 {}
+N 560 -300 560 -200 {}
+N 720 -440 680 -440 {}
+N 720 -200 680 -200 {}
+N 680 -440 680 -340 {}
+N 680 -340 680 -200 {}
+N 480 -340 680 -340 {}
+N 760 -300 560 -300 {}
+N 760 -410 760 -300 {}
+N 760 -300 760 -230 {}
+N 760 -300 1110 -300 {}
+N 1170 -300 1280 -300 {}
+N 1140 -300 1140 -80 {}
+N 480 -470 480 -560 {}
+N 760 -470 760 -560 {}
+N 480 -440 410 -440 {}
+N 410 -440 410 -560 {}
+N 760 -440 850 -440 {}
+N 850 -440 850 -560 {}
+N 410 -560 480 -560 {}
+N 480 -560 620 -560 {}
+N 620 -560 760 -560 {}
+N 760 -560 850 -560 {}
+N 620 -560 620 -600 {}
+N 480 -170 480 -80 {}
+N 760 -170 760 -80 {}
+N 480 -200 330 -200 {}
+N 330 -200 330 -80 {}
+N 760 -200 910 -200 {}
+N 910 -200 910 -80 {}
+N 100 -80 330 -80 {}
+N 330 -80 480 -80 {}
+N 480 -80 620 -80 {}
+N 620 -80 760 -80 {}
+N 760 -80 910 -80 {}
+N 910 -80 1140 -80 {}
+N 620 -80 620 -40 {}
+C {devices/iopin.sym} 0 -300 0 1 {name=p1 lab=BL}
+C {devices/iopin.sym} 1280 -300 0 0 {name=p2 lab=BLB}
+C {devices/ipin.sym} 0 -640 0 0 {name=p3 lab=WL}
+C {devices/iopin.sym} 620 -600 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} 620 -40 0 0 {name=p5 lab=VSS}
+C {devices/lab_wire.sym} 480 -340 0 0 {name=l1 sig_type=std_logic lab=Q}
+C {devices/lab_wire.sym} 760 -300 0 0 {name=l2 sig_type=std_logic lab=QB}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -320 3 1 {name=MAL
 L=0.15
 W=0.42
 nf=1
@@ -24,12 +81,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l1 sig_type=std_logic lab=BL}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l2 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 220 -570 0 0 {name=l3 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 220 -600 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {access 0.42/0.15, sets read current near 140 uA} 140 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -600 0 0 {name=MAR
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -320 1 0 {name=MAR
 L=0.15
 W=0.42
 nf=1
@@ -43,12 +95,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 470 -630 0 0 {name=l5 sig_type=std_logic lab=BLB}
-C {devices/lab_pin.sym} 430 -600 0 0 {name=l6 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 470 -570 0 0 {name=l7 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 470 -600 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {access 0.42/0.15, sets read current near 140 uA} 390 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=MDL
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 1 {name=MDL
 L=0.15
 W=0.84
 nf=1
@@ -62,12 +109,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -630 0 0 {name=l9 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 680 -600 0 0 {name=l10 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 720 -570 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 -600 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {pull-down twice the access width for read stability} 640 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 950 -600 0 0 {name=MDR
+C {sky130_fd_pr/nfet_01v8.sym} 740 -200 0 0 {name=MDR
 L=0.15
 W=0.84
 nf=1
@@ -81,12 +123,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 970 -630 0 0 {name=l13 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 930 -600 0 0 {name=l14 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 970 -570 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 970 -600 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {pull-down twice the access width for read stability} 890 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MUL
+C {sky130_fd_pr/pfet_01v8.sym} 500 -440 0 1 {name=MUL
 L=0.15
 W=0.42
 nf=1
@@ -100,12 +137,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -630 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 -600 0 0 {name=l18 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 1220 -570 0 0 {name=l19 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1220 -600 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {minimum pull-up, weaker than the access so a write flips it} 1140 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 -600 0 0 {name=MUR
+C {sky130_fd_pr/pfet_01v8.sym} 740 -440 0 0 {name=MUR
 L=0.15
 W=0.42
 nf=1
@@ -119,8 +151,3 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1470 -630 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1430 -600 0 0 {name=l22 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1470 -570 0 0 {name=l23 sig_type=std_logic lab=QB}
-C {devices/lab_pin.sym} 1470 -600 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {minimum pull-up, weaker than the access so a write flips it} 1390 -550 0 0 0.2 0.2 {}

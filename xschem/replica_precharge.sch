@@ -5,11 +5,32 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 0 -800 0 0 {name=p1 lab=RBL}
-C {devices/iopin.sym} 0 -780 0 0 {name=p2 lab=RBLB}
-C {devices/ipin.sym} 0 -760 0 0 {name=p3 lab=RPCH_B}
-C {devices/iopin.sym} 0 -740 0 0 {name=p4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MPL
+T {restores the code-7 load within 1 ns at ss, two fingers halve the drain on RBL} 269 -265 0 1 0.2 0.2 {}
+T {restores the code-7 load within 1 ns at ss, two fingers halve the drain on RBLB} 531 -265 0 0 0.2 0.2 {}
+N 320 -300 400 -300 {}
+N 400 -300 480 -300 {}
+N -140 -160 400 -160 {}
+N 400 -160 400 -300 {}
+N 280 -270 280 -220 {}
+N 280 -220 -140 -220 {}
+N 520 -270 520 -220 {}
+N 520 -220 940 -220 {}
+N 280 -300 190 -300 {}
+N 190 -300 190 -420 {}
+N 520 -300 610 -300 {}
+N 610 -300 610 -420 {}
+N 280 -330 280 -420 {}
+N 520 -330 520 -420 {}
+N 190 -420 280 -420 {}
+N 280 -420 400 -420 {}
+N 400 -420 520 -420 {}
+N 520 -420 610 -420 {}
+N 400 -420 400 -460 {}
+C {devices/iopin.sym} -140 -220 0 1 {name=p1 lab=RBL}
+C {devices/iopin.sym} 940 -220 0 0 {name=p2 lab=RBLB}
+C {devices/ipin.sym} -140 -160 0 0 {name=p3 lab=RPCH_B}
+C {devices/iopin.sym} 400 -460 0 0 {name=p4 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 1 {name=MPL
 L=0.15
 W=15
 nf=2
@@ -23,12 +44,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l2 sig_type=std_logic lab=RPCH_B}
-C {devices/lab_pin.sym} 220 -570 0 0 {name=l3 sig_type=std_logic lab=RBL}
-C {devices/lab_pin.sym} 220 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {restores the code-7 load within 1 ns at ss, two fingers halve the drain on RBL} 140 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -600 0 0 {name=MPR
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MPR
 L=0.15
 W=15
 nf=2
@@ -42,8 +58,3 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 470 -630 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 430 -600 0 0 {name=l6 sig_type=std_logic lab=RPCH_B}
-C {devices/lab_pin.sym} 470 -570 0 0 {name=l7 sig_type=std_logic lab=RBLB}
-C {devices/lab_pin.sym} 470 -600 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {restores the code-7 load within 1 ns at ss, two fingers halve the drain on RBLB} 390 -550 0 0 0.2 0.2 {}

@@ -11,8 +11,8 @@ C {devices/ipin.sym} 0 -760 0 0 {name=p3 lab=WE}
 C {devices/ipin.sym} 0 -740 0 0 {name=p4 lab=RWL}
 C {devices/ipin.sym} 0 -720 0 0 {name=p5 lab=SAE}
 C {devices/opin.sym} 0 -700 0 0 {name=p6 lab=PCH_B}
-C {devices/opin.sym} 0 -680 0 0 {name=p7 lab=WLEN_B}
-C {devices/opin.sym} 0 -660 0 0 {name=p8 lab=RWLEN_B}
+C {devices/opin.sym} 0 -680 0 0 {name=p7 lab=WLEN}
+C {devices/opin.sym} 0 -660 0 0 {name=p8 lab=RWLEN}
 C {devices/opin.sym} 0 -640 0 0 {name=p9 lab=RPCH_B}
 C {devices/opin.sym} 0 -620 0 0 {name=p10 lab=WDEN}
 C {devices/opin.sym} 0 -600 0 0 {name=p11 lab=ARM}
@@ -43,38 +43,30 @@ C {devices/lab_pin.sym} 1340 -620 0 0 {name=l13 sig_type=std_logic lab=PCH_B}
 C {devices/lab_pin.sym} 1340 -580 0 0 {name=l14 sig_type=std_logic lab=READ_CLK}
 C {devices/lab_pin.sym} 1460 -600 0 0 {name=l15 sig_type=std_logic lab=RWLEN_REQUEST_B}
 T {same cell as the WLEN request} 1340 -510 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_4.sym} 1700 -600 0 0 {name=xwlenend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_2.sym} 1700 -600 0 0 {name=xwlenend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1640 -620 0 0 {name=l16 sig_type=std_logic lab=WLEN_REQUEST_B}
 C {devices/lab_pin.sym} 1640 -580 0 0 {name=l17 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 1760 -600 0 0 {name=l18 sig_type=std_logic lab=WLEN}
-T {SAE ends the wordline in two stages} 1640 -510 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_4.sym} 200 -350 0 0 {name=xrwlenend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {SAE ends the wordline, drives four predecoder enables} 1640 -510 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_2.sym} 200 -350 0 0 {name=xrwlenend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 140 -370 0 0 {name=l19 sig_type=std_logic lab=RWLEN_REQUEST_B}
 C {devices/lab_pin.sym} 140 -330 0 0 {name=l20 sig_type=std_logic lab=SAE}
 C {devices/lab_pin.sym} 260 -350 0 0 {name=l21 sig_type=std_logic lab=RWLEN}
 T {same cell as the WLEN end} 140 -260 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 500 -350 0 0 {name=xwlen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 460 -350 0 0 {name=l22 sig_type=std_logic lab=WLEN}
-C {devices/lab_pin.sym} 540 -350 0 0 {name=l23 sig_type=std_logic lab=WLEN_B}
-T {drives 17 row gates and wire} 440 -260 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_4.sym} 800 -350 0 0 {name=xrwlen VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 760 -350 0 0 {name=l24 sig_type=std_logic lab=RWLEN}
-C {devices/lab_pin.sym} 840 -350 0 0 {name=l25 sig_type=std_logic lab=RWLEN_B}
-T {same cell and load as WLEN_B} 740 -260 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand3_1.sym} 1100 -350 0 0 {name=xactive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1040 -390 0 0 {name=l26 sig_type=std_logic lab=WLEN_B}
-C {devices/lab_pin.sym} 1040 -350 0 0 {name=l27 sig_type=std_logic lab=RWLEN_B}
-C {devices/lab_pin.sym} 1040 -310 0 0 {name=l27b sig_type=std_logic lab=SAE_B}
-C {devices/lab_pin.sym} 1160 -350 0 0 {name=l28 sig_type=std_logic lab=BUSY}
-T {SAE_B holds precharge off until the amplifiers reset} 1040 -260 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor3_1.sym} 1100 -350 0 0 {name=xactive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1040 -390 0 0 {name=l26 sig_type=std_logic lab=WLEN}
+C {devices/lab_pin.sym} 1040 -350 0 0 {name=l27 sig_type=std_logic lab=RWLEN}
+C {devices/lab_pin.sym} 1040 -310 0 0 {name=l27b sig_type=std_logic lab=SAE}
+C {devices/lab_pin.sym} 1160 -350 0 0 {name=l28 sig_type=std_logic lab=BUSY_B}
+T {SAE holds precharge off until the amplifiers reset} 1040 -260 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 1400 -350 0 0 {name=xhold VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1360 -350 0 0 {name=l29 sig_type=std_logic lab=BUSY}
-C {devices/lab_pin.sym} 1440 -350 0 0 {name=l30 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 1360 -350 0 0 {name=l29 sig_type=std_logic lab=BUSY_B}
+C {devices/lab_pin.sym} 1440 -350 0 0 {name=l30 sig_type=std_logic lab=HOLD_B}
 T {covers the far wordline fall at ss} 1340 -260 0 0 0.2 0.2 {}
-C {sky130_stdcells/a21oi_2.sym} 1700 -350 0 0 {name=xpch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/a21boi_2.sym} 1700 -350 0 0 {name=xpch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1620 -390 0 0 {name=l31 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1620 -350 0 0 {name=l32 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1620 -310 0 0 {name=l33 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 1620 -310 0 0 {name=l33 sig_type=std_logic lab=HOLD_B}
 C {devices/lab_pin.sym} 1780 -350 0 0 {name=l34 sig_type=std_logic lab=PCH_N}
 T {rises at once, falls after the hold} 1640 -260 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_6.sym} 200 -100 0 0 {name=xpchbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }

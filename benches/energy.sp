@@ -1,0 +1,40 @@
+Nitrow read energy by block
+
+* The access bench's cycles on a copy of the macro netlist in which each
+* block draws from its own supply (build/energy/nitrow_split.spice, written
+* by python/nitrow/energy.py). The post script integrates each supply over
+* the read of the fourth cycle.
+
+.param corner_index=0
+
+.include trim/codes.spice
+.include build/stimulus/access.spice
+.include build/energy/nitrow_split.spice
+
+* trim pins
+vtrim0 trim0_drive 0 {vdd*trim_bit0}
+vtrim1 trim1_drive 0 {vdd*trim_bit1}
+vtrim2 trim2_drive 0 {vdd*trim_bit2}
+rtrim0 trim0_drive TRIM0 500
+rtrim1 trim1_drive TRIM1 500
+rtrim2 trim2_drive TRIM2 500
+
+* output loads
+cq0 Q0 0 10f
+cq1 Q1 0 10f
+cq2 Q2 0 10f
+cq3 Q3 0 10f
+cq4 Q4 0 10f
+cq5 Q5 0 10f
+cq6 Q6 0 10f
+cq7 Q7 0 10f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vrest) i(varray) i(vbitline_precharge) i(vcolumn_mux) i(vdetector) i(vq_outputs) i(vreplica_cells) i(vreplica_precharge) i(vreplica_wordline) i(vrow_decoder) i(vsae_driver) i(vsense_amplifiers) i(vtiming_other) i(vtiming_pch) i(vtiming_rpch) i(vtiming_wlen) i(vtrim_units) i(vwrite_drivers)
+run
+wrdata energy.txt v(vdd) i(vrest) i(varray) i(vbitline_precharge) i(vcolumn_mux) i(vdetector) i(vq_outputs) i(vreplica_cells) i(vreplica_precharge) i(vreplica_wordline) i(vrow_decoder) i(vsae_driver) i(vsense_amplifiers) i(vtiming_other) i(vtiming_pch) i(vtiming_rpch) i(vtiming_wlen) i(vtrim_units) i(vwrite_drivers)
+.endc
+.end

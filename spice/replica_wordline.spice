@@ -1,0 +1,19 @@
+* Replica wordline
+
+.subckt replica_wordline RWLEN DET RWL VDD VSS
+
+* Enable gate, a predecoder copy with both address inputs high
+xpre VDD VDD RP0_B RP1_B RP2_B RP_B VDD VSS RWLEN predecoder
+
+* Load RP_B like a predecoded line, four row gates and the same wire
+xgate RP_B DET YR VDD VSS row_gate
+xdummy0 RP_B VDD YD0 VDD VSS row_gate
+xdummy1 RP_B VDD YD1 VDD VSS row_gate
+xdummy2 RP_B VDD YD2 VDD VSS row_gate
+cwire_rp RP_B VSS 5.2f
+
+* Driver and one row of access gates
+xdriver YR RWL VDD VSS wordline_driver
+xload RWL VSS wordline_load
+
+.ends replica_wordline
