@@ -99,3 +99,64 @@ from 1.81 V to 1.32 V until precharge. The charge returns when SAE falls, and
 a run without SAE drew the same precharge energy within 1 %, so the droop is
 kept. The input pair of 2 um2 each that the offset needs is the cause, and
 the only other cure, an isolation switch in the mux, would change its ports.
+
+Read energy above the front end's budget
+----------------------------------------
+
+The first circuit read at 4.83 pJ at tt (schematic, code 1), and the input
+latches still to come add about 0.25 pJ, so the core must read at 4.25 pJ or
+less with the drawn column. The split by block (``make energy``) showed that
+every low bitline and RBLM reach ground in each read, so the bitline
+precharge (1.00 pJ) and the replica precharge (0.54 pJ) pay for a full
+swing, and that WLEN_B and RWLEN_B with their sixteen row gates each cost
+0.30 pJ. Three attempts were made.
+
+1. WLEN gates the four low predecoded lines (NAND3 predecoders, NOR2 row
+   gates), and RWL takes the same path through a predecoder copy from its own
+   enable RWLEN. A 2 um NMOS on RWL, driven by DET, ended RWL two stages
+   sooner. Split at tt, schematic column: 4.76 pJ. The enable lines fell from
+   0.30 pJ to 0.12 pJ, but the selected predecoded line and its replica copy
+   added 0.15 pJ. The NMOS lifted the lowest RBLM from 0.05 V to 0.21 V and
+   saved 0.05 pJ of replica precharge, and lost the same in its fight with
+   the driver's PMOS (4.74 pJ without it), so it was removed.
+2. A low-threshold detector PMOS (pfet_01v8_lvt, 7/0.35) tripped at 0.74 V
+   instead of 0.38 V. The smaller swing shortened the trim steps to 37 to
+   49 ps (trim bench, tt), under the 60 ps of the specification. Units of 5 um
+   instead of 3.6 um gave 48 to 80 ps, still short at the first step, and
+   their larger code-1 load took back most of the saving. It was not kept,
+   and no energy run was made.
+3. The array's wire estimates take the drawn cell's pitch (4.35 um by
+   1.46 um, so a bitline carries 3.5 fF of wire instead of 6 fF), and the
+   fixed replica loads are gone, because the extracted column alone is now
+   heavier than the reference needs. Split at tt, schematic column:
+   4.51 pJ. The access bench with the extracted column gives 4.84 pJ, since
+   the drawn column adds about 45 fF of wiring to RBLM.
+
+The best figure is 4.84 pJ at tt with the extracted column, under the
+specification's 5 pJ and 0.59 pJ over the 4.25 pJ target. The rest is set by
+the full bitline swing, which the replica timing makes unavoidable here: the
+lines develop at about 6 mV/ps and the replica discharge must last at least
+150 ps at code 1, so every low bitline is near ground before SAE. The miss
+is listed in ``signoff/pending``.
+
+Extracted column: dummy cells without names
+-------------------------------------------
+
+The trim and sense benches set the replica column's twelve dummy cells to
+alternating states with ``.ic`` on their inner nodes. In the extracted column
+those nodes have no schematic names, because netgen cannot tell one dummy
+from another, so ngspice stopped on the ``.ic`` lines. The dummies now start
+from the operating point, where some may sit near their metastable point.
+Their word lines are at VSS, so they only load the lines through off access
+devices. No run compared the two starts on the same column.
+
+Layout script traps
+-------------------
+
+Magic found the kit's SRAM macro cell named ``replica_column`` on its search
+path and wrote that cell instead of the drawn one, so the script searches
+only its own folder. Under ``snap internal`` Magic read the cells'
+``FIXED_BBOX`` in 5 nm units, half the lambda that the cells were written
+in, and the stacked rows overlapped. A cell read back from an earlier run
+kept its old paint, so the first bank without fixed loads still had them and
+shorted RBLM to VSS. The script now deletes its old cells before it draws.

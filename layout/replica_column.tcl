@@ -19,7 +19,8 @@ proc um {value} {
     return [format %.3fum $value]
 }
 
-proc paint_rect {layer x1 y1 x2 y2} {
+# Paint one rectangle in microns
+proc rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
@@ -27,10 +28,10 @@ proc paint_rect {layer x1 y1 x2 y2} {
 # Paint a rectangle, or its image turned 180 degrees about the cell centre
 proc paint_turned {turned width height layer x1 y1 x2 y2} {
     if {$turned} {
-        paint_rect $layer [expr {$width - $x2}] [expr {$height - $y2}] \
+        rect $layer [expr {$width - $x2}] [expr {$height - $y2}] \
             [expr {$width - $x1}] [expr {$height - $y1}]
     } else {
-        paint_rect $layer $x1 $y1 $x2 $y2
+        rect $layer $x1 $y1 $x2 $y2
     }
 }
 
@@ -175,11 +176,11 @@ proc draw_storage_cell {name replica} {
     draw_storage_half $geometry 1 $replica
 
     # Paint shared well, wordline, supply strap and ground rail
-    paint_rect nwell $well -0.305 [expr {$width - $well}] [expr {$height + 0.305}]
-    paint_rect m1 0 [expr {$wl_y - 0.115}] $width [expr {$wl_y + 0.115}]
+    rect nwell $well -0.305 [expr {$width - $well}] [expr {$height + 0.305}]
+    rect m1 0 [expr {$wl_y - 0.115}] $width [expr {$wl_y + 0.115}]
     set xc [expr {$width / 2}]
-    paint_rect m2 [expr {$xc - 0.13}] -0.16 [expr {$xc + 0.13}] [expr {$height + 0.16}]
-    paint_rect m3 0 [expr {$wl_y - 0.165}] $width [expr {$wl_y + 0.165}]
+    rect m2 [expr {$xc - 0.13}] -0.16 [expr {$xc + 0.13}] [expr {$height + 0.16}]
+    rect m3 0 [expr {$wl_y - 0.165}] $width [expr {$wl_y + 0.165}]
 
     # Label ports
     if {$replica} {
@@ -239,33 +240,33 @@ proc draw_replica_precharge {} {
     set last [expr {$first + $fingers * $pitch}]
 
     # Paint well, tap row and diffusion
-    paint_rect nwell 0 0 $W $height
-    paint_rect nsd [expr {$first - $h - 0.12}] $tap_bottom [expr {$last + $h + 0.12}] $tap_top
-    paint_rect nsc [expr {$first - $h}] [expr {$tap_bottom + 0.04}] [expr {$last + $h}] [expr {$tap_top - 0.04}]
-    paint_rect li [expr {$first - $h - 0.08}] [expr {$tap_bottom + 0.04}] [expr {$last + $h + 0.08}] [expr {$tap_top - 0.04}]
-    paint_rect pdiff $diff_left $diff_bottom [expr {$W - $diff_left}] $diff_top
+    rect nwell 0 0 $W $height
+    rect nsd [expr {$first - $h - 0.12}] $tap_bottom [expr {$last + $h + 0.12}] $tap_top
+    rect nsc [expr {$first - $h}] [expr {$tap_bottom + 0.04}] [expr {$last + $h}] [expr {$tap_top - 0.04}]
+    rect li [expr {$first - $h - 0.08}] [expr {$tap_bottom + 0.04}] [expr {$last + $h + 0.08}] [expr {$tap_top - 0.04}]
+    rect pdiff $diff_left $diff_bottom [expr {$W - $diff_left}] $diff_top
 
     # Paint gate fingers and the contacted gate bar
     set bar_top [expr {$pc_bottom + 2 * $h + 0.05}]
     for {set k 0} {$k < $fingers} {incr k} {
         set xg [expr {$first + ($k + 0.5) * $pitch}]
-        paint_rect poly [expr {$xg - $l / 2}] [expr {$diff_bottom - 0.13}] [expr {$xg + $l / 2}] $bar_top
+        rect poly [expr {$xg - $l / 2}] [expr {$diff_bottom - 0.13}] [expr {$xg + $l / 2}] $bar_top
     }
     set gate_left [expr {$first + 0.5 * $pitch - $h - 0.08}]
     set gate_right [expr {$last - 0.5 * $pitch + $h + 0.08}]
-    paint_rect poly $gate_left [expr {$pc_bottom - 0.05}] $gate_right $bar_top
-    paint_rect pc [expr {$gate_left + 0.08}] $pc_bottom [expr {$gate_right - 0.08}] [expr {$pc_bottom + 2 * $h}]
-    paint_rect li $gate_left $pc_bottom $gate_right [expr {$pc_bottom + 2 * $h}]
-    paint_rect mcon [expr {$gate_left + 0.08}] $pc_bottom [expr {$gate_right - 0.08}] [expr {$pc_bottom + 2 * $h}]
+    rect poly $gate_left [expr {$pc_bottom - 0.05}] $gate_right $bar_top
+    rect pc [expr {$gate_left + 0.08}] $pc_bottom [expr {$gate_right - 0.08}] [expr {$pc_bottom + 2 * $h}]
+    rect li $gate_left $pc_bottom $gate_right [expr {$pc_bottom + 2 * $h}]
+    rect mcon [expr {$gate_left + 0.08}] $pc_bottom [expr {$gate_right - 0.08}] [expr {$pc_bottom + 2 * $h}]
     set rail_bottom [expr {$pc_bottom + $h - 0.115}]
-    paint_rect m1 [expr {$gate_left - 0.02}] $rail_bottom [expr {$gate_right + 0.02}] [expr {$rail_bottom + 0.23}]
+    rect m1 [expr {$gate_left - 0.02}] $rail_bottom [expr {$gate_right + 0.02}] [expr {$rail_bottom + 0.23}]
 
     # Paint contact columns and run the sources down to the tap row
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {$first + $k * $pitch}]
-        paint_rect pdc [expr {$x - $h}] [expr {$diff_bottom + 0.04}] [expr {$x + $h}] [expr {$diff_top - 0.04}]
+        rect pdc [expr {$x - $h}] [expr {$diff_bottom + 0.04}] [expr {$x + $h}] [expr {$diff_top - 0.04}]
         set bottom [expr {$k % 2 ? $diff_bottom - 0.04 : $tap_bottom + 0.04}]
-        paint_rect li [expr {$x - $h}] $bottom [expr {$x + $h}] [expr {$diff_top + 0.04}]
+        rect li [expr {$x - $h}] $bottom [expr {$x + $h}] [expr {$diff_top + 0.04}]
     }
 
     # Join the drains of each side to its line on metal 2
@@ -282,12 +283,12 @@ proc draw_replica_precharge {} {
                 if {$side} {
                     set x [expr {$W - $x}]
                 }
-                paint_rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+                rect mcon [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
                 set lo [expr {min($lo, $x - $h - 0.06)}]
                 set hi [expr {max($hi, $x + $h + 0.06)}]
             }
-            paint_rect m1 $lo [expr {$y - 0.13}] $hi [expr {$y + 0.13}]
-            paint_rect via1 [expr {$xs - 0.13}] [expr {$y - 0.13}] [expr {$xs + 0.13}] [expr {$y + 0.13}]
+            rect m1 $lo [expr {$y - 0.13}] $hi [expr {$y + 0.13}]
+            rect via1 [expr {$xs - 0.13}] [expr {$y - 0.13}] [expr {$xs + 0.13}] [expr {$y + 0.13}]
         }
     }
 
@@ -298,14 +299,14 @@ proc draw_replica_precharge {} {
         } else {
             set y [expr {$diff_bottom + $s * $span / $straps}]
         }
-        paint_rect mcon [expr {$xc - $h}] [expr {$y - $h}] [expr {$xc + $h}] [expr {$y + $h}]
-        paint_rect m1 [expr {$xc - 0.16}] [expr {$y - 0.13}] [expr {$xc + 0.16}] [expr {$y + 0.13}]
-        paint_rect via1 [expr {$xc - 0.13}] [expr {$y - 0.13}] [expr {$xc + 0.13}] [expr {$y + 0.13}]
+        rect mcon [expr {$xc - $h}] [expr {$y - $h}] [expr {$xc + $h}] [expr {$y + $h}]
+        rect m1 [expr {$xc - 0.16}] [expr {$y - 0.13}] [expr {$xc + 0.16}] [expr {$y + 0.13}]
+        rect via1 [expr {$xc - 0.13}] [expr {$y - 0.13}] [expr {$xc + 0.13}] [expr {$y + 0.13}]
     }
 
     # Run both lines and the supply strap through the cell on metal 2
     foreach x [list $xn [expr {$W - $xn}] $xc] {
-        paint_rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $height
+        rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $height
     }
 
     # Label ports
@@ -348,10 +349,10 @@ proc draw_replica_stack {} {
         # Tie a dummy wordline to the ground strap
         set yw [expr {$y + $wl_y}]
         if {$row ni $replica_rows} {
-            paint_rect m1 [expr {$xt - 0.16}] [expr {$yw - 0.13}] [expr {$xt + 0.16}] [expr {$yw + 0.13}]
-            paint_rect via1 [expr {$xt - 0.13}] [expr {$yw - 0.13}] [expr {$xt + 0.13}] [expr {$yw + 0.13}]
+            rect m1 [expr {$xt - 0.16}] [expr {$yw - 0.13}] [expr {$xt + 0.16}] [expr {$yw + 0.13}]
+            rect via1 [expr {$xt - 0.13}] [expr {$yw - 0.13}] [expr {$xt + 0.13}] [expr {$yw + 0.13}]
         } else {
-            paint_rect m1 -0.4 [expr {$yw - 0.115}] 0.2 [expr {$yw + 0.115}]
+            rect m1 -0.4 [expr {$yw - 0.115}] 0.2 [expr {$yw + 0.115}]
         }
     }
 
@@ -360,7 +361,7 @@ proc draw_replica_stack {} {
     set last_row [lindex [lsort -integer $replica_rows] end]
     set rwl_bottom [expr {$first_row * $H + $wl_y - 0.115}]
     set rwl_top [expr {$last_row * $H + $wl_y + 0.115}]
-    paint_rect m1 -0.4 $rwl_bottom -0.14 $rwl_top
+    rect m1 -0.4 $rwl_bottom -0.14 $rwl_top
 
     # Place the precharge clear of the top row's diffusion
     set top [expr {$stack_rows * $H}]
@@ -370,23 +371,23 @@ proc draw_replica_stack {} {
     set y1 [expr {$y0 + [dict get $precharge height]}]
 
     # Bridge the well and metal 2 lines across the gap
-    paint_rect nwell $well $top [expr {$W - $well}] [expr {$y0 + 0.1}]
+    rect nwell $well $top [expr {$W - $well}] [expr {$y0 + 0.1}]
     foreach x [list $xn [expr {$W - $xn}] $xc] {
-        paint_rect m2 [expr {$x - 0.13}] $top [expr {$x + 0.13}] [expr {$y0 + 0.1}]
+        rect m2 [expr {$x - 0.13}] $top [expr {$x + 0.13}] [expr {$y0 + 0.1}]
     }
 
     # Carry the ground straps up to the top edge
     foreach x [list $xt [expr {$W - $xt}]] {
-        paint_rect m2 [expr {$x - 0.14}] $top [expr {$x + 0.14}] $y1
+        rect m2 [expr {$x - 0.14}] $top [expr {$x + 0.14}] $y1
     }
 
     # Paint metal under the top cell's labels
     foreach x [list $xn [expr {$W - $xn}] $xc] {
-        paint_rect m2 [expr {$x - 0.13}] -0.16 [expr {$x + 0.13}] 0.2
+        rect m2 [expr {$x - 0.13}] -0.16 [expr {$x + 0.13}] 0.2
     }
-    paint_rect m2 [expr {$xt - 0.14}] -0.16 [expr {$xt + 0.14}] 0.2
+    rect m2 [expr {$xt - 0.14}] -0.16 [expr {$xt + 0.14}] 0.2
     set rail [expr {$y0 + [dict get $precharge pc_bottom] + 0.085 - 0.115}]
-    paint_rect m1 [expr {$xc - 0.3}] $rail [expr {$xc + 0.3}] [expr {$rail + 0.23}]
+    rect m1 [expr {$xc - 0.3}] $rail [expr {$xc + 0.3}] [expr {$rail + 0.23}]
 
     # Label ports at the foot, the top and the left side
     label_port RBL metal2 [expr {$xn - 0.13}] -0.16 [expr {$xn + 0.13}] 0 1
@@ -428,11 +429,6 @@ set sae_out_n_width 3.0        ;# SAE inverter NMOS total
 set sae_out_p_width 20.0       ;# SAE inverter PMOS total
 set sae_out_fingers 5          ;# SAE inverter fingers
 
-# Paint one rectangle in microns
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
 
 # Paint one rectangle, mirrored about a vertical axis when asked
 proc mirror_rect {mirror width layer x1 y1 x2 y2} {
@@ -648,7 +644,7 @@ proc mirror_port {mirror width name layer x1 y1 x2 y2} {
     port_rect $name $layer $x1 $y1 $x2 $y2
 }
 
-# Draw a trim bank of seven units and the fixed load
+# Draw a trim bank of seven units
 proc draw_trim_bank {mirror} {
     set frame [trim_cap_frame]
     dict with frame {}
