@@ -11,11 +11,13 @@ SPLIT := build/energy/nitrow_split.spice
 SPICE := spice/array.spice spice/replica_wordline.spice spice/row_decoder.spice spice/column_periphery.spice spice/replica_column.spice spice/nitrow.spice
 MEASURE := $(wildcard python/nitrow/*.py)
 CONFIGS := $(wildcard signoff/*.toml)
+CROSSING_BENCHES ?= offset trim sense access
+CROSSING_JOBS ?= 4
 
 COLUMN_CELLS := bitcell replica_cell replica_precharge trim_cap sae_driver
 COLUMN_LEAVES := $(addprefix build/xschem/,$(addsuffix .spice,$(COLUMN_CELLS)))
 
-.PHONY: all xschem stimulus layout sim energy check test signoff clean
+.PHONY: all xschem stimulus layout sim energy crossings check test signoff clean
 
 all: xschem stimulus layout $(SPLIT)
 
@@ -33,6 +35,16 @@ sim: all
 # Split the read energy by block at the typical corner
 energy: all
 	signoff sim signoff/nitrow.toml energy --corner tt --samples 0 -j 1
+
+# Run each block's shortest bench once at every crossing corner
+# The figures are printed even when a row misses, then the verdict is passed on.
+crossings: all
+	@echo "== crossing runs of $(CROSSING_BENCHES), $(CROSSING_JOBS) at a time"
+	@status=0; \
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(CROSSING_JOBS) --out build/crossings || status=$$?; \
+	echo "== figures at each crossing (build/crossings/spec/values.csv)"; \
+	cat build/crossings/spec/values.csv; \
+	exit $$status
 
 # Run the measurement tests and sign off every configuration
 check: all test signoff

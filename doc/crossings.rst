@@ -1,0 +1,377 @@
+Crossing runs
+=============
+
+Sign-off runs the macro at five corners of process, supply, temperature and
+passives. The ss corner pairs slow transistors with 1.62 V, -40 C and high R
+and C, and the ff corner pairs fast transistors with 1.98 V, 105 C and low R
+and C. The sf corner runs at 1.62 V and -40 C with low R and C, and the fs
+corner at 1.98 V and 105 C with high R and C. A crossing puts together
+extremes that no sign-off corner pairs, such as fast transistors at the
+lowest supply or slow transistors with the lightest passives. Before the
+corners count as closed, the shortest bench of each block is run once at
+every crossing, without mismatch and at the production trim code. CI does not
+run these corners.
+
+The only kit passives in the macro are the MIM capacitors (cap_mim_m3_1) of
+the replica lines, which form the trim units and the fixed loads. The R and C
+corner moves them by about 11 % per unit area each way. Wire loads, both the
+estimated capacitors and the Magic extraction of the replica column, are
+plain capacitors and do not follow the corner. The macro has no kit
+resistor, so the R corner has no effect on it.
+
+Running the crossings
+---------------------
+
+You run every crossing with:
+
+.. code-block:: sh
+
+   make crossings
+
+The target builds what the benches need and calls ``signoff sim`` on
+``crossings/crossings.toml`` for the offset, trim, sense and access benches,
+with no mismatch samples and at most four ngspice runs of one thread at a
+time. Set ``CROSSING_JOBS=1`` to run them one at a time, or
+``CROSSING_BENCHES`` to run fewer benches. The figures of every row at every
+crossing are printed at the end and kept in
+``build/crossings/spec/values.csv``. The ``table.md`` beside it holds the
+worst value of each row, and each run's deck and log are in
+``build/crossings/spec/BENCH/CORNER``. The target prints the figures and then
+fails if a row that applies at the crossings is missed.
+
+To run one bench at one crossing, use:
+
+.. code-block:: sh
+
+   signoff sim crossings/crossings.toml trim --corner fast_high_rc --samples 0 -j 1
+
+The configuration copies the library, the drawn replica column and the
+benches of ``signoff/nitrow.toml``. It cannot include the locked limits, so it
+holds its own corners and rows. The bitline split must hold at every corner,
+and the trim must be monotonic wherever the trim procedure steps through the
+codes. Read access and the RBLM restore are held at ss because they are
+slowest there. These four rows gate at every crossing, and the cycle time
+stays a stretch row. A limit that is held only at the typical corner is kept
+as a stretch row, which is printed against that limit and gates nothing. A
+figure that no limit covers in a single run without mismatch is recorded with
+no limit.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 8 8 8 42
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - R and C
+     - Trim code of
+     - Why it is run
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+     - ss
+     - Slowest transistors at the low ends of supply and temperature. It is
+       the sign-off ss corner itself, and it is kept as the reference from
+       which slow_low_rc differs in the passives alone.
+   * - fast_hot_low_supply
+     - ff
+     - 1.62 V
+     - 105 C
+     - low
+     - ff
+     - Fast transistors at the hot end with the lowest supply. Sign-off runs
+       ff only at 1.98 V, so here the highest cell leakage meets the least
+       gate drive.
+   * - slow_low_rc
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+     - ss
+     - Slow transistors with the lightest MIM loads. The replica lines are
+       lightest while the cells, bitlines and amplifiers are slowest, so SAE
+       comes earliest against the read path.
+   * - fast_high_rc
+     - ff
+     - 1.98 V
+     - 105 C
+     - high
+     - ff
+     - Fast transistors with the heaviest MIM loads. The replica lines and
+       their restore are slowest against fast cells and logic.
+
+The two passive crossings keep the supply and temperature of the sign-off
+corner with the same transistors, so each differs from a sign-off corner in
+the passives alone. In the same way fast_hot_low_supply differs from ff in
+the supply alone. Each crossing reads the trim code of the sign-off corner
+with the same process (``corner_index`` 1 for ss and 2 for ff). The trim
+table still holds the provisional code 1 at every corner, so every run here
+is at code 1, except the trim bench, which steps through all eight codes.
+
+Results
+-------
+
+The figures below come from one run of ``make crossings`` on 2026-12-23.
+Every run uses the schematic netlists of the leaf cells. The trim, sense and
+access benches hold the replica column as extracted by Magic (capacitance
+only), and the offset bench holds schematics only. ``signoff`` labels a
+figure from such a mixed netlist as schematic. No run has mismatch.
+
+Sense amplifier
+~~~~~~~~~~~~~~~
+
+The offset bench gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 11 14 12
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low_supply
+     - slow_low_rc
+     - fast_high_rc
+     - Limit
+     - Met
+   * - Input offset without mismatch (mV)
+     - 0.27
+     - -0.58
+     - 0.27
+     - -1.17
+     - none
+     - no limit
+
+The specification's offset limit is a sigma over 50 mismatch samples, so it
+does not apply to one run without mismatch. The bisection resolves 31 uV, and
+its repeated search gave the same offset at every crossing.
+
+Replica generator
+~~~~~~~~~~~~~~~~~
+
+The trim bench gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 11 14 12
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low_supply
+     - slow_low_rc
+     - fast_high_rc
+     - Limit
+     - Met
+   * - Smallest step between adjacent codes (ps)
+     - 134.7
+     - 63.5
+     - 109.4
+     - 56.8
+     - above 0 (monotonic)
+     - yes
+   * - Smallest step, against the typical limit (ps)
+     - 134.7
+     - 63.5
+     - 109.4
+     - 56.8
+     - at least 60, at tt
+     - no at fast_high_rc
+   * - Largest step between adjacent codes (ps)
+     - 151.6
+     - 67.7
+     - 117.4
+     - 65.5
+     - at most 150, at tt
+     - no at slow_cold
+   * - SAE delay change from the first read to the eleventh, worst code (%)
+     - 0.16
+     - 0.39
+     - 0.25
+     - 0.22
+     - at most 2, at tt
+     - yes
+   * - Replica discharge at code 1, RWL to DET (ps)
+     - 594.6
+     - 345.7
+     - 557.5
+     - 266.7
+     - at least 150, at tt
+     - yes
+   * - RBLM restore within 20 mV of VDD after a code-7 read (ps)
+     - 915.0
+     - 488.9
+     - 743.3
+     - 490.7
+     - at most 1000
+     - yes
+   * - Lowest RBLM in the first read at code 1 (V)
+     - 0.019
+     - 0.059
+     - 0.003
+     - 0.154
+     - none
+     - no limit
+
+Read path of one bit
+~~~~~~~~~~~~~~~~~~~~
+
+The sense bench, with both generators, gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 11 14 12
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low_supply
+     - slow_low_rc
+     - fast_high_rc
+     - Limit
+     - Met
+   * - SAE delay, shipped generator (ps)
+     - 808.3
+     - 493.7
+     - 765.7
+     - 375.0
+     - none
+     - no limit
+   * - SAE delay, reference generator (ps)
+     - 668.6
+     - 409.6
+     - 630.6
+     - 312.5
+     - none
+     - no limit
+   * - Reference delay against the shipped one (%)
+     - -17.3
+     - -17.0
+     - -17.6
+     - -16.7
+     - within 1, at tt
+     - no at every crossing
+   * - Bitline split at SAE (mV)
+     - 1621
+     - 1527
+     - 1609
+     - 1815
+     - at least 90
+     - yes
+
+Whole macro
+~~~~~~~~~~~
+
+The access bench gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 11 14 12
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low_supply
+     - slow_low_rc
+     - fast_high_rc
+     - Limit
+     - Met
+   * - Read access, CLK to Q (ns)
+     - 2.61
+     - 1.74
+     - 2.57
+     - 1.32
+     - at most 4.5
+     - yes
+   * - Cycle time (ns)
+     - 5.52
+     - 3.64
+     - 5.48
+     - 3.02
+     - at most 6, stretch
+     - yes
+   * - Read energy per access (pJ)
+     - 4.02
+     - 4.18
+     - 3.95
+     - 6.55
+     - at most 5, at tt
+     - no at fast_high_rc
+
+Limits missed at the crossings
+------------------------------
+
+No block stops working at any crossing. The access bench's measurement fails
+a run in which a read does not change Q as expected, a written cell does not
+flip or a line is not restored, and every crossing passed it. Every row
+that gates at the crossings is met (read access, bitline split, monotonic
+trim and RBLM restore), and so is the stretch cycle time.
+
+Four figures miss a limit that is held at the typical corner only. None of
+them fails a row of the specification, and they are listed so that the
+margins are known:
+
+* The largest trim step at slow_cold is 151.6 ps, 1.6 ps over the 150 ps held
+  at tt. Because slow_cold is the sign-off ss corner, CI computes the same
+  figure at ss without judging it.
+* The smallest trim step at fast_high_rc is 56.8 ps, under the 60 ps held at
+  tt. The trim stays monotonic at every crossing, with steps from 56.8 ps to
+  151.6 ps.
+* The reference generator's SAE delay is 16.7 % to 17.6 % shorter than the
+  shipped one at every crossing. The same bench gives -17.6 % at tt with the
+  same netlists (see below), so this is not an effect of the crossings, and
+  the project's row that holds the reference within 1 % at tt is missed at
+  tt as well.
+* The read energy at fast_high_rc is 6.55 pJ, over the 5 pJ that the
+  specification holds at tt, 1.8 V and 27 C. This crossing runs at 1.98 V and
+  105 C with the heaviest replica load.
+
+Sign-off corners for comparison
+-------------------------------
+
+The trim and sense benches were also run once on ``signoff/nitrow.toml`` at
+tt, ss and ff, with the same netlists and no mismatch. The ss runs gave every
+figure of slow_cold to the last printed digit, so the crossing configuration
+feeds the benches exactly as sign-off does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Smallest trim step (ps)
+     - 67.8
+     - 134.7
+     - 45.0
+   * - Largest trim step (ps)
+     - 78.8
+     - 151.6
+     - 51.5
+   * - SAE delay, shipped generator (ps)
+     - 498.4
+     - 808.3
+     - 357.6
+   * - Reference delay against the shipped one (%)
+     - -17.6
+     - -17.3
+     - -16.5
+   * - Bitline split at SAE (mV)
+     - 1727
+     - 1621
+     - 1783
+
+The trim steps at the crossings lie inside the span of the sign-off corners,
+which runs from 45.0 ps at ff to 151.6 ps at ss.
+
+Run time
+--------
+
+The whole ``make crossings`` took 23 CPU minutes (1379 s) and 5 minutes
+56 seconds of wall time with four runs at a time, while other jobs shared the
+machine. A trim run takes about 3 minutes, an access run about 2.5 minutes, a
+sense run about 17 s and an offset run about 5 s.
