@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
@@ -17,7 +18,7 @@ CROSSING_JOBS ?= 4
 COLUMN_CELLS := bitcell replica_cell replica_precharge trim_cap sae_driver
 COLUMN_LEAVES := $(addprefix build/xschem/,$(addsuffix .spice,$(COLUMN_CELLS)))
 
-.PHONY: all xschem stimulus layout sim energy crossings check test signoff clean
+.PHONY: all xschem stimulus layout plots sim energy crossings check test signoff clean
 
 all: xschem stimulus layout $(SPLIT)
 
@@ -74,6 +75,12 @@ build/layout/replica_column.gds: layout/replica_column.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 	@test -s $@
+
+# Plot the drawn column for the documents
+plots: doc/replica_column.png
+
+doc/replica_column.png: build/layout/replica_column.gds layout/plot_column.py
+	$(PYTHON_EXE) layout/plot_column.py $< $@
 
 # Join the column's leaves and its level into one schematic for LVS
 build/lvs/replica_column.spice: $(COLUMN_LEAVES) spice/replica_column.spice

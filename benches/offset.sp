@@ -44,8 +44,8 @@ cq q vss 10f
 * The offset is the input DL - DLB at which the decision flips, in mV at the
 * amplifier's DL and DLB pins (behind the mux). Positive means DL must sit
 * above DLB by that much before Q goes high. The decision is Q at 4 ns
-* against VDD/2, and Q high means DL won. Both ends of the +/-64 mV range
-* are checked first, then 12 halvings leave a 31 uV bracket whose middle is
+* against VDD/2, and Q high means DL won. Both ends of the +/-512 mV range
+* are checked first, then 15 halvings leave a 31 uV bracket whose middle is
 * the figure, so the resolution is 31 uV.
 *
 * Mismatch draw
@@ -61,7 +61,7 @@ set num_threads=1
 * keep the search state in its own plot, since each tran opens a new one
 setplot new
 set state = $curplot
-let span = 0.064
+let span = 0.512
 let offsets = vector(2)
 let pass = 0
 let failed = 0
@@ -91,7 +91,7 @@ while pass lt 2
   let qhigh = $decision
 
   if qlow or not qhigh
-    echo "Error: offset outside +/-64 mV, no figure printed"
+    echo "Error: offset outside +/-512 mV, no figure printed"
     let failed = 1
     break
   end
@@ -100,7 +100,7 @@ while pass lt 2
   let low = -span
   let high = span
   let count = 0
-  while count lt 12
+  while count lt 15
     let middle = (low + high)/2
     let half = middle/2
     alter vplus dc = $&half
@@ -127,7 +127,7 @@ if failed eq 0
   let offset_mv = offsets[0]
   let offset_repeat_mv = offsets[1]
   let repeat_diff_mv = offsets[1] - offsets[0]
-  let resolution_mv = 1000*2*span/2^12
+  let resolution_mv = 1000*2*span/2^15
   print offset_repeat_mv
   print repeat_diff_mv
   if abs(repeat_diff_mv) gt resolution_mv

@@ -103,7 +103,7 @@ Second set of cases
      - RWL made from WLEN alone rises on a write, so SAE fires and loads
        the write data into Q.
      - high
-     - RWL has its own enable RWLEN_B from the timing control, asserted on
+     - RWL has its own enable RWLEN from the timing control, asserted on
        reads only and ended by SAE.
      - Macro bench, where any change of Q across a write cycle counts as a
        bit error. Rows function_typical and pattern_errors in ``signoff run``, schematic: 0 bit errors for both patterns at every corner. RWL is now also ended by the detector output.
@@ -121,4 +121,71 @@ Second set of cases
      - high
      - A configuration of kind analog for the drawn column, with DRC and
        LVS, and the trim bench on its extracted netlist.
-     - Not built yet, listed in ``signoff/pending``.
+     - ``signoff run signoff/replica_column.toml``: DRC (KLayout and Magic)
+       clean, LVS match, and the trim bench on the extracted column gives
+       steps of 67.9 ps to 79.3 ps at tt. The planted fault
+       ``tests/faults/open_trim_unit.patch`` leaves one RBLB trim unit off
+       its switch, and the column's LVS fails on it (faults check of the
+       same run).
+
+Review of the drawn column, trim procedure, model and front end
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - N1
+     - The input latches add about 0.25 pJ to a read that already costs
+       4.83 pJ, and the extracted column adds tens of fF, so the macro
+       passes 5 pJ at tt.
+     - high
+     - An energy split by block first, then a core at 4.25 pJ or less with
+       the extracted column, and data latches that open only on writes.
+     - ``make energy`` splits the read by block (README). Three attempts
+       are recorded in ``doc/failures.rst``. Access bench at tt with the
+       extracted column: RESULT_ENERGY. The 4.25 pJ target is missed and
+       listed in ``signoff/pending``. The front end is not built yet.
+   * - N2
+     - A circuit fault planted inside the drawn column changes only its LVS
+       reference once the column is extracted, so it moves no simulated
+       figure.
+     - high
+     - Circuit faults go into blocks that stay schematic. The reversed
+       TRIM bus on the column's instance comes with the model.
+     - ``tests/faults/minimum_input_pair.patch`` draws the sense
+       amplifier's input pair at minimum size, and ``sa_offset_sigma``
+       fails on it (faults check of ``signoff run
+       signoff/nitrow.toml``). The reversed TRIM bus is not built yet: it
+       needs the model, and ``signoff/pending`` lists it.
+   * - N3
+     - Latches opened by PCH_B settle the front end's outputs 0.3 ns before
+       CLK rises at ss, against the 1 ns needed.
+     - high
+     - The latches open on a timing-control output that marks every
+       wordline and WDEN low.
+     - Not built yet: the front end and its flow are listed in
+       ``signoff/pending``.
+   * - N4
+     - The latches close one enable delay after CLK rises, so an input
+       that changes just after the edge can pass, and no hold time is
+       published.
+     - high
+     - A hold time from transistor runs at ss and ff, constrained in the
+       flow, with the routed front end and its hold buffers in the macro.
+     - Not built yet: listed in ``signoff/pending`` with the front end.
+   * - N5
+     - A first pass at code 7 plus one guard step wraps to code 0, and two
+       160-cycle marches in one run pass the 30-minute limit.
+     - medium
+     - A first pass at code 7 fails the procedure, the table refuses codes
+       outside 0 to 7, and each code is one ``signoff sim`` whose record is
+       written as it ends.
+     - ``make trim`` record in ``trim/codes.spice`` and the README.
+       ``tests/test_trim.py`` covers a first pass at 7, codes 8 and -1 and a
+       garbled table. RESULT_TRIM

@@ -1,0 +1,52 @@
+Design notes
+============
+
+Line levels above VDD during an access
+--------------------------------------
+
+The bitlines and the replica lines float a little above VDD during the high
+phase of CLK. When PCH_B rises at the start of an access, the gate-to-drain
+overlap of the precharge and equalizer PMOS couples every bitline up, and the
+replica lines follow RPCH_B in the same way. The replica lines get a second
+lift when RWL rises, through the overlap of the four replica cells' access
+devices on each line. Nothing pulls a line back to VDD until the next
+precharge, so an undischarged bitline stays at the raised level for the rest
+of the high phase.
+
+The figures below come from the access bench (schematic macro with the
+extracted replica column, code 1, no mismatch), read from its waveform table
+around each of the four reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Level
+     - tt, 1.8 V, 27 C
+     - ff, 1.98 V, 105 C
+   * - Bitline after PCH_B rises
+     - 1.881 V (+81 mV)
+     - 2.088 V (+108 mV)
+   * - RBLM just before it discharges
+     - 1.857 V (+57 mV)
+     - 2.028 V (+48 mV)
+
+Both lines of a bitline pair rise together (1.881 V on BL0 and BLB0 at tt),
+so the differential signal that the sense amplifier resolves is unchanged.
+RBLM starts about 57 mV higher in every read, which lengthens the replica
+discharge by a few percent. The lift is the same from read to read, so the
+trim absorbs it as a fixed part of the SAE delay: the trim bench finds the
+first and the eleventh read within 0.23 % at every code (extracted column,
+tt), and the recovery bench holds back-to-back reads at 6 ns within the 2 %
+of its row. The lift therefore does not matter for tracking.
+
+For the junctions, the lift forward-biases the drain-to-well junction of each
+precharge PMOS by at most 108 mV (ff). A silicon junction at that bias
+conducts orders of magnitude less than one cell's read current, so the
+lines do not leak into the well. The NMOS drains see at most 2.09 V of
+reverse bias to the substrate. That level is 0.11 V above the specification's
+upper supply of 1.98 V and is reached across the 1.8 V devices that connect
+to a bitline (access, precharge, mux). The kit's voltage ratings for
+transient levels above the supply range were not looked up for this note, so
+the datasheet states the 2.09 V as measured and makes no claim against a
+device rating.
