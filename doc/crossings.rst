@@ -117,11 +117,12 @@ is at code 1, except the trim bench, which steps through all eight codes.
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on 2026-12-23.
-Every run uses the schematic netlists of the leaf cells. The trim, sense and
-access benches hold the replica column as extracted by Magic (capacitance
-only), and the offset bench holds schematics only. ``signoff`` labels a
-figure from such a mixed netlist as schematic. No run has mismatch.
+The figures below come from one run of ``make crossings`` on 2026-12-23, at
+the production trim code 1 of every corner. Every run uses the schematic
+netlists of the leaf cells. The trim, sense and access benches hold the
+replica column as extracted by Magic (capacitance only), and the offset bench
+holds schematics only. ``signoff`` labels a figure from such a mixed netlist
+as schematic. No run has mismatch.
 
 Sense amplifier
 ~~~~~~~~~~~~~~~
@@ -168,54 +169,50 @@ The trim bench gives:
      - Limit
      - Met
    * - Smallest step between adjacent codes (ps)
-     - 134.7
-     - 63.5
-     - 109.4
-     - 56.8
+     - 137.1
+     - 63.7
+     - 110.5
+     - 55.6
      - above 0 (monotonic)
      - yes
-   * - Smallest step, against the typical limit (ps)
-     - 134.7
-     - 63.5
-     - 109.4
-     - 56.8
-     - at least 60, at tt
-     - no at fast_high_rc
    * - Largest step between adjacent codes (ps)
-     - 151.6
-     - 67.7
-     - 117.4
-     - 65.5
+     - 154.2
+     - 69.6
+     - 118.4
+     - 66.1
      - at most 150, at tt
      - no at slow_cold
    * - SAE delay change from the first read to the eleventh, worst code (%)
-     - 0.16
+     - 0.22
      - 0.39
-     - 0.25
+     - 0.23
      - 0.22
      - at most 2, at tt
      - yes
    * - Replica discharge at code 1, RWL to DET (ps)
-     - 594.6
-     - 345.7
-     - 557.5
-     - 266.7
+     - 537.5
+     - 320.4
+     - 517.9
+     - 239.4
      - at least 150, at tt
      - yes
    * - RBLM restore within 20 mV of VDD after a code-7 read (ps)
-     - 915.0
-     - 488.9
-     - 743.3
-     - 490.7
+     - 895.4
+     - 479.8
+     - 728.7
+     - 480.2
      - at most 1000
      - yes
    * - Lowest RBLM in the first read at code 1 (V)
-     - 0.019
-     - 0.059
-     - 0.003
-     - 0.154
+     - 0.010
+     - 0.043
+     - -0.003
+     - 0.120
      - none
      - no limit
+
+The smallest step is also held against the 60 ps that the specification sets
+at tt, and it misses that at fast_high_rc.
 
 Read path of one bit
 ~~~~~~~~~~~~~~~~~~~~
@@ -234,31 +231,31 @@ The sense bench, with both generators, gives:
      - Limit
      - Met
    * - SAE delay, shipped generator (ps)
-     - 808.3
-     - 493.7
-     - 765.7
-     - 375.0
+     - 751.5
+     - 468.0
+     - 726.3
+     - 347.9
      - none
      - no limit
    * - SAE delay, reference generator (ps)
-     - 668.6
-     - 409.6
-     - 630.6
-     - 312.5
+     - 769.7
+     - 458.4
+     - 706.8
+     - 359.4
      - none
      - no limit
    * - Reference delay against the shipped one (%)
-     - -17.3
-     - -17.0
-     - -17.6
-     - -16.7
+     - 2.4
+     - -2.1
+     - -2.7
+     - 3.3
      - within 1, at tt
      - no at every crossing
    * - Bitline split at SAE (mV)
-     - 1621
-     - 1527
-     - 1609
-     - 1815
+     - 1624
+     - 1543
+     - 1617
+     - 1826
      - at least 90
      - yes
 
@@ -279,24 +276,24 @@ The access bench gives:
      - Limit
      - Met
    * - Read access, CLK to Q (ns)
-     - 2.61
-     - 1.74
-     - 2.57
-     - 1.32
+     - 2.55
+     - 1.71
+     - 2.52
+     - 1.28
      - at most 4.5
      - yes
    * - Cycle time (ns)
-     - 5.52
-     - 3.64
-     - 5.48
-     - 3.02
+     - 5.44
+     - 3.59
+     - 5.41
+     - 2.98
      - at most 6, stretch
      - yes
    * - Read energy per access (pJ)
-     - 4.02
-     - 4.18
-     - 3.95
-     - 6.55
+     - 3.84
+     - 4.03
+     - 3.80
+     - 6.27
      - at most 5, at tt
      - no at fast_high_rc
 
@@ -305,73 +302,31 @@ Limits missed at the crossings
 
 No block stops working at any crossing. The access bench's measurement fails
 a run in which a read does not change Q as expected, a written cell does not
-flip or a line is not restored, and every crossing passed it. Every row
-that gates at the crossings is met (read access, bitline split, monotonic
-trim and RBLM restore), and so is the stretch cycle time.
+flip or a line is not restored, and every crossing passed it. Every row that
+gates at the crossings is met (read access, bitline split, monotonic trim and
+RBLM restore), and so is the stretch cycle time.
 
 Four figures miss a limit that is held at the typical corner only. None of
 them fails a row of the specification, and they are listed so that the
 margins are known:
 
-* The largest trim step at slow_cold is 151.6 ps, 1.6 ps over the 150 ps held
-  at tt. Because slow_cold is the sign-off ss corner, CI computes the same
-  figure at ss without judging it.
-* The smallest trim step at fast_high_rc is 56.8 ps, under the 60 ps held at
-  tt. The trim stays monotonic at every crossing, with steps from 56.8 ps to
-  151.6 ps.
-* The reference generator's SAE delay is 16.7 % to 17.6 % shorter than the
-  shipped one at every crossing. The same bench gives -17.6 % at tt with the
-  same netlists (see below), so this is not an effect of the crossings, and
-  the project's row that holds the reference within 1 % at tt is missed at
-  tt as well.
-* The read energy at fast_high_rc is 6.55 pJ, over the 5 pJ that the
+* The largest trim step at slow_cold is 154.2 ps, over the 150 ps held at tt.
+  Because slow_cold is the sign-off ss corner, CI computes the same figure at
+  ss without judging it.
+* The smallest trim step at fast_high_rc is 55.6 ps, under the 60 ps held at
+  tt. The trim stays monotonic at every crossing.
+* The reference generator's SAE delay lies -2.7 % to 3.3 % from the shipped
+  one. Its fixed load matches the two at tt only (0.09 % there, sense bench
+  without mismatch), and the single line and the merged pair do not scale
+  alike with process, supply and temperature.
+* The read energy at fast_high_rc is 6.27 pJ, over the 5 pJ that the
   specification holds at tt, 1.8 V and 27 C. This crossing runs at 1.98 V and
   105 C with the heaviest replica load.
-
-Sign-off corners for comparison
--------------------------------
-
-The trim and sense benches were also run once on ``signoff/nitrow.toml`` at
-tt, ss and ff, with the same netlists and no mismatch. The ss runs gave every
-figure of slow_cold to the last printed digit, so the crossing configuration
-feeds the benches exactly as sign-off does.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Smallest trim step (ps)
-     - 67.8
-     - 134.7
-     - 45.0
-   * - Largest trim step (ps)
-     - 78.8
-     - 151.6
-     - 51.5
-   * - SAE delay, shipped generator (ps)
-     - 498.4
-     - 808.3
-     - 357.6
-   * - Reference delay against the shipped one (%)
-     - -17.6
-     - -17.3
-     - -16.5
-   * - Bitline split at SAE (mV)
-     - 1727
-     - 1621
-     - 1783
-
-The trim steps at the crossings lie inside the span of the sign-off corners,
-which runs from 45.0 ps at ff to 151.6 ps at ss.
 
 Run time
 --------
 
-The whole ``make crossings`` took 23 CPU minutes (1379 s) and 5 minutes
-56 seconds of wall time with four runs at a time, while other jobs shared the
-machine. A trim run takes about 3 minutes, an access run about 2.5 minutes, a
-sense run about 17 s and an offset run about 5 s.
+The run above took about 6 minutes of wall time with four runs at a time. An
+earlier run of the same target, before the last changes to the circuit, took
+23 CPU minutes. A trim run takes about 3 minutes, an access run about
+2.5 minutes, a sense run about 17 s and an offset run about 5 s.
