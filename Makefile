@@ -14,11 +14,12 @@ MEASURE := $(wildcard python/nitrow/*.py)
 CONFIGS := $(wildcard signoff/*.toml)
 CROSSING_BENCHES ?= offset trim sense access
 CROSSING_JOBS ?= 4
+TRIM_JOBS ?= 5
 
 COLUMN_CELLS := bitcell replica_cell replica_precharge trim_cap sae_driver
 COLUMN_LEAVES := $(addprefix build/xschem/,$(addsuffix .spice,$(COLUMN_CELLS)))
 
-.PHONY: all xschem stimulus layout plots sim energy crossings check test signoff clean
+.PHONY: all xschem stimulus layout plots sim energy trim crossings check test signoff clean
 
 all: xschem stimulus layout $(SPLIT)
 
@@ -36,6 +37,10 @@ sim: all
 # Split the read energy by block at the typical corner
 energy: all
 	signoff sim signoff/nitrow.toml energy --corner tt --samples 0 -j 1
+
+# Search the trim code of every corner with a march read at 1.62 V
+trim: all
+	PYTHONPATH=python $(PYTHON) -m nitrow.trim_search --jobs $(TRIM_JOBS)
 
 # Run each block's shortest bench once at every crossing corner
 # The figures are printed even when a row misses, then the verdict is passed on.

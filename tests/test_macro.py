@@ -7,19 +7,14 @@ from nitrow import macro
 from nitrow import stimulus as pins
 from nitrow import waveform
 
+import ideal
+
 VDD = 1.8
 STEP = 0.05e-9
 
 
 def q_levels(cycles, pattern, initial=0x5A):
-    """Q word held during each cycle, as an ideal macro would give it."""
-    expected = macro.expected_reads(cycles, pattern)
-    held = initial
-    words = []
-    for index in range(len(cycles)):
-        held = expected.get(index, held)
-        words.append(held)
-    return initial, words
+    return ideal.held_words(cycles, pattern, initial)
 
 
 def waves_for(cycles, timing, pattern, words, initial, settle=1e-9):

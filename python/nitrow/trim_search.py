@@ -1,0 +1,163 @@
+"""Production trim search."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+from nitrow import trim_table
+
+CONFIG = "signoff/nitrow.toml"
+LIMITS = "signoff/nitrow.limits.toml"
+BENCH = "trim_search"
+VDD = 1.62
+TABLE = "trim/codes.spice"
+RUNS = "build/trim"
+RECORD = os.path.join(RUNS, "record.csv")
+CODES = trim_table.CODES
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def corners_of(path=LIMITS):
+    """Corner names of the limits file in corner_index order."""
+    with open(path, "rb") as handle:
+        entries = tomllib.load(handle).get("corner", [])
+    indexed = {}
+    for entry in entries:
+        index = entry.get("params", {}).get("corner_index")
+        if not isinstance(index, int) or index in indexed:
+            raise TrimError(f"{path}: corner {entry.get('name')} has no own corner_index")
+        indexed[index] = entry["name"]
+    if sorted(indexed) != list(range(len(indexed))) or not indexed:
+        raise TrimError(f"{path}: corner_index values {sorted(indexed)} are not 0 to {len(indexed) - 1}")
+    return [indexed[index] for index in range(len(indexed))]
+
+
+def search(corner, runner, log):
+    """Step up from code 0 and return the first code with no bit error plus one."""
+    for code in CODES:
+        record = runner(corner, code)
+        log(record)
+        if record["bit_errors"] == 0:
+            if code == CODES[-1]:
+                raise TrimError(f"{corner}: the first passing code is 7, so there is no code "
+                                "left for the guard step")
+            return code + 1
+    raise TrimError(f"{corner}: no code from 0 to 7 passes the march")
+
+
+def figures_of(output, corner):
+    """bit_errors and cpu_s from signoff's summary line of the run."""
+    for line in output.splitlines():
+        if not line.startswith(f"{BENCH} {corner} "):
+            continue
+        errors = re.search(r"\bbit_errors=(\d+)(,|$)", line)
+        cpu = re.search(r"\bcpu_s=([0-9.eE+]+)(,|$)", line)
+        if errors and cpu:
+            return int(errors.group(1)), float(cpu.group(1))
+    raise TrimError(f"{corner}: no bit_errors and cpu_s in the output of signoff sim")
+
+
+def command(corner, code):
+    return ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0", "-j", "1",
+            "--at", f"vdd={VDD}", "--at", f"code={code}",
+            "--out", os.path.join(RUNS, corner, f"code_{code}")]
+
+
+def signoff_runner(corner, code):
+    """One march through signoff sim, echoing its output."""
+    print(f"== {corner} code {code}: " + " ".join(command(corner, code)), flush=True)
+    start = time.monotonic()
+    output = []
+    with subprocess.Popen(command(corner, code), stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            print(line, end="", flush=True)
+            output.append(line)
+    wall = time.monotonic() - start
+    if process.returncode != 0:
+        raise TrimError(f"{corner}: the march at code {code} failed (signoff sim exited "
+                        f"with {process.returncode})")
+    errors, cpu = figures_of("".join(output), corner)
+    return {"corner": corner, "code": code, "vdd": VDD, "bit_errors": errors,
+            "cpu_s": f"{cpu:.0f}", "wall_s": f"{wall:.0f}"}
+
+
+class RecordFile:
+    """CSV of every code tried, each line on disk as soon as its code ends."""
+
+    def __init__(self, path):
+        self.path = path
+        self.records = []
+        self.lock = threading.Lock()
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        with open(path, "w") as handle:
+            handle.write(",".join(trim_table.RECORD_FIELDS) + "\n")
+
+    def __call__(self, record):
+        with self.lock:
+            self.records.append(record)
+            with open(self.path, "a") as handle:
+                handle.write(",".join(str(record[field]) for field in trim_table.RECORD_FIELDS)
+                             + "\n")
+                handle.flush()
+                os.fsync(handle.fileno())
+            print(f"record: {trim_table.record_line(record)[2:]}", flush=True)
+
+
+def trim(corners, runner, record_path=RECORD, table=TABLE, every_corner=None, jobs=1):
+    """Search the corners, up to jobs of them at once, and write the table once
+    every corner has a code."""
+    log = RecordFile(record_path)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        searches = {corner: pool.submit(search, corner, runner, log) for corner in corners}
+        codes = {}
+        for corner in corners:
+            codes[corner] = searches[corner].result()
+            print(f"== {corner}: trimmed code {codes[corner]}", flush=True)
+    log.records.sort(key=lambda record: (list(corners).index(record["corner"]), record["code"]))
+
+    if every_corner is not None and list(corners) != list(every_corner):
+        print(f"only {', '.join(corners)} searched, so {table} is left as it is", flush=True)
+        return codes
+    trim_table.write(table, codes, corners, log.records)
+    trim_table.read(table, corners)
+    print(f"wrote {table}", flush=True)
+    return codes
+
+
+def main(argv, runner=signoff_runner):
+    parser = argparse.ArgumentParser(prog="trim_search", description="production trim search")
+    parser.add_argument("--corner", help="these corners only, with commas, and no table")
+    parser.add_argument("--table", default=TABLE)
+    parser.add_argument("--record", default=RECORD)
+    parser.add_argument("--limits", default=LIMITS)
+    parser.add_argument("--jobs", type=int, default=1, help="corners searched at once")
+    options = parser.parse_args(argv[1:])
+    try:
+        every_corner = corners_of(options.limits)
+        corners = every_corner
+        if options.corner:
+            corners = options.corner.split(",")
+            unknown = [corner for corner in corners if corner not in every_corner]
+            if unknown:
+                raise TrimError(f"unknown corner {', '.join(unknown)}")
+        if options.jobs < 1:
+            raise TrimError("--jobs must be 1 or more")
+        trim(corners, runner, options.record, options.table, every_corner, options.jobs)
+    except (TrimError, trim_table.TableError, OSError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
