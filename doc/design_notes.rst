@@ -50,3 +50,20 @@ to a bitline (access, precharge, mux). The kit's voltage ratings for
 transient levels above the supply range were not looked up for this note, so
 the datasheet states the 2.09 V as measured and makes no claim against a
 device rating.
+
+Leaf schematics of the drawn column
+-----------------------------------
+
+The five leaves inside the drawn column (``bitcell``, ``replica_cell``,
+``replica_precharge``, ``trim_cap`` and ``sae_driver``) are drawn as
+circuits: devices in their topology joined by wires, inputs on the left,
+outputs on the right, VDD at the top and VSS at the bottom. Each keeps its
+sizes and their reasons beside the devices. Their netlists were compared with
+netgen (the kit's ``sky130A_setup.tcl``) against the netlists of the earlier
+schematics, whose devices were joined only by labels, and all five gave
+``Circuits match uniquely``. A second comparison, device by device, found the
+same pins, models and parameter strings. The energy work left these five
+leaves unchanged, so no other difference was expected. The bitcell keeps
+labels on its inner nodes Q and QB, because the benches preset them by name.
+The other leaves' inner nets now carry xschem's default names, and no bench
+probes them.

@@ -104,6 +104,52 @@ def test_corners_searched_at_once_give_the_same_table(tmp_path):
     assert tables[0] == tables[1]
 
 
+class FailingRunner(FakeRunner):
+    """A fake runner whose march at one corner fails, as a killed ngspice would."""
+
+    def __init__(self, errors, broken):
+        super().__init__(errors)
+        self.broken = broken
+
+    def __call__(self, corner, code):
+        if corner == self.broken:
+            self.calls.append((corner, code))
+            raise trim_search.TrimError(f"{corner}: the march at code {code} failed")
+        return super().__call__(corner, code)
+
+
+def test_resume_runs_only_the_codes_missing_from_the_record(tmp_path):
+    errors = {"tt": passing_from(0), "ss": passing_from(2), "ff": passing_from(1),
+              "sf": passing_from(0), "fs": passing_from(1)}
+    record = tmp_path / "record.csv"
+    table = tmp_path / "codes.spice"
+    with pytest.raises(trim_search.TrimError, match="fs"):
+        trim_search.trim(CORNERS, FailingRunner(errors, "fs"), str(record), str(table),
+                         CORNERS, 5)
+    assert not table.exists()
+    assert len(record.read_text().splitlines()) == 1 + 1 + 3 + 2 + 1
+    runner = FakeRunner(errors)
+    codes = trim_search.trim(CORNERS, runner, str(record), str(table), CORNERS, 5, resume=True)
+    assert runner.calls == [("fs", 0), ("fs", 1)]
+    assert codes == {"tt": 1, "ss": 3, "ff": 2, "sf": 1, "fs": 2}
+    lines = record.read_text().splitlines()
+    assert len(lines) == 1 + 1 + 3 + 2 + 1 + 2
+    assert len(set(lines)) == len(lines)
+    text = table.read_text()
+    assert text.index("* tt 0 1.62") < text.index("* ss 0 1.62") < text.index("* fs 1 1.62")
+
+
+@pytest.mark.parametrize("text", ["", "corner,code\n", "corner,code,vdd,bit_errors,cpu_s,wall_s\ntt,x,1.62,0,1,1\n",
+                                  "corner,code,vdd,bit_errors,cpu_s,wall_s\ntt,9,1.62,0,1,1\n",
+                                  "corner,code,vdd,bit_errors,cpu_s,wall_s\ntt,0,1.62\n"])
+def test_resume_refuses_a_garbled_record(tmp_path, text):
+    record = tmp_path / "record.csv"
+    record.write_text(text)
+    with pytest.raises((trim_search.TrimError, trim_table.TableError)):
+        trim_search.trim(CORNERS, FakeRunner({}), str(record), str(tmp_path / "codes.spice"),
+                         CORNERS, 1, resume=True)
+
+
 def test_failing_corner_leaves_the_table_and_keeps_the_record(tmp_path):
     errors = {"tt": passing_from(0), "ss": passing_from(7)}
     record = tmp_path / "record.csv"

@@ -94,16 +94,21 @@ def signoff_runner(corner, code):
 class RecordFile:
     """CSV of every code tried, each line on disk as soon as its code ends."""
 
-    def __init__(self, path):
+    def __init__(self, path, keep=False):
         self.path = path
         self.records = []
         self.lock = threading.Lock()
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        if keep and os.path.exists(path):
+            self.records = load_records(path)
+            return
         with open(path, "w") as handle:
             handle.write(",".join(trim_table.RECORD_FIELDS) + "\n")
 
     def __call__(self, record):
         with self.lock:
+            if any(record is kept for kept in self.records):
+                return
             self.records.append(record)
             with open(self.path, "a") as handle:
                 handle.write(",".join(str(record[field]) for field in trim_table.RECORD_FIELDS)
@@ -113,17 +118,49 @@ class RecordFile:
             print(f"record: {trim_table.record_line(record)[2:]}", flush=True)
 
 
-def trim(corners, runner, record_path=RECORD, table=TABLE, every_corner=None, jobs=1):
+def load_records(path):
+    """Records of an earlier search, with code and bit errors as numbers."""
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    if not lines or lines[0] != ",".join(trim_table.RECORD_FIELDS):
+        raise TrimError(f"{path}: no record heading")
+    records = []
+    for line in lines[1:]:
+        values = line.split(",")
+        if len(values) != len(trim_table.RECORD_FIELDS):
+            raise TrimError(f"{path}: garbled record {line!r}")
+        record = dict(zip(trim_table.RECORD_FIELDS, values))
+        try:
+            record["code"] = trim_table.check_code(record["corner"], int(record["code"]))
+            record["bit_errors"] = int(record["bit_errors"])
+        except ValueError:
+            raise TrimError(f"{path}: garbled record {line!r}") from None
+        records.append(record)
+    return records
+
+
+def trim(corners, runner, record_path=RECORD, table=TABLE, every_corner=None, jobs=1,
+         resume=False):
     """Search the corners, up to jobs of them at once, and write the table once
-    every corner has a code."""
-    log = RecordFile(record_path)
+    every corner has a code. With resume, a code already in the record is not
+    run again."""
+    log = RecordFile(record_path, keep=resume)
+    done = {(record["corner"], record["code"]): record for record in log.records}
+
+    def run(corner, code):
+        if (corner, code) in done:
+            print(f"== {corner} code {code}: taken from {record_path}", flush=True)
+            return done[(corner, code)]
+        return runner(corner, code)
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        searches = {corner: pool.submit(search, corner, runner, log) for corner in corners}
+        searches = {corner: pool.submit(search, corner, run, log) for corner in corners}
         codes = {}
         for corner in corners:
             codes[corner] = searches[corner].result()
             print(f"== {corner}: trimmed code {codes[corner]}", flush=True)
-    log.records.sort(key=lambda record: (list(corners).index(record["corner"]), record["code"]))
+    order = {corner: index for index, corner in enumerate(corners)}
+    log.records.sort(key=lambda record: (order.get(record["corner"], len(order)), record["code"]))
 
     if every_corner is not None and list(corners) != list(every_corner):
         print(f"only {', '.join(corners)} searched, so {table} is left as it is", flush=True)
@@ -141,6 +178,8 @@ def main(argv, runner=signoff_runner):
     parser.add_argument("--record", default=RECORD)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--jobs", type=int, default=1, help="corners searched at once")
+    parser.add_argument("--resume", action="store_true",
+                        help="take the codes already in the record instead of running them again")
     options = parser.parse_args(argv[1:])
     try:
         every_corner = corners_of(options.limits)
@@ -152,7 +191,8 @@ def main(argv, runner=signoff_runner):
                 raise TrimError(f"unknown corner {', '.join(unknown)}")
         if options.jobs < 1:
             raise TrimError("--jobs must be 1 or more")
-        trim(corners, runner, options.record, options.table, every_corner, options.jobs)
+        trim(corners, runner, options.record, options.table, every_corner, options.jobs,
+             options.resume)
     except (TrimError, trim_table.TableError, OSError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
