@@ -31,7 +31,7 @@ stimulus: $(STIMULI)
 
 # Run the macro pattern bench at the typical corner
 sim: all
-	@echo "== macro pattern bench at tt: two runs of 64 cycles, about 8 CPU minutes each"
+	@echo "== macro pattern bench at tt: two runs of 64 cycles, about 15 CPU minutes each"
 	signoff sim signoff/nitrow.toml macro --corner tt
 
 # Split the read energy by block at the typical corner

@@ -40,7 +40,7 @@ xt4 RBL TRIM2 VDD VSS trim_cap
 xt5 RBL TRIM2 VDD VSS trim_cap
 xt6 RBL TRIM2 VDD VSS trim_cap
 
-* Line wires, 16 rows of 2.5 um at 0.15 fF/um
+* Line wires, estimated; the sense bench sets the delay with its own fixed load
 cwire_rbl RBL VSS 6f
 cwire_rblb RBLB VSS 6f
 

@@ -12,9 +12,9 @@ corners count as closed, the shortest bench of each block is run once at
 every crossing, without mismatch and at the production trim code. CI does not
 run these corners.
 
-The only kit passives in the macro are the MIM capacitors (cap_mim_m3_1) of
-the replica lines, which form the trim units and the fixed loads. The R and C
-corner moves them by about 11 % per unit area each way. Wire loads, both the
+The only kit passives are MIM capacitors (cap_mim_m3_1) on the replica
+lines: the macro's trim units and the fixed load of the bench-only reference
+generator. The R and C corner moves them by about 11 % per unit area each way. Wire loads, both the
 estimated capacitors and the Magic extraction of the replica column, are
 plain capacitors and do not follow the corner. The macro has no kit
 resistor, so the R corner has no effect on it.
