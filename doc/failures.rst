@@ -160,3 +160,19 @@ only its own folder. Under ``snap internal`` Magic read the cells'
 in, and the stacked rows overlapped. A cell read back from an earlier run
 kept its old paint, so the first bank without fixed loads still had them and
 shorted RBLM to VSS. The script now deletes its old cells before it draws.
+
+Trim table guard that broke the kit's corners
+---------------------------------------------
+
+The first generated trim table refused a code outside 0 to 7 with an ``.if``
+around an element of undefined value. At ss the sense bench then stopped on
+undefined kit parameters (``crdlm3`` and others), because the ``.if`` made
+ngspice evaluate parameters before the kit's corner files had defined them.
+The guard is now a resistor whose value divides by the validity flag, which
+stops ngspice only when a code is out of range. The sense bench at ss gave the
+same figures with the new table as with the old one.
+
+A march is a memory-hungry run: each macro or march ngspice holds about 2 GB.
+With the whole sign-off and five marches on the machine at once, the kernel
+ended the first fs march for want of memory, so the trim search can resume
+from its record and run only the missing march.

@@ -39,14 +39,14 @@ def table_lines(codes, corners, records):
                                       for name, corner in zip(names, corners)))
 
     # A code outside 0 to 7 would drop its high bits and ship another code,
-    # so the deck fails on an element with an undefined value instead.
+    # so the deck divides by zero in the value of an idle resistor instead.
+    # An .if here would make ngspice evaluate the kit's corner parameters
+    # before they are defined.
     lines += ["", "* refuse a code outside 0 to 7"]
     lines.append(".param trim_codes_valid={1")
     lines += [f"+ && {name} >= 0 && {name} <= 7 && {name} == floor({name})" for name in names]
     lines[-1] += "}"
-    lines += [".if (trim_codes_valid == 0)",
-              "rtrim_code_refused trim_code_refused 0 trim_code_outside_0_to_7",
-              ".endif"]
+    lines.append("rtrim_code_check trim_code_check 0 {1/trim_codes_valid}")
 
     lines += ["", "* select this corner's code"]
     terms = [f"(corner_index=={index})*{name}" for index, name in enumerate(names)]
