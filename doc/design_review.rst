@@ -33,7 +33,7 @@ Findings on the plan
      - Each unit's top plate is switched by a transmission gate and its
        bottom plate sits on VSS, so an off unit is isolated.
      - Trim bench at tt, delays from the operating point and after ten
-       warm-up reads within 2 % at every code. Run in ``signoff run`` (row trim_history), schematic: the first and the eleventh read differ by 0.03 % at worst over the eight codes.
+       warm-up reads within 2 % at every code. Run in ``signoff run`` (row trim_history), extracted column: the first and the eleventh read differ by 0.23 % at worst over the eight codes.
    * - R3
      - The array's precharge cell restores the replica lines far too slowly,
        so the next read starts with RBLM low and SAE fires early.
@@ -41,7 +41,7 @@ Findings on the plan
      - Own replica precharge for the code-7 load, RWL ended by SAE,
        replica restore as soon as RWL is low, SAE armed after RWL rises.
      - Access bench at ss -40 C, codes 1 and 7, back-to-back reads at
-       6 ns, RBLM within 20 mV of VDD at each CLK rise. Recovery bench in ``signoff run`` (rows replica_restore, recovery_reads, recovery_sae_spread), schematic, ss: RBLM is at VDD at every CLK rise at codes 1 and 7, no read error, and the SAE delay varies by 0.47 % (code 1) and 0.51 % (code 7) over ten reads. The trim bench gives a code-7 restore of 894 ps at ss (row replica_precharge).
+       6 ns, RBLM within 20 mV of VDD at each CLK rise. Recovery bench in ``signoff run`` (rows replica_restore, recovery_reads, recovery_sae_spread), extracted column, ss: RBLM is within 0.0004 mV of VDD at every CLK rise at codes 1 and 7, no read error, and the SAE delay varies by 0.24 % at most over ten reads. The trim bench gives a code-7 restore of 895 ps at ss (row replica_precharge).
    * - R4
      - A registered front end lets the previous row's wordline fire.
      - high
@@ -54,20 +54,20 @@ Findings on the plan
      - medium
      - A fixed load per replica line, a detector of at least 2.5 um2 at
        L of 0.3 um or more.
-     - Trim bench, replica discharge time at code 1 at tt. Row replica_discharge in ``signoff run``, schematic: 290 ps at tt.
+     - Trim bench, replica discharge time at code 1 at tt. Row replica_discharge in ``signoff run``, extracted column: 326 ps at tt. The fixed loads are gone, because the drawn column's wiring carries more than they added.
    * - R6
      - The reference generator is slower than the shipped one, which
        flatters the sigma ratio.
      - medium
      - The reference's own fixed load equalises its mean delay at tt.
      - Sense bench at tt without mismatch, the two delays within 1 %.
-       Row reference_match in ``signoff run``, schematic: the reference is 0.06 % faster than the shipped generator at tt, code 1.
+       Row reference_match in ``signoff run``, extracted shipped column: the reference is 0.09 % slower than the shipped generator at tt, code 1, with its fixed load raised to 3.3 um to follow the extracted column.
    * - R7
      - Minimum-size sense amplifier devices give 10 to 14 mV of offset.
      - medium
      - Input pair of 2 um2 or more at L of 0.5 um or more, latch devices
        of 1 um2 or more at L of 0.3 um or more.
-     - Offset bench, 50 samples at every corner in CI. Row sa_offset_sigma in ``signoff run``, schematic: 7.8 (tt), 7.0 (ss), 8.6 (ff), 7.3 (sf) and 8.6 mV (fs). A separate run of 200 samples at tt (``signoff sim signoff/nitrow.toml offset --corner tt --samples 200``) gave 6.97 mV.
+     - Offset bench, 50 samples at every corner in CI. Row sa_offset_sigma in ``signoff run``, schematic: 7.0 mV to 8.6 mV over the five corners, 8.6 mV at fs. A separate run of 200 samples at tt (``signoff sim signoff/nitrow.toml offset --corner tt --samples 200``) gave 6.97 mV.
 
 Second set of cases
 -------------------
