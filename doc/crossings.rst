@@ -110,9 +110,9 @@ The two passive crossings keep the supply and temperature of the sign-off
 corner with the same transistors, so each differs from a sign-off corner in
 the passives alone. In the same way fast_hot_low_supply differs from ff in
 the supply alone. Each crossing reads the trim code of the sign-off corner
-with the same process (``corner_index`` 1 for ss and 2 for ff). The trim
-table still holds the provisional code 1 at every corner, so every run here
-is at code 1, except the trim bench, which steps through all eight codes.
+with the same process (``corner_index`` 1 for ss and 2 for ff). The
+production table holds code 1 at both, so every run here is at code 1,
+except the trim bench, which steps through all eight codes.
 
 Results
 -------

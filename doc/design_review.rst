@@ -25,7 +25,7 @@ Findings on the plan
      - The pattern is split into two runs a corner (``pattern`` 0 and 1),
        64 cycles each, with every write flipping its cell.
      - CPU time of one tt macro run and of one whole ``signoff run``, in the
-       README. Run, schematic: one tt pattern run took 392 s of CPU with the present 200 ps maximum step (493 s with 50 ps) on a lightly loaded machine. The whole of ``.ci/run`` with its ``signoff run`` took 142 CPU minutes, 19 minutes on 8 cores, with pattern runs of 8 to 9 minutes while eight shared the cores.
+       README. Run, schematic: one tt pattern run took 392 s of CPU with the present 200 ps maximum step (493 s with 50 ps) on a lightly loaded machine. The whole of ``.ci/run`` with its ``signoff run`` took 142 CPU minutes, 19 minutes on 8 cores, with pattern runs of 8 to 9 minutes while eight shared the cores. With the drawn column and the replica wordline copy, one whole ``signoff run signoff/nitrow.toml`` took 327 CPU minutes and 65 minutes of wall time while five trim marches shared the machine, and four of its pattern runs were ended by the kernel for want of memory (README, Simulation time).
    * - R2
      - An off trim unit switched at its bottom plate floats down with the
        line and loads it after the first read, so the first read is slow.
@@ -149,7 +149,7 @@ Review of the drawn column, trim procedure, model and front end
        the extracted column, and data latches that open only on writes.
      - ``make energy`` splits the read by block (README). Three attempts
        are recorded in ``doc/failures.rst``. Access bench at tt with the
-       extracted column: RESULT_ENERGY. The 4.25 pJ target is missed and
+       extracted column: 4.84 pJ (row read_energy in ``signoff run``). The 4.25 pJ target is missed and
        listed in ``signoff/pending``. The front end is not built yet.
    * - N2
      - A circuit fault planted inside the drawn column changes only its LVS
@@ -187,5 +187,8 @@ Review of the drawn column, trim procedure, model and front end
        outside 0 to 7, and each code is one ``signoff sim`` whose record is
        written as it ends.
      - ``make trim`` record in ``trim/codes.spice`` and the README.
-       ``tests/test_trim.py`` covers a first pass at 7, codes 8 and -1 and a
-       garbled table. RESULT_TRIM
+       ``tests/test_trim_table.py`` covers codes 8 and -1 and a garbled
+       table, in the reader and in ngspice, and ``tests/test_trim_search.py``
+       a first pass at 7 and a resumed search. The run of 2026-12-23 found
+       code 0 passing at every corner and ships code 1 everywhere. Each march
+       ran as its own ``signoff sim`` and took 38 to 48 CPU minutes.
