@@ -4,7 +4,8 @@ Nitrow is a 256-bit SRAM hard macro, 32 words of 8 bits, in SKY130 for the scrat
 access takes one clock cycle: the high phase of CLK is the access and the low phase restores the bitlines. A read is
 self-timed. The sense amplifier enable (SAE) fires when a dual replica bitline, loaded by a 3-bit binary trim of MIM
 capacitors, has discharged to its detector's threshold. Every circuit is drawn at transistor level on the kit's
-`sky130_fd_pr` devices, and only the plain logic of the timing control uses `sky130_fd_sc_hd` cells.
+`sky130_fd_pr` devices, and only the plain logic of the timing control uses `sky130_fd_sc_hd` cells. The replica
+column, with its trim units, detector and SAE driver, is drawn in Magic and runs extracted inside the schematic macro.
 
 ```
             +--------------------------------------+---------+
@@ -22,46 +23,131 @@ capacitors, has discharged to its detector's threshold. Every circuit is drawn a
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nitrow.toml` on 2026-12-22, on the schematic netlists of
-every block (no layout is drawn yet), at the provisional trim code 1. The corners are tt (1.8 V, 27 C), ss (1.62 V,
--40 C), ff (1.98 V, 105 C), sf (1.62 V, -40 C) and fs (1.98 V, 105 C).
+Every figure below comes from the `signoff run signoff/nitrow.toml` of one `.ci/run` on a clean clone of this tree on
+2026-12-23, with the replica column as drawn and extracted by Magic (capacitance only) and every other block on its
+schematic netlist, at the trimmed codes of `trim/codes.spice`. An earlier whole run on the working tree gave the same
+figure for every row that it finished. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C),
+sf (1.62 V, -40 C) and fs (1.98 V, 105 C).
 
 | Row of the specification | Limit | Result | Worst at |
 |---|---|---|---|
 | Function at typical, both patterns, bit errors | 0 | 0 | tt |
 | Pattern write and read, bit errors | 0 | 0 at every corner | all five |
-| Read access, CLK to Q | at most 4.5 ns | 2.27 ns | ss, -40 C |
-| Read energy per access | at most 5 pJ | 4.83 pJ | tt |
-| Cycle time (stretch) | at most 6 ns | 5.02 ns | ss, -40 C |
-| Bitline split at SAE, 20 mismatch samples | at least 90 mV | 1269 mV | fs |
-| SAE delay sigma, dual replica, 200 samples | | 6.30 ps | tt |
-| SAE delay sigma, single replica reference, 200 samples | | 8.53 ps | tt |
-| SAE sigma ratio (goal) | at most 0.85, stretch 0.75 | 0.739 | tt |
+| Read access, CLK to Q | at most 4.5 ns | 2.55 ns | ss, -40 C |
+| Read energy per access | at most 5 pJ | 4.84 pJ | tt |
+| Cycle time (stretch) | at most 6 ns | 5.44 ns | ss, -40 C |
+| Bitline split at SAE, 20 mismatch samples | at least 90 mV | 1577 mV | ss |
+| SAE delay sigma, dual replica, 200 samples | | 7.84 ps | tt |
+| SAE delay sigma, single replica reference, 200 samples | | 10.46 ps | tt |
+| SAE sigma ratio (goal) | at most 0.85, stretch 0.75 | 0.7497 | tt |
 | Sense amplifier offset sigma, 50 samples | at most 10 mV | 8.63 mV | fs |
-| Smallest trim step | at least 60 ps | 71.4 ps | tt |
-| Largest trim step | at most 150 ps | 84.7 ps | tt |
+| Smallest trim step | at least 60 ps | 67.9 ps | tt |
+| Largest trim step | at most 150 ps | 79.3 ps | tt |
+
+The SAE sigma ratio was 0.739 on the first circuit (schematic column, fixed loads) and is 0.7497 with the extracted
+column, so the 0.75 stretch is met by 0.0003 on 200 samples.
 
 The project's own rows, from the same run, cover the design review:
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| RBLM shortfall at each CLK rise, reads at 6 ns, codes 1 and 7 | at most 20 mV | 0 mV | ss |
+| RBLM shortfall at each CLK rise, reads at 6 ns, codes 1 and 7 | at most 20 mV | 0.0004 mV | ss |
 | Read errors in those reads | 0 | 0 | ss |
-| SAE delay range over those reads | at most 2 % | 0.51 % | ss, code 7 |
-| SAE delay change, first read to eleventh, worst code | at most 2 % | 0.03 % | tt |
-| Replica discharge at code 1, RWL to detector trip | at least 150 ps | 290 ps | tt |
-| RBLM restore after a code-7 read | at most 1 ns | 894 ps | ss |
-| Reference generator's mean SAE delay against the shipped one | within 1 % | -0.06 % | tt |
+| SAE delay range over those reads | at most 2 % | 0.24 % | ss, code 1 |
+| SAE delay change, first read to eleventh, worst code | at most 2 % | 0.23 % | tt |
+| Replica discharge at code 1, RWL to detector trip | at least 150 ps | 326 ps | tt |
+| RBLM restore after a code-7 read | at most 1 ns | 895 ps | ss |
+| Reference generator's mean SAE delay against the shipped one | within 1 % | +0.09 % | tt |
 
-The model, the logic front end and its flow are not built yet, so their rows are open in `signoff/pending`.
+The drawn column is judged on its own by `signoff run signoff/replica_column.toml`: zero DRC errors in KLayout's
+and Magic's rules, an LVS match, and trim steps of 67.9 ps to 79.3 ps at tt on its extracted netlist
+(limits 60 ps and 150 ps). Read energy misses the 4.25 pJ that the input latches still to come leave within 4.5 pJ,
+which `signoff/pending` lists. The model, the logic front end and its flow are not built yet, so their rows are
+open there too.
+
+## Read energy by block
+
+`make energy` runs the access bench's cycles on a copy of the macro netlist in which each block draws from its own
+supply, and integrates each supply over the read of the fourth cycle (CLK rise to CLK rise). The copy is written by
+`python/nitrow/energy.py` from the schematic netlists, so the replica column in it is the schematic one. The run of
+2026-12-23 at tt, code 1, gave:
+
+| Block | Energy (pJ) |
+|---|---|
+| Bitline precharge | 0.876 |
+| Sense amplifiers | 0.959 |
+| Q outputs into 10 fF | 0.332 |
+| Write drivers (data inputs) | 0.089 |
+| Replica precharge | 0.428 |
+| SAE driver | 0.493 |
+| Detector | 0.051 |
+| Replica wordline | 0.218 |
+| Row decoder and wordlines | 0.208 |
+| Timing control, WLEN and RWLEN | 0.121 |
+| Timing control, PCH_B | 0.291 |
+| Timing control, RPCH_B | 0.194 |
+| Timing control, the rest | 0.254 |
+| Array, column mux, replica cells, trim units | 0.000 |
+| Total | 4.513 |
+
+With the extracted column the access bench reads 4.84 pJ at tt, because the drawn column adds about
+45 fF of wiring to RBLM and a little to its inner nodes. The three attempts to bring the core to 4.25 pJ are in
+`doc/failures.rst`.
+
+## Drawn replica column
+
+![Drawn replica column](doc/replica_column.png)
+
+`layout/replica_column.tcl` draws the column in one Magic script (`make layout`). The bitcell and the replica cell
+share one footprint of 4.35 um by 1.46 um (6.35 um2) under the kit's ordinary logic rules, and the array's wire
+estimates use that pitch. Sixteen rows stand at that pitch, with the four replica cells in rows 6 to 9 and dummies
+above and below. RBL and RBLB run on metal 2 as mirror images of each other and join at the detector input on a bar
+that is symmetric about the column. The replica precharge sits on top, the detector and SAE driver at the foot, and
+the two trim banks of seven units each stand left and right of the pair as mirror images. The column's bounding box
+is 23.8 um by 46.8 um (1112 um2 in signoff's figure). The picture is made from the GDS by
+`layout/plot_column.py` (`make plots`).
+
+## Production trim
+
+The code of each corner in `trim/codes.spice` comes from `make trim`, and the table is committed with its generator.
+At each corner of the limits file the procedure runs a MATS+ march (up w0, up r0 w1, down r1 w0) over all 32 words,
+160 cycles at the 7.5 ns clock of the macro bench. Every cell is preset to 1, so the first writes flip every cell.
+The macro has no mismatch, its replica column is the extracted layout, and the supply is 1.62 V at the corner's own
+process and temperature. The search starts at code 0 and steps up. The first code with no bit error, plus one step of
+guard band, is the corner's code. The corners run in parallel (five at once by default, `TRIM_JOBS`).
+
+Each march is one run of the command bench `trim_search`, for example:
+
+    signoff sim signoff/nitrow.toml trim_search --corner ss --samples 0 -j 1 --at vdd=1.62 --at code=2 --out build/trim/ss/code_2
+
+| Output | Contents |
+|---|---|
+| `build/trim/record.csv` | Corner, code, supply, bit errors, CPU seconds of ngspice and wall seconds of every march, each line written as soon as its march ends |
+| `build/trim/CORNER/code_N/` | The run folder of one march, with its deck `march.sp`, the ngspice log `march.log` and the waveform table |
+| `trim/codes.spice` | The code of each corner, with the record of every march as comments. It is written only when every corner has a code. |
+
+The procedure stops with an error that names the corner when the first passing code is 7, because no guard step is
+left, and when no code passes. The table is then left as it was. The table refuses any code outside 0 to 7. Its
+reader raises an error, and ngspice stops on an element with an undefined value, so a bench can't run a wrapped code.
+To search some corners without writing the table, run `PYTHONPATH=python python3 -m nitrow.trim_search --corner tt`.
+After a march that failed to run (a killed ngspice, for example), `--resume` takes the codes already in
+`build/trim/record.csv` and runs only the missing ones.
+
+The run of 2026-12-23 found no bit error at code 0 at any corner, so every corner ships code 1. Each march took
+2261 s to 2902 s of ngspice CPU (38 to 48 minutes), more than twice the plan's 16 minutes, because the macro now holds
+the extracted column and the replica wordline's predecoder copy. Four corners ran at once beside the whole sign-off
+and took 65 to 72 minutes of wall time. The first fs march was ended by the kernel for want of memory and was run
+again alone (48 minutes), and `--resume` then wrote the table from the record.
 
 ## Simulation time
 
-One pattern run of the whole macro at tt took 392 s of CPU (`/usr/bin/time` on the deck that `signoff` writes, on a
-lightly loaded machine). The whole of `.ci/run` on a fresh clone, with its `signoff run`, took 142 CPU minutes and
-19 minutes on 8 cores, and each pattern run took 8 to 9 minutes there while eight of them shared the cores. Its
-figures equal those in the tables above. The first whole run, with a 50 ps maximum step in the pattern bench, took
-252 CPU minutes.
+The whole `.ci/run` of the results above, on a clean clone with an empty HOME, took 336 CPU minutes and 47 minutes of
+wall time on 8 cores. Its `signoff run signoff/nitrow.toml` spent 41 minutes on the specification's rows and
+3 minutes on the planted fault, and `signoff run signoff/replica_column.toml` 3 minutes. Each macro or march
+ngspice holds about 2 GB, so the eight that `signoff run` starts at once fit in the machine's 24 GB, but not with
+other large runs beside them: an earlier whole run with five trim marches beside it lost four pattern runs to the
+kernel. The sense bench, 280 samples over the corners, is the largest part after the pattern runs, because ngspice
+spends 25 s to 38 s of each sample expanding the kit's device parameters.
 
 ## Pins
 
@@ -85,40 +171,49 @@ Each of these commands sets up a fresh machine (apt and pip packages) and then r
 
 | Command | What it does |
 |---|---|
-| `.ci/run sim` | The main job: builds the netlists and stimuli, then runs the pattern bench on the whole macro at tt and prints its bit errors. |
-| `.ci/run` | The tests: builds everything, runs the measurement tests with pytest and then `signoff run` on every configuration in `signoff/`. |
+| `.ci/run sim` | The main job: builds the netlists, the layout and the stimuli, then runs the pattern bench on the whole macro at tt and prints its bit errors. |
+| `.ci/run` | The tests: builds everything, runs the measurement tests with pytest and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 
-On a machine that is already set up, `make`, `make sim` and `make check` do the same steps.
+On a machine that is already set up, `make`, `make sim` and `make check` do the same steps. These targets run outside
+CI:
 
-The project needs these tools on the PATH: xschem and ngspice (45), the SKY130 kit under `$PDK_ROOT` (default
-`/opt/pdk`), Python 3 with numpy and pytest, GNU make, and `signoff`, the project's sign-off command. `signoff run`
-judges every row of the specification at every corner and mismatch sample that the locked limits ask for. Only a
-last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, which
-CI prints.
+| Target | What it does |
+|---|---|
+| `make energy` | Read energy split by block at tt |
+| `make trim` | The production trim procedure, which rewrites `trim/codes.spice` |
+| `make crossings` | Each block's shortest bench at the crossing corners of `crossings/crossings.toml` (results in `doc/crossings.rst`) |
+| `make plots` | The picture of the drawn column |
+
+The project needs these tools on the PATH: xschem, Magic, netgen and ngspice (45), the SKY130 kit under `$PDK_ROOT`
+(default `/opt/pdk`), Python 3 with numpy and pytest, GNU make, and `signoff`, the project's sign-off command.
+`make plots` also needs a Python with the klayout module (`$PYTHON_EXE`). `signoff run` judges every row of the
+specification at every corner and mismatch sample that the locked limits ask for. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, which CI prints.
 
 ## Sources
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells, netlisted by `make` into `build/xschem/` |
-| `spice/` | The array, the row decoder, the column periphery, the replica column and the macro `nitrow` |
-| `benches/` | ngspice decks of the benches `macro`, `access`, `sense`, `offset`, `trim` and `recovery` |
-| `python/nitrow/` | Stimulus writers and measurements of the macro benches, tested in `tests/` |
-| `trim/codes.spice` | Trim code of each corner |
-| `signoff/` | The sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | Design review table and design failures |
+| `spice/` | The array, the row decoder and replica wordline, the column periphery, the replica column and the macro `nitrow` |
+| `layout/` | The Magic script of the drawn replica column and the script of its picture |
+| `benches/` | ngspice decks of the benches `macro`, `access`, `energy`, `sense`, `offset`, `trim` and `recovery` |
+| `python/nitrow/` | Stimulus writers, measurements, the energy split and the trim procedure, tested in `tests/` |
+| `trim/codes.spice` | Trim code of each corner, written by `make trim` |
+| `signoff/` | The sign-off configurations of the macro and of the drawn column, the copies of the locked limits and the pending list |
+| `crossings/` | The crossing corners, run outside CI |
+| `tests/faults/` | Planted faults that `signoff run` must catch |
+| `doc/` | Design review, design failures, design notes and crossing results |
 
 ## Parts still to come
 
 The list in `signoff/pending` holds every part that is not built yet. These rules bind them:
 
-- The input latches of the logic front end open only while CLK and PCH_B are both low, and PCH_B falls only after
-  every wordline and WDEN are low, so that inputs that change during CLK high can't reach a wordline or write driver
-  that is still on. A front-end run must change every input during CLK high.
-- The front end's outputs must settle 1 ns before CLK rises. The input setup time that this gives is published, and
-  a transistor write with the inputs changing at that limit must pass.
-- The drawn replica column gets a configuration of kind analog with DRC and LVS, and the trim bench runs on its
-  extracted netlist, so that an open trim unit can't pass on the schematic.
-- `make trim` runs the macro's march read at 1.62 V at each corner with no mismatch, stepping up from code 0, takes
-  the first code with no bit error, adds one, and writes `trim/codes.spice` with the record of every code tried.
-  Until then `trim/codes.spice` holds a provisional code 1 at every corner.
+- The input latches of the logic front end open only while CLK is low and a timing-control output marks every
+  wordline and WDEN low, never on PCH_B, so that inputs that change during CLK high can't reach a wordline or write
+  driver that is still on. A front-end run must change every input during CLK high. The data latches open only on
+  writes.
+- The front end's outputs must settle 1 ns before CLK rises at ss. Setup and hold times are published from
+  transistor runs at ss and ff, and a transistor write with every input changing at those limits must pass.
+- The core's read energy must come down to 4.25 pJ at tt with the extracted column, so that the whole macro with the
+  front end stays within 4.5 pJ.
