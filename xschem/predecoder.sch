@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 220 -380 0 0 {name=l25 sig_type=std_logic lab=P0_B}
 C {devices/lab_pin.sym} 180 -350 0 0 {name=l26 sig_type=std_logic lab=A0_B}
 C {devices/lab_pin.sym} 220 -320 0 0 {name=l27 sig_type=std_logic lab=S0}
 C {devices/lab_pin.sym} 220 -350 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {series pair, settles in the low phase} 140 -300 0 0 0.2 0.2 {}
+T {stack of three at 1.26, the pull-down of the old pair} 140 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -350 0 0 {name=MNB0
 L=0.15
 W=1.26
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 520 -380 0 0 {name=l29 sig_type=std_logic lab=S0}
 C {devices/lab_pin.sym} 480 -350 0 0 {name=l30 sig_type=std_logic lab=A1_B}
 C {devices/lab_pin.sym} 520 -320 0 0 {name=l31 sig_type=std_logic lab=T0}
 C {devices/lab_pin.sym} 520 -350 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {series pair, settles in the low phase} 440 -300 0 0 0.2 0.2 {}
+T {stack of three at 1.26, the pull-down of the old pair} 440 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -350 0 0 {name=MPA1
 L=0.15
 W=0.84
@@ -298,7 +298,7 @@ C {devices/lab_pin.sym} 1420 -380 0 0 {name=l41 sig_type=std_logic lab=P1_B}
 C {devices/lab_pin.sym} 1380 -350 0 0 {name=l42 sig_type=std_logic lab=A0}
 C {devices/lab_pin.sym} 1420 -320 0 0 {name=l43 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 1420 -350 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {series pair, settles in the low phase} 1340 -300 0 0 0.2 0.2 {}
+T {stack of three at 1.26, the pull-down of the old pair} 1340 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -350 0 0 {name=MNB1
 L=0.15
 W=1.26
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 1720 -380 0 0 {name=l45 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 1680 -350 0 0 {name=l46 sig_type=std_logic lab=A1_B}
 C {devices/lab_pin.sym} 1720 -320 0 0 {name=l47 sig_type=std_logic lab=T1}
 C {devices/lab_pin.sym} 1720 -350 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {series pair, settles in the low phase} 1640 -300 0 0 0.2 0.2 {}
+T {stack of three at 1.26, the pull-down of the old pair} 1640 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MPA2
 L=0.15
 W=0.84
@@ -412,7 +412,7 @@ C {devices/lab_pin.sym} 820 -130 0 0 {name=l57 sig_type=std_logic lab=P2_B}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l58 sig_type=std_logic lab=A0_B}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l59 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {series pair, settles in the low phase} 740 -50 0 0 0.2 0.2 {}
+T {stack of three at 1.26, the pull-down of the old pair} 740 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MNB2
 L=0.15
 W=1.26
@@ -431,7 +431,7 @@ C {devices/lab_pin.sym} 1120 -130 0 0 {name=l61 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l62 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 1120 -70 0 0 {name=l63 sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 1120 -100 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {series pair, settles in the low phase} 1040 -50 0 0 0.2 0.2 {}
+T {stack of three at 1.26, the pull-down of the old pair} 1040 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=MPA3
 L=0.15
 W=0.84
@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} 220 120 0 0 {name=l73 sig_type=std_logic lab=P3_B}
 C {devices/lab_pin.sym} 180 150 0 0 {name=l74 sig_type=std_logic lab=A0}
 C {devices/lab_pin.sym} 220 180 0 0 {name=l75 sig_type=std_logic lab=S3}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {series pair, settles in the low phase} 140 200 0 0 0.2 0.2 {}
+T {stack of three at 1.26, the pull-down of the old pair} 140 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=MNB3
 L=0.15
 W=1.26
@@ -545,4 +545,4 @@ C {devices/lab_pin.sym} 520 120 0 0 {name=l77 sig_type=std_logic lab=S3}
 C {devices/lab_pin.sym} 480 150 0 0 {name=l78 sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 520 180 0 0 {name=l79 sig_type=std_logic lab=T3}
 C {devices/lab_pin.sym} 520 150 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {series pair, settles in the low phase} 440 200 0 0 0.2 0.2 {}
+T {stack of three at 1.26, the pull-down of the old pair} 440 200 0 0 0.2 0.2 {}
