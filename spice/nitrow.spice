@@ -25,7 +25,7 @@ xcolumns
 
 * Replica timing generator
 xreplica RWL RPCH_B TRIM0 TRIM1 TRIM2 ARM SAE RBLM DET VDD VSS replica_column
-xtiming CLK EN WE RWL SAE PCH_B WLEN RWLEN RPCH_B WDEN ARM VDD VSS timing_control
+xtiming CLK EN WE RWL SAE PCH_B WLEN RWLEN RPCH_B WDEN ARM IDLE VDD VSS timing_control
 
 * Wires across the array, 0.15 fF/um
 * The drawn cell is 4.35 um by 1.46 um. RWL runs a row (70 um) to the

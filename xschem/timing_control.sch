@@ -16,6 +16,7 @@ C {devices/opin.sym} 0 -660 0 0 {name=p8 lab=RWLEN}
 C {devices/opin.sym} 0 -640 0 0 {name=p9 lab=RPCH_B}
 C {devices/opin.sym} 0 -620 0 0 {name=p10 lab=WDEN}
 C {devices/opin.sym} 0 -600 0 0 {name=p11 lab=ARM}
+C {devices/opin.sym} 0 -590 0 0 {name=p14 lab=IDLE}
 C {devices/iopin.sym} 0 -580 0 0 {name=p12 lab=VDD}
 C {devices/iopin.sym} 0 -560 0 0 {name=p13 lab=VSS}
 C {sky130_stdcells/and2_1.sym} 200 -600 0 0 {name=xaccess VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -108,3 +109,9 @@ C {devices/lab_pin.sym} 440 170 0 0 {name=l55 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 440 210 0 0 {name=l56 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 560 150 0 0 {name=l57 sig_type=std_logic lab=WDEN}
 T {eight write drivers, 24 um of NMOS gate} 440 240 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor3_1.sym} 800 150 0 0 {name=xidle VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 740 110 0 0 {name=l58 sig_type=std_logic lab=WLEN}
+C {devices/lab_pin.sym} 740 150 0 0 {name=l59 sig_type=std_logic lab=RWLEN}
+C {devices/lab_pin.sym} 740 190 0 0 {name=l60 sig_type=std_logic lab=WDEN}
+C {devices/lab_pin.sym} 860 150 0 0 {name=l61 sig_type=std_logic lab=IDLE}
+T {opens the input latches; WLEN gates the predecoders} 740 240 0 0 0.2 0.2 {}
