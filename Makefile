@@ -7,7 +7,8 @@ PYTHON_EXE ?= python3
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
-STIMULI := build/stimulus/macro.spice build/stimulus/access.spice build/stimulus/recovery.spice
+FRONTEND_STIMULI := build/stimulus/inputs_high.spice build/stimulus/row_change.spice build/stimulus/input_window.spice
+STIMULI := build/stimulus/macro.spice build/stimulus/access.spice build/stimulus/recovery.spice $(FRONTEND_STIMULI)
 SPLIT := build/energy/nitrow_split.spice
 SPICE := spice/array.spice spice/replica_wordline.spice spice/row_decoder.spice spice/column_periphery.spice spice/replica_column.spice spice/nitrow.spice
 MEASURE := $(wildcard python/nitrow/*.py)
@@ -64,6 +65,11 @@ signoff: all
 	  signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Write the pin stimuli of the front-end benches
+$(FRONTEND_STIMULI): build/stimulus/%.spice: python/nitrow/frontend.py $(MEASURE)
+	@mkdir -p $(@D)
+	PYTHONPATH=python $(PYTHON) -m nitrow.frontend $* stimulus $(@D)
 
 # Write the long pin stimuli of the macro benches
 build/stimulus/%.spice: python/nitrow/%.py $(MEASURE)
