@@ -67,3 +67,74 @@ leaves unchanged, so no other difference was expected. The bitcell keeps
 labels on its inner nodes Q and QB, because the benches preset them by name.
 The other leaves' inner nets now carry xschem's default names, and no bench
 probes them.
+
+Leaf schematics of the periphery and row decoder
+------------------------------------------------
+
+The nine other leaves are drawn in the same way. The StrongARM's
+cross-coupled pair is drawn crossed, the predecoder's three-device stacks and
+the write driver's two-device stacks are drawn as stacks, and the kit cells of
+``timing_control`` are joined by wires. Every instance keeps its name, its
+sizes and the reasons for them, and every cell keeps its port order. Each
+netlist was compared with netgen (the kit's ``sky130A_setup.tcl``) against
+the netlist of the earlier schematic, whose devices were joined only by
+labels, and a second comparison, device by device, found the same instance
+names, models and parameter strings. Only the inner nets changed, from their
+labels to xschem's default names. No bench presets or probes an inner net of
+these cells, so none of them keeps a label.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 35 20
+
+   * - Cell
+     - Devices
+     - netgen
+     - Device by device
+   * - ``sense_amp``
+     - 21
+     - Circuits match uniquely
+     - same
+   * - ``precharge``
+     - 3
+     - Circuits match uniquely
+     - same
+   * - ``column_mux``
+     - 10
+     - Circuits match uniquely
+     - same
+   * - ``write_driver``
+     - 6
+     - Circuits match uniquely
+     - same
+   * - ``predecoder``
+     - 28
+     - Circuits match uniquely
+     - same
+   * - ``row_gate``
+     - 4
+     - Circuits match uniquely
+     - same
+   * - ``wordline_driver``
+     - 4
+     - Circuits match uniquely
+     - same
+   * - ``wordline_load``
+     - 24
+     - Circuits match uniquely
+     - same
+   * - ``timing_control``
+     - 19
+     - Circuits match uniquely
+     - same
+
+Wires that cross without a junction dot are not connected. The column mux's
+select lines, the predecoder's address lines and the timing control's
+feedback of PCH_B and ARM cross other wires in this way. The kit cells of
+``timing_control`` take VDD and VSS through their power attributes, so those
+two ports carry no wire.
+
+The planted fault with the minimum-size input pair was written again against
+the redrawn amplifier. Its netlist differs from the good one only in W, L and
+the finger count of MIL and MIR, as before, and the junction areas follow
+from those through their expressions.

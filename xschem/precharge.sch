@@ -5,11 +5,40 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 0 -800 0 0 {name=p1 lab=BL}
-C {devices/iopin.sym} 0 -780 0 0 {name=p2 lab=BLB}
-C {devices/ipin.sym} 0 -760 0 0 {name=p3 lab=PCH_B}
-C {devices/iopin.sym} 0 -740 0 0 {name=p4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MPL
+T {precharge 1.0/0.15, restores 20 fF plus mux junctions in 1 ns at ss} 35 -300 0 1 0.2 0.2 {}
+T {precharge 1.0/0.15, same as the BL side} 565 -300 0 0 0.2 0.2 {}
+T {equalizer 0.5/0.15, only evens out the last few tens of mV} 340 -120 0 0 0.2 0.2 {}
+N 280 -440 330 -440 {}
+N 330 -440 400 -440 {}
+N 400 -440 470 -440 {}
+N 470 -440 520 -440 {}
+N 400 -480 400 -440 {}
+N 280 -370 280 -440 {}
+N 520 -370 520 -440 {}
+N 280 -340 330 -340 {}
+N 330 -340 330 -440 {}
+N 520 -340 470 -340 {}
+N 470 -340 470 -440 {}
+N 400 -220 400 -440 {}
+N 280 -310 280 -220 {}
+N 280 -220 280 -60 {}
+N 370 -220 280 -220 {}
+N 520 -310 520 -220 {}
+N 520 -220 520 -60 {}
+N 430 -220 520 -220 {}
+N 40 -340 140 -340 {}
+N 140 -340 240 -340 {}
+N 140 -340 140 -140 {}
+N 140 -140 400 -140 {}
+N 400 -140 660 -140 {}
+N 660 -140 660 -340 {}
+N 660 -340 560 -340 {}
+N 400 -180 400 -140 {}
+C {devices/iopin.sym} 280 -60 1 0 {name=p1 lab=BL}
+C {devices/iopin.sym} 520 -60 1 0 {name=p2 lab=BLB}
+C {devices/ipin.sym} 40 -340 0 0 {name=p3 lab=PCH_B}
+C {devices/iopin.sym} 400 -480 0 0 {name=p4 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -340 0 0 {name=MPL
 L=0.15
 W=1.0
 nf=1
@@ -23,12 +52,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l2 sig_type=std_logic lab=PCH_B}
-C {devices/lab_pin.sym} 220 -570 0 0 {name=l3 sig_type=std_logic lab=BL}
-C {devices/lab_pin.sym} 220 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {precharge 1.0/0.15, restores 20 fF plus mux junctions in 1 ns at ss} 140 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -600 0 0 {name=MPR
+C {sky130_fd_pr/pfet_01v8.sym} 540 -340 0 1 {name=MPR
 L=0.15
 W=1.0
 nf=1
@@ -42,12 +66,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -630 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 -600 0 0 {name=l6 sig_type=std_logic lab=PCH_B}
-C {devices/lab_pin.sym} 520 -570 0 0 {name=l7 sig_type=std_logic lab=BLB}
-C {devices/lab_pin.sym} 520 -600 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {precharge 1.0/0.15, same as BL side} 440 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=MEQ
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 1 1 {name=MEQ
 L=0.15
 W=0.5
 nf=1
@@ -61,8 +80,3 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -630 0 0 {name=l9 sig_type=std_logic lab=BLB}
-C {devices/lab_pin.sym} 780 -600 0 0 {name=l10 sig_type=std_logic lab=PCH_B}
-C {devices/lab_pin.sym} 820 -570 0 0 {name=l11 sig_type=std_logic lab=BL}
-C {devices/lab_pin.sym} 820 -600 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {equaliser 0.5/0.15, only evens out the last few tens of mV} 740 -550 0 0 0.2 0.2 {}

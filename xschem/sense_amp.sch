@@ -5,13 +5,234 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} 0 -800 0 0 {name=p1 lab=DL}
-C {devices/ipin.sym} 0 -780 0 0 {name=p2 lab=DLB}
-C {devices/ipin.sym} 0 -760 0 0 {name=p3 lab=SAE}
-C {devices/opin.sym} 0 -740 0 0 {name=p4 lab=Q}
-C {devices/iopin.sym} 0 -720 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} 0 -700 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=MT
+T {tail 2.0/0.15, sets the speed at ss} 1060 -300 0 0 0.2 0.2 {}
+T {input 4.0/0.5, 2 um2 for offset, two fingers so PL carries one drain strip} 230 -440 0 0 0.2 0.2 {}
+T {input, matches MIL} 1310 -440 0 0 0.2 0.2 {}
+T {latch NMOS 3.5/0.3, 1 um2 for offset, two fingers to lighten OUTL} 280 -700 0 0 0.2 0.2 {}
+T {latch NMOS, matches MNL} 1060 -630 0 0 0.2 0.2 {}
+T {latch PMOS 3.5/0.3, 1 um2 for offset, two fingers to lighten OUTL} 460 -980 0 0 0.2 0.2 {}
+T {latch PMOS, matches MPL} 1060 -870 0 0 0.2 0.2 {}
+T {output reset, light SAE load} 360 -890 0 0 0.2 0.2 {}
+T {output reset, matches MRL} 1540 -880 0 0 0.2 0.2 {}
+T {inner reset, clears history} 250 -640 0 0 0.2 0.2 {}
+T {inner reset, matches MRPL} 1640 -560 0 0 0.2 0.2 {}
+T {set NAND 0.42, SAE to Q under 0.6 ns at ss} 1760 -1080 0 0 0.2 0.2 {}
+T {set NAND feedback, as MSP1} 2000 -1040 0 0 0.2 0.2 {}
+T {set NAND, OUTL at the bottom so its gate load ignores the latch state} 1960 -440 0 0 0.2 0.2 {}
+T {set NAND, feedback on top} 1960 -580 0 0 0.2 0.2 {}
+T {reset NAND, matches set NAND} 2360 -1080 0 0 0.2 0.2 {}
+T {reset NAND, matches set NAND} 2480 -880 0 0 0.2 0.2 {}
+T {reset NAND, matches set NAND} 2380 -500 0 0 0.2 0.2 {}
+T {reset NAND, matches set NAND} 2380 -640 0 0 0.2 0.2 {}
+T {output buffer, 10 fF in about 50 ps} 2940 -500 0 0 0.2 0.2 {}
+T {output buffer pull-up, twice the NMOS} 2940 -800 0 0 0.2 0.2 {}
+N 760 -850 760 -1000 {}
+N 760 -790 760 -760 {}
+N 760 -760 760 -720 {}
+N 760 -720 760 -690 {}
+N 760 -630 760 -540 {}
+N 760 -540 760 -510 {}
+N 760 -450 760 -400 {}
+N 1260 -850 1260 -1000 {}
+N 1260 -790 1260 -760 {}
+N 1260 -760 1260 -720 {}
+N 1260 -720 1260 -690 {}
+N 1260 -630 1260 -540 {}
+N 1260 -540 1260 -510 {}
+N 1260 -450 1260 -400 {}
+N 760 -400 1010 -400 {}
+N 1010 -400 1260 -400 {}
+N 1010 -350 1010 -400 {}
+N 800 -820 800 -760 {}
+N 800 -760 800 -660 {}
+N 1220 -820 1220 -760 {}
+N 1220 -760 1220 -660 {}
+N 760 -720 880 -720 {}
+N 880 -720 1140 -760 {}
+N 1140 -760 1220 -760 {}
+N 1260 -720 1140 -720 {}
+N 1140 -720 880 -760 {}
+N 880 -760 800 -760 {}
+N 760 -820 700 -820 {}
+N 700 -820 700 -1000 {}
+N 1260 -820 1320 -820 {}
+N 1320 -820 1320 -1000 {}
+N 760 -480 800 -480 {}
+N 800 -480 1050 -480 {}
+N 1050 -480 1220 -480 {}
+N 1220 -480 1260 -480 {}
+N 760 -660 700 -660 {}
+N 700 -660 700 -580 {}
+N 700 -580 800 -580 {}
+N 800 -580 800 -480 {}
+N 1260 -660 1320 -660 {}
+N 1320 -660 1320 -580 {}
+N 1320 -580 1220 -580 {}
+N 1220 -580 1220 -480 {}
+N 1050 -480 1050 -320 {}
+N 1050 -320 1010 -320 {}
+N 1050 -320 1050 -260 {}
+N 1050 -260 1010 -260 {}
+N 1010 -290 1010 -260 {}
+N 40 -480 720 -480 {}
+N 40 -220 1400 -220 {}
+N 1400 -220 1400 -480 {}
+N 1400 -480 1300 -480 {}
+N 40 -160 520 -160 {}
+N 520 -160 940 -160 {}
+N 940 -160 1500 -160 {}
+N 1500 -160 1500 -580 {}
+N 1500 -580 1500 -840 {}
+N 1500 -840 1460 -840 {}
+N 520 -160 520 -580 {}
+N 520 -580 520 -840 {}
+N 520 -840 560 -840 {}
+N 520 -580 480 -580 {}
+N 1500 -580 1540 -580 {}
+N 940 -160 940 -320 {}
+N 940 -320 970 -320 {}
+N 600 -870 600 -900 {}
+N 600 -900 600 -1000 {}
+N 600 -810 600 -760 {}
+N 600 -760 760 -760 {}
+N 600 -840 640 -840 {}
+N 640 -840 640 -900 {}
+N 640 -900 600 -900 {}
+N 1420 -870 1420 -900 {}
+N 1420 -900 1420 -1000 {}
+N 1420 -810 1420 -760 {}
+N 1420 -760 1260 -760 {}
+N 1420 -840 1380 -840 {}
+N 1380 -840 1380 -900 {}
+N 1380 -900 1420 -900 {}
+N 440 -610 440 -640 {}
+N 440 -640 440 -1000 {}
+N 440 -550 440 -540 {}
+N 440 -540 760 -540 {}
+N 440 -580 400 -580 {}
+N 400 -580 400 -640 {}
+N 400 -640 440 -640 {}
+N 1580 -610 1580 -640 {}
+N 1580 -640 1580 -1000 {}
+N 1580 -550 1580 -540 {}
+N 1580 -540 1260 -540 {}
+N 1580 -580 1620 -580 {}
+N 1620 -580 1620 -640 {}
+N 1620 -640 1580 -640 {}
+N 1900 -870 1900 -900 {}
+N 1900 -900 1900 -1000 {}
+N 1900 -810 1900 -760 {}
+N 1900 -840 1940 -840 {}
+N 1940 -840 1940 -900 {}
+N 1940 -900 1900 -900 {}
+N 2080 -870 2080 -900 {}
+N 2080 -900 2080 -1000 {}
+N 2080 -810 2080 -760 {}
+N 2080 -840 2040 -840 {}
+N 2040 -840 2040 -900 {}
+N 2040 -900 2080 -900 {}
+N 2460 -870 2460 -900 {}
+N 2460 -900 2460 -1000 {}
+N 2460 -810 2460 -760 {}
+N 2460 -840 2500 -840 {}
+N 2500 -840 2500 -900 {}
+N 2500 -900 2460 -900 {}
+N 2320 -870 2320 -900 {}
+N 2320 -900 2320 -1000 {}
+N 2320 -810 2320 -760 {}
+N 2320 -840 2360 -840 {}
+N 2360 -840 2360 -900 {}
+N 2360 -900 2320 -900 {}
+N 1900 -630 1900 -760 {}
+N 1900 -570 1900 -490 {}
+N 1900 -430 1900 -400 {}
+N 1900 -400 1900 -100 {}
+N 1900 -600 1940 -600 {}
+N 1940 -600 1940 -460 {}
+N 1940 -460 1900 -460 {}
+N 1940 -460 1940 -400 {}
+N 1940 -400 1900 -400 {}
+N 2320 -630 2320 -760 {}
+N 2320 -570 2320 -490 {}
+N 2320 -430 2320 -400 {}
+N 2320 -400 2320 -100 {}
+N 2320 -600 2360 -600 {}
+N 2360 -600 2360 -460 {}
+N 2360 -460 2320 -460 {}
+N 2360 -460 2360 -400 {}
+N 2360 -400 2320 -400 {}
+N 1900 -760 2080 -760 {}
+N 2080 -760 2240 -760 {}
+N 2320 -760 2380 -760 {}
+N 2380 -760 2460 -760 {}
+N 2460 -760 2800 -760 {}
+N 1220 -820 1220 -940 {}
+N 1220 -940 1820 -940 {}
+N 1820 -940 1820 -840 {}
+N 1820 -840 1820 -460 {}
+N 1820 -460 1860 -460 {}
+N 1820 -840 1860 -840 {}
+N 1420 -760 1700 -760 {}
+N 1700 -760 1700 -300 {}
+N 1700 -300 2260 -300 {}
+N 2260 -300 2400 -300 {}
+N 2400 -300 2400 -840 {}
+N 2400 -840 2420 -840 {}
+N 2260 -300 2260 -460 {}
+N 2260 -460 2280 -460 {}
+N 2240 -760 2240 -600 {}
+N 2240 -600 2280 -600 {}
+N 2240 -760 2240 -840 {}
+N 2240 -840 2280 -840 {}
+N 2380 -760 2380 -960 {}
+N 2380 -960 2160 -960 {}
+N 2160 -960 2160 -840 {}
+N 2160 -840 2120 -840 {}
+N 2160 -840 2160 -680 {}
+N 2160 -680 1840 -680 {}
+N 1840 -680 1840 -600 {}
+N 1840 -600 1860 -600 {}
+N 2840 -760 2800 -760 {}
+N 2800 -760 2800 -520 {}
+N 2800 -520 2840 -520 {}
+N 2880 -730 2880 -640 {}
+N 2880 -640 2880 -550 {}
+N 2880 -640 3100 -640 {}
+N 2880 -790 2880 -820 {}
+N 2880 -820 2880 -1000 {}
+N 2880 -760 2920 -760 {}
+N 2920 -760 2920 -820 {}
+N 2920 -820 2880 -820 {}
+N 2880 -490 2880 -460 {}
+N 2880 -460 2880 -100 {}
+N 2880 -520 2920 -520 {}
+N 2920 -520 2920 -460 {}
+N 2920 -460 2880 -460 {}
+N 440 -1000 600 -1000 {}
+N 600 -1000 700 -1000 {}
+N 700 -1000 760 -1000 {}
+N 760 -1000 1260 -1000 {}
+N 1260 -1000 1320 -1000 {}
+N 1320 -1000 1420 -1000 {}
+N 1420 -1000 1580 -1000 {}
+N 1580 -1000 1900 -1000 {}
+N 1900 -1000 2080 -1000 {}
+N 2080 -1000 2320 -1000 {}
+N 2320 -1000 2460 -1000 {}
+N 2460 -1000 2880 -1000 {}
+N 440 -1060 440 -1000 {}
+N 1050 -100 1900 -100 {}
+N 1900 -100 2320 -100 {}
+N 2320 -100 2880 -100 {}
+N 1050 -260 1050 -100 {}
+N 1050 -40 1050 -100 {}
+C {devices/ipin.sym} 40 -480 0 0 {name=p1 lab=DL}
+C {devices/ipin.sym} 40 -220 0 0 {name=p2 lab=DLB}
+C {devices/ipin.sym} 40 -160 0 0 {name=p3 lab=SAE}
+C {devices/opin.sym} 3100 -640 0 0 {name=p4 lab=Q}
+C {devices/iopin.sym} 440 -1060 3 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} 1050 -40 1 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 990 -320 0 0 {name=MT
 L=0.15
 W=2.0
 nf=1
@@ -25,12 +246,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l1 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l2 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 220 -570 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 -600 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {tail 2.0/0.15, sets the speed at ss} 140 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -600 0 0 {name=MIL
+C {sky130_fd_pr/nfet_01v8.sym} 740 -480 0 0 {name=MIL
 L=0.5
 W=4.0
 nf=2
@@ -44,12 +260,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -630 0 0 {name=l5 sig_type=std_logic lab=PL}
-C {devices/lab_pin.sym} 480 -600 0 0 {name=l6 sig_type=std_logic lab=DL}
-C {devices/lab_pin.sym} 520 -570 0 0 {name=l7 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 520 -600 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {input 4.0/0.5, 2 um2 for offset, two fingers so PL carries one drain strip} 440 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -600 0 0 {name=MIR
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -480 0 1 {name=MIR
 L=0.5
 W=4.0
 nf=2
@@ -63,12 +274,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -630 0 0 {name=l9 sig_type=std_logic lab=PR}
-C {devices/lab_pin.sym} 780 -600 0 0 {name=l10 sig_type=std_logic lab=DLB}
-C {devices/lab_pin.sym} 820 -570 0 0 {name=l11 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 820 -600 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {input, matches MIL} 740 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -600 0 0 {name=MNL
+C {sky130_fd_pr/nfet_01v8.sym} 780 -660 0 1 {name=MNL
 L=0.3
 W=3.5
 nf=2
@@ -82,12 +288,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -630 0 0 {name=l13 sig_type=std_logic lab=OUTL}
-C {devices/lab_pin.sym} 1080 -600 0 0 {name=l14 sig_type=std_logic lab=OUTR}
-C {devices/lab_pin.sym} 1120 -570 0 0 {name=l15 sig_type=std_logic lab=PL}
-C {devices/lab_pin.sym} 1120 -600 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {latch NMOS 3.5/0.3, 1 um2 for offset, two fingers to lighten OUTL} 1040 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MNR
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -660 0 0 {name=MNR
 L=0.3
 W=3.5
 nf=2
@@ -101,12 +302,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -430 0 0 {name=l17 sig_type=std_logic lab=OUTR}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l18 sig_type=std_logic lab=OUTL}
-C {devices/lab_pin.sym} 220 -370 0 0 {name=l19 sig_type=std_logic lab=PR}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {latch NMOS, matches MNL} 140 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MPL
+C {sky130_fd_pr/pfet_01v8.sym} 780 -820 0 1 {name=MPL
 L=0.3
 W=3.5
 nf=2
@@ -120,12 +316,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -430 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 -400 0 0 {name=l22 sig_type=std_logic lab=OUTR}
-C {devices/lab_pin.sym} 520 -370 0 0 {name=l23 sig_type=std_logic lab=OUTL}
-C {devices/lab_pin.sym} 520 -400 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {latch PMOS 3.5/0.3, 1 um2 for offset, two fingers to lighten OUTL} 440 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MPR
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -820 0 0 {name=MPR
 L=0.3
 W=3.5
 nf=2
@@ -139,12 +330,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -430 0 0 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 -400 0 0 {name=l26 sig_type=std_logic lab=OUTL}
-C {devices/lab_pin.sym} 820 -370 0 0 {name=l27 sig_type=std_logic lab=OUTR}
-C {devices/lab_pin.sym} 820 -400 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {latch PMOS, matches MPL} 740 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MRL
+C {sky130_fd_pr/pfet_01v8.sym} 580 -840 0 0 {name=MRL
 L=0.15
 W=0.5
 nf=1
@@ -158,12 +344,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -430 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 -400 0 0 {name=l30 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 1120 -370 0 0 {name=l31 sig_type=std_logic lab=OUTL}
-C {devices/lab_pin.sym} 1120 -400 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {output reset, light SAE load} 1040 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MRR
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -840 0 1 {name=MRR
 L=0.15
 W=0.5
 nf=1
@@ -177,12 +358,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -230 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l34 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 220 -170 0 0 {name=l35 sig_type=std_logic lab=OUTR}
-C {devices/lab_pin.sym} 220 -200 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {output reset, matches MRL} 140 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MRPL
+C {sky130_fd_pr/pfet_01v8.sym} 460 -580 0 1 {name=MRPL
 L=0.15
 W=0.5
 nf=1
@@ -196,12 +372,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -230 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 -200 0 0 {name=l38 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 520 -170 0 0 {name=l39 sig_type=std_logic lab=PL}
-C {devices/lab_pin.sym} 520 -200 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {inner reset, clears history} 440 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MRPR
+C {sky130_fd_pr/pfet_01v8.sym} 1560 -580 0 0 {name=MRPR
 L=0.15
 W=0.5
 nf=1
@@ -215,12 +386,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -230 0 0 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l42 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 820 -170 0 0 {name=l43 sig_type=std_logic lab=PR}
-C {devices/lab_pin.sym} 820 -200 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {inner reset, matches MRPL} 740 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=MSP1
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -840 0 0 {name=MSP1
 L=0.15
 W=0.42
 nf=1
@@ -234,12 +400,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -230 0 0 {name=l45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 -200 0 0 {name=l46 sig_type=std_logic lab=OUTL}
-C {devices/lab_pin.sym} 1120 -170 0 0 {name=l47 sig_type=std_logic lab=QL}
-C {devices/lab_pin.sym} 1120 -200 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {set NAND 0.42, SAE to Q under 0.6 ns at ss} 1040 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MSP2
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -840 0 1 {name=MSP2
 L=0.15
 W=0.42
 nf=1
@@ -253,12 +414,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l49 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l50 sig_type=std_logic lab=QLB}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l51 sig_type=std_logic lab=QL}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {set NAND feedback, as MSP1} 140 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MSN1
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -460 0 0 {name=MSN1
 L=0.15
 W=0.42
 nf=1
@@ -272,12 +428,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -30 0 0 {name=l53 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l54 sig_type=std_logic lab=OUTL}
-C {devices/lab_pin.sym} 520 30 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 0 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {set NAND, OUTL at the bottom so its gate load ignores the latch state} 440 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MSN2
+C {sky130_fd_pr/nfet_01v8.sym} 1880 -600 0 0 {name=MSN2
 L=0.15
 W=0.42
 nf=1
@@ -291,12 +442,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l57 sig_type=std_logic lab=QL}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l58 sig_type=std_logic lab=QLB}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l59 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {set NAND, feedback on top} 740 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MQP1
+C {sky130_fd_pr/pfet_01v8.sym} 2440 -840 0 0 {name=MQP1
 L=0.15
 W=0.42
 nf=1
@@ -310,12 +456,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -30 0 0 {name=l61 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l62 sig_type=std_logic lab=OUTR}
-C {devices/lab_pin.sym} 1120 30 0 0 {name=l63 sig_type=std_logic lab=QLB}
-C {devices/lab_pin.sym} 1120 0 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {reset NAND, matches set NAND} 1040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MQP2
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -840 0 0 {name=MQP2
 L=0.15
 W=0.42
 nf=1
@@ -329,12 +470,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 170 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l66 sig_type=std_logic lab=QL}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l67 sig_type=std_logic lab=QLB}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l68 sig_type=std_logic lab=VDD}
-T {reset NAND, matches set NAND} 140 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MQN1
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -460 0 0 {name=MQN1
 L=0.15
 W=0.42
 nf=1
@@ -348,12 +484,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 170 0 0 {name=l69 sig_type=std_logic lab=QN}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l70 sig_type=std_logic lab=OUTR}
-C {devices/lab_pin.sym} 520 230 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 200 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {reset NAND, matches set NAND} 440 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MQN2
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -600 0 0 {name=MQN2
 L=0.15
 W=0.42
 nf=1
@@ -367,12 +498,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 170 0 0 {name=l73 sig_type=std_logic lab=QLB}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l74 sig_type=std_logic lab=QL}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l75 sig_type=std_logic lab=QN}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {reset NAND, matches set NAND} 740 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MBN
+C {sky130_fd_pr/nfet_01v8.sym} 2860 -520 0 0 {name=MBN
 L=0.15
 W=0.84
 nf=1
@@ -386,12 +512,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 170 0 0 {name=l77 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 1080 200 0 0 {name=l78 sig_type=std_logic lab=QLB}
-C {devices/lab_pin.sym} 1120 230 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 200 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {output buffer, 10 fF in about 50 ps} 1040 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MBP
+C {sky130_fd_pr/pfet_01v8.sym} 2860 -760 0 0 {name=MBP
 L=0.15
 W=1.68
 nf=1
@@ -405,8 +526,3 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 370 0 0 {name=l81 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l82 sig_type=std_logic lab=QLB}
-C {devices/lab_pin.sym} 220 430 0 0 {name=l83 sig_type=std_logic lab=Q}
-C {devices/lab_pin.sym} 220 400 0 0 {name=l84 sig_type=std_logic lab=VDD}
-T {output buffer pull-up, twice the NMOS} 140 450 0 0 0.2 0.2 {}

@@ -5,113 +5,152 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} 0 -800 0 0 {name=p1 lab=CLK}
-C {devices/ipin.sym} 0 -780 0 0 {name=p2 lab=EN}
-C {devices/ipin.sym} 0 -760 0 0 {name=p3 lab=WE}
-C {devices/ipin.sym} 0 -740 0 0 {name=p4 lab=RWL}
-C {devices/ipin.sym} 0 -720 0 0 {name=p5 lab=SAE}
-C {devices/opin.sym} 0 -700 0 0 {name=p6 lab=PCH_B}
-C {devices/opin.sym} 0 -680 0 0 {name=p7 lab=WLEN}
-C {devices/opin.sym} 0 -660 0 0 {name=p8 lab=RWLEN}
-C {devices/opin.sym} 0 -640 0 0 {name=p9 lab=RPCH_B}
-C {devices/opin.sym} 0 -620 0 0 {name=p10 lab=WDEN}
-C {devices/opin.sym} 0 -600 0 0 {name=p11 lab=ARM}
-C {devices/opin.sym} 0 -590 0 0 {name=p14 lab=IDLE}
-C {devices/iopin.sym} 0 -580 0 0 {name=p12 lab=VDD}
-C {devices/iopin.sym} 0 -560 0 0 {name=p13 lab=VSS}
-C {sky130_stdcells/and2_1.sym} 200 -600 0 0 {name=xaccess VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 140 -620 0 0 {name=l1 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 140 -580 0 0 {name=l2 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 260 -600 0 0 {name=l3 sig_type=std_logic lab=ACCESS}
-T {access phase, light fanout} 140 -510 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2b_1.sym} 500 -600 0 0 {name=xread VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 440 -620 0 0 {name=l4 sig_type=std_logic lab=WE}
-C {devices/lab_pin.sym} 440 -580 0 0 {name=l5 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 560 -600 0 0 {name=l6 sig_type=std_logic lab=READ}
-T {read decode, static in the access} 440 -510 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2_1.sym} 800 -600 0 0 {name=xreadclk VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 740 -620 0 0 {name=l7 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 740 -580 0 0 {name=l8 sig_type=std_logic lab=READ}
-C {devices/lab_pin.sym} 860 -600 0 0 {name=l9 sig_type=std_logic lab=READ_CLK}
-T {read phase, light fanout} 740 -510 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1100 -600 0 0 {name=xwlenreq VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1040 -620 0 0 {name=l10 sig_type=std_logic lab=PCH_B}
-C {devices/lab_pin.sym} 1040 -580 0 0 {name=l11 sig_type=std_logic lab=ACCESS}
-C {devices/lab_pin.sym} 1160 -600 0 0 {name=l12 sig_type=std_logic lab=WLEN_REQUEST_B}
-T {waits for PCH_B, small input load} 1040 -510 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1400 -600 0 0 {name=xrwlenreq VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1340 -620 0 0 {name=l13 sig_type=std_logic lab=PCH_B}
-C {devices/lab_pin.sym} 1340 -580 0 0 {name=l14 sig_type=std_logic lab=READ_CLK}
-C {devices/lab_pin.sym} 1460 -600 0 0 {name=l15 sig_type=std_logic lab=RWLEN_REQUEST_B}
-T {same cell as the WLEN request} 1340 -510 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_2.sym} 1700 -600 0 0 {name=xwlenend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1640 -620 0 0 {name=l16 sig_type=std_logic lab=WLEN_REQUEST_B}
-C {devices/lab_pin.sym} 1640 -580 0 0 {name=l17 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 1760 -600 0 0 {name=l18 sig_type=std_logic lab=WLEN}
-T {SAE ends the wordline, drives four predecoder enables} 1640 -510 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_2.sym} 200 -350 0 0 {name=xrwlenend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 140 -370 0 0 {name=l19 sig_type=std_logic lab=RWLEN_REQUEST_B}
-C {devices/lab_pin.sym} 140 -330 0 0 {name=l20 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 260 -350 0 0 {name=l21 sig_type=std_logic lab=RWLEN}
-T {same cell as the WLEN end} 140 -260 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_1.sym} 1100 -350 0 0 {name=xactive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1040 -390 0 0 {name=l26 sig_type=std_logic lab=WLEN}
-C {devices/lab_pin.sym} 1040 -350 0 0 {name=l27 sig_type=std_logic lab=RWLEN}
-C {devices/lab_pin.sym} 1040 -310 0 0 {name=l27b sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 1160 -350 0 0 {name=l28 sig_type=std_logic lab=BUSY_B}
-T {SAE holds precharge off until the amplifiers reset} 1040 -260 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd1_1.sym} 1400 -350 0 0 {name=xhold VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1360 -350 0 0 {name=l29 sig_type=std_logic lab=BUSY_B}
-C {devices/lab_pin.sym} 1440 -350 0 0 {name=l30 sig_type=std_logic lab=HOLD_B}
-T {covers the far wordline fall at ss} 1340 -260 0 0 0.2 0.2 {}
-C {sky130_stdcells/a21boi_2.sym} 1700 -350 0 0 {name=xpch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1620 -390 0 0 {name=l31 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 1620 -350 0 0 {name=l32 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1620 -310 0 0 {name=l33 sig_type=std_logic lab=HOLD_B}
-C {devices/lab_pin.sym} 1780 -350 0 0 {name=l34 sig_type=std_logic lab=PCH_N}
-T {rises at once, falls after the hold} 1640 -260 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_6.sym} 200 -100 0 0 {name=xpchbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 160 -100 0 0 {name=l35 sig_type=std_logic lab=PCH_N}
-C {devices/lab_pin.sym} 240 -100 0 0 {name=l36 sig_type=std_logic lab=PCH_B}
-T {48 PMOS gates of 1 um and wire} 140 -10 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2_1.sym} 500 -100 0 0 {name=xrpch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 440 -120 0 0 {name=l37 sig_type=std_logic lab=READ_CLK}
-C {devices/lab_pin.sym} 440 -80 0 0 {name=l38 sig_type=std_logic lab=SAE_B}
-C {devices/lab_pin.sym} 560 -100 0 0 {name=l39 sig_type=std_logic lab=RPCH}
-T {replica precharge off until SAE} 440 -10 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 800 -100 0 0 {name=xsae VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 760 -100 0 0 {name=l40 sig_type=std_logic lab=SAE}
-C {devices/lab_pin.sym} 840 -100 0 0 {name=l41 sig_type=std_logic lab=SAE_B}
-T {one gate load on SAE} 740 -10 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 1100 -100 0 0 {name=xrpchbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1060 -100 0 0 {name=l42 sig_type=std_logic lab=RPCH}
-C {devices/lab_pin.sym} 1140 -100 0 0 {name=l43 sig_type=std_logic lab=RPCH_B}
-T {replica precharge gates and wire} 1040 -10 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1400 -100 0 0 {name=xarmset VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1340 -120 0 0 {name=l44 sig_type=std_logic lab=RWL}
-C {devices/lab_pin.sym} 1340 -80 0 0 {name=l45 sig_type=std_logic lab=READ_CLK}
-C {devices/lab_pin.sym} 1460 -100 0 0 {name=l46 sig_type=std_logic lab=ARM_SET_B}
-T {RWL on the pin next to Y for an early trip} 1340 -10 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1700 -100 0 0 {name=xarmhold VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1640 -120 0 0 {name=l47 sig_type=std_logic lab=ARM}
-C {devices/lab_pin.sym} 1640 -80 0 0 {name=l48 sig_type=std_logic lab=READ_CLK}
-C {devices/lab_pin.sym} 1760 -100 0 0 {name=l49 sig_type=std_logic lab=ARM_HOLD_B}
-T {holds ARM after RWL falls, until CLK falls} 1640 -10 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_2.sym} 200 150 0 0 {name=xarm VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 140 130 0 0 {name=l50 sig_type=std_logic lab=ARM_SET_B}
-C {devices/lab_pin.sym} 140 170 0 0 {name=l51 sig_type=std_logic lab=ARM_HOLD_B}
-C {devices/lab_pin.sym} 260 150 0 0 {name=l52 sig_type=std_logic lab=ARM}
-T {sae_driver latch and wire, two stages after RWL} 140 240 0 0 0.2 0.2 {}
-C {sky130_stdcells/and4_4.sym} 500 150 0 0 {name=xwden VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 440 90 0 0 {name=l53 sig_type=std_logic lab=PCH_B}
-C {devices/lab_pin.sym} 440 130 0 0 {name=l54 sig_type=std_logic lab=WE}
-C {devices/lab_pin.sym} 440 170 0 0 {name=l55 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 440 210 0 0 {name=l56 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 560 150 0 0 {name=l57 sig_type=std_logic lab=WDEN}
-T {eight write drivers, 24 um of NMOS gate} 440 240 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_1.sym} 800 150 0 0 {name=xidle VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 740 110 0 0 {name=l58 sig_type=std_logic lab=WLEN}
-C {devices/lab_pin.sym} 740 150 0 0 {name=l59 sig_type=std_logic lab=RWLEN}
-C {devices/lab_pin.sym} 740 190 0 0 {name=l60 sig_type=std_logic lab=WDEN}
-C {devices/lab_pin.sym} 860 150 0 0 {name=l61 sig_type=std_logic lab=IDLE}
-T {opens the input latches; WLEN gates the predecoders} 740 240 0 0 0.2 0.2 {}
+T {access phase, light fanout} 540 -1480 0 0 0.2 0.2 {}
+T {read decode, static in the access} 540 -1230 0 0 0.2 0.2 {}
+T {read phase, light fanout} 840 -1250 0 0 0.2 0.2 {}
+T {waits for PCH_B, small input load} 1140 -1500 0 0 0.2 0.2 {}
+T {same cell as the WLEN request} 1140 -1270 0 0 0.2 0.2 {}
+T {SAE ends the wordline, drives four predecoder enables} 1440 -1480 0 0 0.2 0.2 {}
+T {same cell as the WLEN end} 1440 -1250 0 0 0.2 0.2 {}
+T {SAE holds precharge off until the amplifiers reset} 1840 -1800 0 0 0.2 0.2 {}
+T {covers the far wordline fall at ss} 2120 -1660 0 0 0.2 0.2 {}
+T {rises at once, falls after the hold} 2360 -1860 0 0 0.2 0.2 {}
+T {48 PMOS gates of 1 um and wire} 2600 -1680 0 0 0.2 0.2 {}
+T {replica precharge off until SAE} 1140 -640 0 0 0.2 0.2 {}
+T {one gate load on SAE} 560 -600 0 0 0.2 0.2 {}
+T {replica precharge gates and wire} 1460 -620 0 0 0.2 0.2 {}
+T {RWL on the pin next to Y for an early trip} 1140 -1030 0 0 0.2 0.2 {}
+T {holds ARM after RWL falls, until CLK falls} 1140 -760 0 0 0.2 0.2 {}
+T {sae_driver latch and wire, two stages after RWL} 1440 -1010 0 0 0.2 0.2 {}
+T {eight write drivers, 24 um of NMOS gate} 1140 -320 0 0 0.2 0.2 {}
+T {opens the input latches while WLEN keeps the predecoders gated} 1840 -340 0 0 0.2 0.2 {}
+N 40 -1880 120 -1880 {}
+N 120 -1880 120 -1420 {}
+N 120 -1420 120 -1190 {}
+N 120 -1190 120 -160 {}
+N 40 -1920 160 -1920 {}
+N 160 -1920 160 -1380 {}
+N 160 -1380 160 -1130 {}
+N 160 -1130 160 -120 {}
+N 40 -1960 200 -1960 {}
+N 200 -1960 200 -1170 {}
+N 200 -1170 200 -200 {}
+N 40 -2000 240 -2000 {}
+N 240 -2000 240 -970 {}
+N 40 -2040 280 -2040 {}
+N 280 -2040 280 -540 {}
+N 120 -1420 540 -1420 {}
+N 160 -1380 540 -1380 {}
+N 200 -1170 540 -1170 {}
+N 160 -1130 540 -1130 {}
+N 120 -1190 840 -1190 {}
+N 660 -1150 840 -1150 {}
+N 660 -1400 1140 -1400 {}
+N 960 -1170 1040 -1170 {}
+N 1040 -1170 1140 -1170 {}
+N 1260 -1420 1440 -1420 {}
+N 1260 -1190 1440 -1190 {}
+N 1560 -1400 1600 -1400 {}
+N 1600 -1400 2900 -1400 {}
+N 1560 -1170 1640 -1170 {}
+N 1640 -1170 2900 -1170 {}
+N 280 -2040 1380 -2040 {}
+N 1380 -2040 1380 -1380 {}
+N 1380 -1380 1380 -1150 {}
+N 1380 -1150 1440 -1150 {}
+N 1380 -1380 1440 -1380 {}
+N 1380 -2040 1800 -2040 {}
+N 1800 -2040 1800 -1660 {}
+N 1800 -1660 1840 -1660 {}
+N 1600 -1400 1600 -1740 {}
+N 1600 -1740 1840 -1740 {}
+N 1640 -1170 1640 -1700 {}
+N 1640 -1700 1840 -1700 {}
+N 1960 -1700 2120 -1700 {}
+N 2200 -1700 2340 -1700 {}
+N 2500 -1740 2600 -1740 {}
+N 2680 -1740 2740 -1740 {}
+N 2740 -1740 2900 -1740 {}
+N 120 -1880 2300 -1880 {}
+N 2300 -1880 2300 -1780 {}
+N 2300 -1780 2340 -1780 {}
+N 160 -1920 2260 -1920 {}
+N 2260 -1920 2260 -1740 {}
+N 2260 -1740 2340 -1740 {}
+N 2740 -1740 2740 -1580 {}
+N 2740 -1580 1100 -1580 {}
+N 1100 -1580 1100 -1440 {}
+N 1100 -1440 1100 -1210 {}
+N 1100 -1210 1140 -1210 {}
+N 1100 -1440 1140 -1440 {}
+N 1040 -1170 1040 -930 {}
+N 1040 -930 1040 -780 {}
+N 1040 -780 1040 -580 {}
+N 1040 -580 1140 -580 {}
+N 1040 -930 1140 -930 {}
+N 1040 -780 1140 -780 {}
+N 240 -970 1140 -970 {}
+N 1260 -950 1440 -950 {}
+N 1260 -800 1340 -800 {}
+N 1340 -800 1340 -910 {}
+N 1340 -910 1440 -910 {}
+N 1560 -930 1620 -930 {}
+N 1620 -930 2900 -930 {}
+N 1620 -930 1620 -860 {}
+N 1620 -860 1100 -860 {}
+N 1100 -860 1100 -820 {}
+N 1100 -820 1140 -820 {}
+N 280 -540 560 -540 {}
+N 640 -540 1140 -540 {}
+N 1260 -560 1460 -560 {}
+N 1540 -560 2900 -560 {}
+N 200 -200 1140 -200 {}
+N 120 -160 1140 -160 {}
+N 160 -120 1140 -120 {}
+N 2740 -1580 2740 -440 {}
+N 2740 -440 1080 -440 {}
+N 1080 -440 1080 -240 {}
+N 1080 -240 1140 -240 {}
+N 1260 -180 1700 -180 {}
+N 1700 -180 1700 -220 {}
+N 1700 -220 1840 -220 {}
+N 1700 -180 1700 -120 {}
+N 1700 -120 2900 -120 {}
+N 1600 -1400 1600 -300 {}
+N 1600 -300 1840 -300 {}
+N 1640 -1170 1640 -260 {}
+N 1640 -260 1840 -260 {}
+N 1960 -260 2900 -260 {}
+C {devices/ipin.sym} 40 -1880 0 0 {name=p1 lab=CLK}
+C {devices/ipin.sym} 40 -1920 0 0 {name=p2 lab=EN}
+C {devices/ipin.sym} 40 -1960 0 0 {name=p3 lab=WE}
+C {devices/ipin.sym} 40 -2000 0 0 {name=p4 lab=RWL}
+C {devices/ipin.sym} 40 -2040 0 0 {name=p5 lab=SAE}
+C {devices/opin.sym} 2900 -1740 0 0 {name=p6 lab=PCH_B}
+C {devices/opin.sym} 2900 -1400 0 0 {name=p7 lab=WLEN}
+C {devices/opin.sym} 2900 -1170 0 0 {name=p8 lab=RWLEN}
+C {devices/opin.sym} 2900 -560 0 0 {name=p9 lab=RPCH_B}
+C {devices/opin.sym} 2900 -120 0 0 {name=p10 lab=WDEN}
+C {devices/opin.sym} 2900 -930 0 0 {name=p11 lab=ARM}
+C {devices/opin.sym} 2900 -260 0 0 {name=p14 lab=IDLE}
+C {devices/iopin.sym} 2900 -2100 0 0 {name=p12 lab=VDD}
+C {devices/iopin.sym} 2900 -2060 0 0 {name=p13 lab=VSS}
+C {sky130_stdcells/and2_1.sym} 600 -1400 0 0 {name=xaccess VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/and2b_1.sym} 600 -1150 0 0 {name=xread VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/and2_1.sym} 900 -1170 0 0 {name=xreadclk VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_1.sym} 1200 -1420 0 0 {name=xwlenreq VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_1.sym} 1200 -1190 0 0 {name=xrwlenreq VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_2.sym} 1500 -1400 0 0 {name=xwlenend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor2_2.sym} 1500 -1170 0 0 {name=xrwlenend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor3_1.sym} 1900 -1700 0 0 {name=xactive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/dlygate4sd1_1.sym} 2160 -1700 0 0 {name=xhold VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/a21boi_2.sym} 2420 -1740 0 0 {name=xpch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_6.sym} 2640 -1740 0 0 {name=xpchbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/and2_1.sym} 1200 -560 0 0 {name=xrpch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_1.sym} 600 -540 0 0 {name=xsae VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/buf_2.sym} 1500 -560 0 0 {name=xrpchbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_1.sym} 1200 -950 0 0 {name=xarmset VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_1.sym} 1200 -800 0 0 {name=xarmhold VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nand2_2.sym} 1500 -930 0 0 {name=xarm VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/and4_4.sym} 1200 -180 0 0 {name=xwden VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor3_1.sym} 1900 -260 0 0 {name=xidle VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }

@@ -5,11 +5,56 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} 0 -800 0 0 {name=p1 lab=IN}
-C {devices/opin.sym} 0 -780 0 0 {name=p2 lab=WL}
-C {devices/iopin.sym} 0 -760 0 0 {name=p3 lab=VDD}
-C {devices/iopin.sym} 0 -740 0 0 {name=p4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MP1
+T {first stage, fanout of about 4 into the output stage} 30 -700 0 0 0.2 0.2 {}
+T {first stage, strong fall starts the wordline} 30 -320 0 0 0.2 0.2 {}
+T {raises 32 access gates and 8.4 fF of wire} 680 -660 0 0 0.2 0.2 {}
+T {ends the wordline quickly after SAE} 680 -340 0 0 0.2 0.2 {}
+N 280 -620 260 -620 {}
+N 260 -620 260 -500 {}
+N 260 -500 260 -380 {}
+N 260 -380 280 -380 {}
+N 320 -590 320 -500 {}
+N 320 -500 320 -410 {}
+N 320 -650 320 -680 {}
+N 320 -680 320 -820 {}
+N 320 -620 360 -620 {}
+N 360 -620 360 -680 {}
+N 360 -680 320 -680 {}
+N 320 -350 320 -320 {}
+N 320 -320 320 -180 {}
+N 320 -380 360 -380 {}
+N 360 -380 360 -320 {}
+N 360 -320 320 -320 {}
+N 580 -620 560 -620 {}
+N 560 -620 560 -500 {}
+N 560 -500 560 -380 {}
+N 560 -380 580 -380 {}
+N 620 -590 620 -500 {}
+N 620 -500 620 -410 {}
+N 620 -650 620 -680 {}
+N 620 -680 620 -820 {}
+N 620 -620 660 -620 {}
+N 660 -620 660 -680 {}
+N 660 -680 620 -680 {}
+N 620 -350 620 -320 {}
+N 620 -320 620 -180 {}
+N 620 -380 660 -380 {}
+N 660 -380 660 -320 {}
+N 660 -320 620 -320 {}
+N 40 -500 260 -500 {}
+N 320 -500 560 -500 {}
+N 620 -500 900 -500 {}
+N 320 -820 480 -820 {}
+N 480 -820 620 -820 {}
+N 480 -860 480 -820 {}
+N 320 -180 480 -180 {}
+N 480 -180 620 -180 {}
+N 480 -140 480 -180 {}
+C {devices/ipin.sym} 40 -500 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} 900 -500 0 0 {name=p2 lab=WL}
+C {devices/iopin.sym} 480 -860 3 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} 480 -140 1 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -620 0 0 {name=MP1
 L=0.15
 W=1.0
 nf=1
@@ -23,12 +68,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -570 0 0 {name=l1 sig_type=std_logic lab=WL_B}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l2 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {first stage, fanout of about 4 into the output stage} 140 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -600 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=MN1
 L=0.15
 W=0.6
 nf=1
@@ -42,12 +82,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -630 0 0 {name=l5 sig_type=std_logic lab=WL_B}
-C {devices/lab_pin.sym} 480 -600 0 0 {name=l6 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 520 -570 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 -600 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {first stage, strong fall starts the wordline} 440 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8.sym} 600 -620 0 0 {name=MP2
 L=0.15
 W=4.0
 nf=1
@@ -61,12 +96,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -570 0 0 {name=l9 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 780 -600 0 0 {name=l10 sig_type=std_logic lab=WL_B}
-C {devices/lab_pin.sym} 820 -630 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 -600 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {raises 32 access gates and 8.4 fF of wire} 740 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -600 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} 600 -380 0 0 {name=MN2
 L=0.15
 W=1.2
 nf=1
@@ -80,8 +110,3 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -630 0 0 {name=l13 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1080 -600 0 0 {name=l14 sig_type=std_logic lab=WL_B}
-C {devices/lab_pin.sym} 1120 -570 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 -600 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {ends the wordline quickly after SAE} 1040 -550 0 0 0.2 0.2 {}

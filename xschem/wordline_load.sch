@@ -5,9 +5,159 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} 0 -800 0 0 {name=p1 lab=WL}
-C {devices/iopin.sym} 0 -780 0 0 {name=p2 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=MA0
+T {one access gate of a row, no DC path} 210 -665 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 450 -665 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 690 -665 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 930 -665 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 1170 -665 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 1410 -665 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 1650 -665 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 1890 -665 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 210 -365 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 450 -365 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 690 -365 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 930 -365 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 1170 -365 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 1410 -365 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 1650 -365 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 1890 -365 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 210 -65 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 450 -65 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 690 -65 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 930 -65 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 1170 -65 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 1410 -65 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 1650 -65 0 0 0.2 0.2 {}
+T {one access gate of a row, no DC path} 1890 -65 0 0 0.2 0.2 {}
+N 300 -820 300 -880 {}
+N 540 -820 540 -880 {}
+N 780 -820 780 -880 {}
+N 1020 -820 1020 -880 {}
+N 1260 -820 1260 -880 {}
+N 1500 -820 1500 -880 {}
+N 1740 -820 1740 -880 {}
+N 1980 -820 1980 -880 {}
+N 160 -880 300 -880 {}
+N 300 -880 540 -880 {}
+N 540 -880 780 -880 {}
+N 780 -880 1020 -880 {}
+N 1020 -880 1260 -880 {}
+N 1260 -880 1500 -880 {}
+N 1500 -880 1740 -880 {}
+N 1740 -880 1980 -880 {}
+N 270 -780 300 -780 {}
+N 300 -780 330 -780 {}
+N 330 -780 510 -780 {}
+N 510 -780 540 -780 {}
+N 540 -780 570 -780 {}
+N 570 -780 750 -780 {}
+N 750 -780 780 -780 {}
+N 780 -780 810 -780 {}
+N 810 -780 990 -780 {}
+N 990 -780 1020 -780 {}
+N 1020 -780 1050 -780 {}
+N 1050 -780 1230 -780 {}
+N 1230 -780 1260 -780 {}
+N 1260 -780 1290 -780 {}
+N 1290 -780 1470 -780 {}
+N 1470 -780 1500 -780 {}
+N 1500 -780 1530 -780 {}
+N 1530 -780 1710 -780 {}
+N 1710 -780 1740 -780 {}
+N 1740 -780 1770 -780 {}
+N 1770 -780 1950 -780 {}
+N 1950 -780 1980 -780 {}
+N 1980 -780 2010 -780 {}
+N 2010 -780 2100 -780 {}
+N 300 -520 300 -580 {}
+N 540 -520 540 -580 {}
+N 780 -520 780 -580 {}
+N 1020 -520 1020 -580 {}
+N 1260 -520 1260 -580 {}
+N 1500 -520 1500 -580 {}
+N 1740 -520 1740 -580 {}
+N 1980 -520 1980 -580 {}
+N 160 -580 300 -580 {}
+N 300 -580 540 -580 {}
+N 540 -580 780 -580 {}
+N 780 -580 1020 -580 {}
+N 1020 -580 1260 -580 {}
+N 1260 -580 1500 -580 {}
+N 1500 -580 1740 -580 {}
+N 1740 -580 1980 -580 {}
+N 270 -480 300 -480 {}
+N 300 -480 330 -480 {}
+N 330 -480 510 -480 {}
+N 510 -480 540 -480 {}
+N 540 -480 570 -480 {}
+N 570 -480 750 -480 {}
+N 750 -480 780 -480 {}
+N 780 -480 810 -480 {}
+N 810 -480 990 -480 {}
+N 990 -480 1020 -480 {}
+N 1020 -480 1050 -480 {}
+N 1050 -480 1230 -480 {}
+N 1230 -480 1260 -480 {}
+N 1260 -480 1290 -480 {}
+N 1290 -480 1470 -480 {}
+N 1470 -480 1500 -480 {}
+N 1500 -480 1530 -480 {}
+N 1530 -480 1710 -480 {}
+N 1710 -480 1740 -480 {}
+N 1740 -480 1770 -480 {}
+N 1770 -480 1950 -480 {}
+N 1950 -480 1980 -480 {}
+N 1980 -480 2010 -480 {}
+N 2010 -480 2100 -480 {}
+N 300 -220 300 -280 {}
+N 540 -220 540 -280 {}
+N 780 -220 780 -280 {}
+N 1020 -220 1020 -280 {}
+N 1260 -220 1260 -280 {}
+N 1500 -220 1500 -280 {}
+N 1740 -220 1740 -280 {}
+N 1980 -220 1980 -280 {}
+N 160 -280 300 -280 {}
+N 300 -280 540 -280 {}
+N 540 -280 780 -280 {}
+N 780 -280 1020 -280 {}
+N 1020 -280 1260 -280 {}
+N 1260 -280 1500 -280 {}
+N 1500 -280 1740 -280 {}
+N 1740 -280 1980 -280 {}
+N 270 -180 300 -180 {}
+N 300 -180 330 -180 {}
+N 330 -180 510 -180 {}
+N 510 -180 540 -180 {}
+N 540 -180 570 -180 {}
+N 570 -180 750 -180 {}
+N 750 -180 780 -180 {}
+N 780 -180 810 -180 {}
+N 810 -180 990 -180 {}
+N 990 -180 1020 -180 {}
+N 1020 -180 1050 -180 {}
+N 1050 -180 1230 -180 {}
+N 1230 -180 1260 -180 {}
+N 1260 -180 1290 -180 {}
+N 1290 -180 1470 -180 {}
+N 1470 -180 1500 -180 {}
+N 1500 -180 1530 -180 {}
+N 1530 -180 1710 -180 {}
+N 1710 -180 1740 -180 {}
+N 1740 -180 1770 -180 {}
+N 1770 -180 1950 -180 {}
+N 1950 -180 1980 -180 {}
+N 1980 -180 2010 -180 {}
+N 2010 -180 2100 -180 {}
+N 40 -880 160 -880 {}
+N 160 -880 160 -580 {}
+N 160 -580 160 -280 {}
+N 2100 -780 2100 -480 {}
+N 2100 -480 2100 -180 {}
+N 2100 -180 2100 -140 {}
+C {devices/ipin.sym} 40 -880 0 0 {name=p1 lab=WL}
+C {devices/iopin.sym} 2100 -140 1 0 {name=p2 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -800 1 0 {name=MA0
 L=0.15
 W=0.42
 nf=1
@@ -21,12 +171,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l1 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l2 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 220 -570 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 -600 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 140 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -600 0 0 {name=MA1
+C {sky130_fd_pr/nfet_01v8.sym} 540 -800 1 0 {name=MA1
 L=0.15
 W=0.42
 nf=1
@@ -40,12 +185,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -630 0 0 {name=l5 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 -600 0 0 {name=l6 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 520 -570 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 -600 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 440 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -600 0 0 {name=MA2
+C {sky130_fd_pr/nfet_01v8.sym} 780 -800 1 0 {name=MA2
 L=0.15
 W=0.42
 nf=1
@@ -59,12 +199,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -630 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 -600 0 0 {name=l10 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 820 -570 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 -600 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 740 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -600 0 0 {name=MA3
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -800 1 0 {name=MA3
 L=0.15
 W=0.42
 nf=1
@@ -78,12 +213,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -630 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1080 -600 0 0 {name=l14 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1120 -570 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 -600 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 1040 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -600 0 0 {name=MA4
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -800 1 0 {name=MA4
 L=0.15
 W=0.42
 nf=1
@@ -97,12 +227,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -630 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1380 -600 0 0 {name=l18 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1420 -570 0 0 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 -600 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 1340 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -600 0 0 {name=MA5
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -800 1 0 {name=MA5
 L=0.15
 W=0.42
 nf=1
@@ -116,12 +241,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -630 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1680 -600 0 0 {name=l22 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1720 -570 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 -600 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 1640 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -350 0 0 {name=MA6
+C {sky130_fd_pr/nfet_01v8.sym} 1740 -800 1 0 {name=MA6
 L=0.15
 W=0.42
 nf=1
@@ -135,12 +255,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -380 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 -350 0 0 {name=l26 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 220 -320 0 0 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 -350 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 140 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -350 0 0 {name=MA7
+C {sky130_fd_pr/nfet_01v8.sym} 1980 -800 1 0 {name=MA7
 L=0.15
 W=0.42
 nf=1
@@ -154,12 +269,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -380 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 -350 0 0 {name=l30 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 520 -320 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 -350 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 440 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -350 0 0 {name=MA8
+C {sky130_fd_pr/nfet_01v8.sym} 300 -500 1 0 {name=MA8
 L=0.15
 W=0.42
 nf=1
@@ -173,12 +283,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -380 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 -350 0 0 {name=l34 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 820 -320 0 0 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 -350 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 740 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -350 0 0 {name=MA9
+C {sky130_fd_pr/nfet_01v8.sym} 540 -500 1 0 {name=MA9
 L=0.15
 W=0.42
 nf=1
@@ -192,12 +297,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -380 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1080 -350 0 0 {name=l38 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1120 -320 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 -350 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 1040 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -350 0 0 {name=MA10
+C {sky130_fd_pr/nfet_01v8.sym} 780 -500 1 0 {name=MA10
 L=0.15
 W=0.42
 nf=1
@@ -211,12 +311,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -380 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1380 -350 0 0 {name=l42 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1420 -320 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 -350 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 1340 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -350 0 0 {name=MA11
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -500 1 0 {name=MA11
 L=0.15
 W=0.42
 nf=1
@@ -230,12 +325,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -380 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1680 -350 0 0 {name=l46 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1720 -320 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 -350 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 1640 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=MA12
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -500 1 0 {name=MA12
 L=0.15
 W=0.42
 nf=1
@@ -249,12 +339,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l49 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 -100 0 0 {name=l50 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 220 -70 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 140 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=MA13
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -500 1 0 {name=MA13
 L=0.15
 W=0.42
 nf=1
@@ -268,12 +353,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -130 0 0 {name=l53 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 -100 0 0 {name=l54 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 520 -70 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 -100 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 440 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MA14
+C {sky130_fd_pr/nfet_01v8.sym} 1740 -500 1 0 {name=MA14
 L=0.15
 W=0.42
 nf=1
@@ -287,12 +367,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -130 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 -100 0 0 {name=l58 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 820 -70 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 -100 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 740 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MA15
+C {sky130_fd_pr/nfet_01v8.sym} 1980 -500 1 0 {name=MA15
 L=0.15
 W=0.42
 nf=1
@@ -306,12 +381,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -130 0 0 {name=l61 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1080 -100 0 0 {name=l62 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1120 -70 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 -100 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 1040 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=MA16
+C {sky130_fd_pr/nfet_01v8.sym} 300 -200 1 0 {name=MA16
 L=0.15
 W=0.42
 nf=1
@@ -325,12 +395,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -130 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1380 -100 0 0 {name=l66 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1420 -70 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 -100 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 1340 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -100 0 0 {name=MA17
+C {sky130_fd_pr/nfet_01v8.sym} 540 -200 1 0 {name=MA17
 L=0.15
 W=0.42
 nf=1
@@ -344,12 +409,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -130 0 0 {name=l69 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1680 -100 0 0 {name=l70 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1720 -70 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 -100 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 1640 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=MA18
+C {sky130_fd_pr/nfet_01v8.sym} 780 -200 1 0 {name=MA18
 L=0.15
 W=0.42
 nf=1
@@ -363,12 +423,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 120 0 0 {name=l73 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 150 0 0 {name=l74 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 220 180 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 150 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 140 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=MA19
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -200 1 0 {name=MA19
 L=0.15
 W=0.42
 nf=1
@@ -382,12 +437,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 120 0 0 {name=l77 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 150 0 0 {name=l78 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 520 180 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 150 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 440 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MA20
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -200 1 0 {name=MA20
 L=0.15
 W=0.42
 nf=1
@@ -401,12 +451,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 120 0 0 {name=l81 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 150 0 0 {name=l82 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 820 180 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 150 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 740 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 150 0 0 {name=MA21
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 1 0 {name=MA21
 L=0.15
 W=0.42
 nf=1
@@ -420,12 +465,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 120 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1080 150 0 0 {name=l86 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1120 180 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 150 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 1040 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=MA22
+C {sky130_fd_pr/nfet_01v8.sym} 1740 -200 1 0 {name=MA22
 L=0.15
 W=0.42
 nf=1
@@ -439,12 +479,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 120 0 0 {name=l89 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1380 150 0 0 {name=l90 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1420 180 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 150 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 1340 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 150 0 0 {name=MA23
+C {sky130_fd_pr/nfet_01v8.sym} 1980 -200 1 0 {name=MA23
 L=0.15
 W=0.42
 nf=1
@@ -458,8 +493,3 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 120 0 0 {name=l93 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1680 150 0 0 {name=l94 sig_type=std_logic lab=WL}
-C {devices/lab_pin.sym} 1720 180 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 150 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {one access gate of a row, no DC path} 1640 200 0 0 0.2 0.2 {}

@@ -5,13 +5,70 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} 0 -800 0 0 {name=p1 lab=D}
-C {devices/ipin.sym} 0 -780 0 0 {name=p2 lab=WDEN}
-C {devices/iopin.sym} 0 -760 0 0 {name=p3 lab=DL}
-C {devices/iopin.sym} 0 -740 0 0 {name=p4 lab=DLB}
-C {devices/iopin.sym} 0 -720 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} 0 -700 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -600 0 0 {name=MIN
+T {data inverter pull-up} 320 -640 0 0 0.2 0.2 {}
+T {data inverter, one gate load} 320 -380 0 0 0.2 0.2 {}
+T {enable 1.5/0.15 on the line side, so data edges stay off DL} 760 -740 0 0 0.2 0.2 {}
+T {data 1.5/0.15, stack beats the cell pull-up} 760 -540 0 0 0.2 0.2 {}
+T {enable, matches MEL} 1320 -740 0 0 0.2 0.2 {}
+T {data, matches MDL} 1320 -540 0 0 0.2 0.2 {}
+N 40 -460 140 -460 {}
+N 140 -460 220 -460 {}
+N 220 -600 220 -460 {}
+N 220 -460 220 -400 {}
+N 260 -570 260 -500 {}
+N 260 -500 260 -430 {}
+N 260 -880 260 -660 {}
+N 260 -660 260 -630 {}
+N 260 -600 300 -600 {}
+N 300 -600 300 -660 {}
+N 300 -660 260 -660 {}
+N 260 -370 260 -340 {}
+N 260 -340 260 -100 {}
+N 260 -400 300 -400 {}
+N 300 -400 300 -340 {}
+N 300 -340 260 -340 {}
+N 700 -670 700 -530 {}
+N 700 -700 740 -700 {}
+N 740 -700 740 -500 {}
+N 740 -500 700 -500 {}
+N 740 -500 740 -440 {}
+N 740 -440 700 -440 {}
+N 700 -470 700 -440 {}
+N 700 -440 700 -100 {}
+N 1260 -670 1260 -530 {}
+N 1260 -700 1300 -700 {}
+N 1300 -700 1300 -500 {}
+N 1300 -500 1260 -500 {}
+N 1300 -500 1300 -440 {}
+N 1300 -440 1260 -440 {}
+N 1260 -470 1260 -440 {}
+N 1260 -440 1260 -100 {}
+N 260 -500 660 -500 {}
+N 140 -460 140 -200 {}
+N 140 -200 1200 -200 {}
+N 1200 -200 1200 -500 {}
+N 1200 -500 1220 -500 {}
+N 40 -760 620 -760 {}
+N 620 -760 620 -700 {}
+N 620 -700 660 -700 {}
+N 620 -760 1180 -760 {}
+N 1180 -760 1180 -700 {}
+N 1180 -700 1220 -700 {}
+N 700 -730 700 -880 {}
+N 700 -880 1640 -880 {}
+N 1260 -730 1260 -840 {}
+N 1260 -840 1640 -840 {}
+N 260 -100 700 -100 {}
+N 700 -100 1260 -100 {}
+N 1260 -100 1440 -100 {}
+N 1440 -100 1440 -60 {}
+C {devices/ipin.sym} 40 -460 0 0 {name=p1 lab=D}
+C {devices/ipin.sym} 40 -760 0 0 {name=p2 lab=WDEN}
+C {devices/iopin.sym} 1640 -880 0 0 {name=p3 lab=DL}
+C {devices/iopin.sym} 1640 -840 0 0 {name=p4 lab=DLB}
+C {devices/iopin.sym} 260 -880 3 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} 1440 -60 1 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 240 -400 0 0 {name=MIN
 L=0.15
 W=0.42
 nf=1
@@ -25,12 +82,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l1 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 180 -600 0 0 {name=l2 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 220 -570 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 -600 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {data inverter, one gate load} 140 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -600 0 0 {name=MIP
+C {sky130_fd_pr/pfet_01v8.sym} 240 -600 0 0 {name=MIP
 L=0.15
 W=0.84
 nf=1
@@ -44,12 +96,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -630 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 -600 0 0 {name=l6 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 520 -570 0 0 {name=l7 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 520 -600 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {data inverter pull-up} 440 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -600 0 0 {name=MEL
+C {sky130_fd_pr/nfet_01v8.sym} 680 -700 0 0 {name=MEL
 L=0.15
 W=1.5
 nf=1
@@ -63,12 +110,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -630 0 0 {name=l9 sig_type=std_logic lab=DL}
-C {devices/lab_pin.sym} 780 -600 0 0 {name=l10 sig_type=std_logic lab=WDEN}
-C {devices/lab_pin.sym} 820 -570 0 0 {name=l11 sig_type=std_logic lab=NL}
-C {devices/lab_pin.sym} 820 -600 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {enable 1.5/0.15 on the line side, so data edges stay off DL} 740 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -600 0 0 {name=MDL
+C {sky130_fd_pr/nfet_01v8.sym} 680 -500 0 0 {name=MDL
 L=0.15
 W=1.5
 nf=1
@@ -82,12 +124,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -630 0 0 {name=l13 sig_type=std_logic lab=NL}
-C {devices/lab_pin.sym} 1080 -600 0 0 {name=l14 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 1120 -570 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 -600 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {data 1.5/0.15, stack beats the cell pull-up} 1040 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MELB
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -700 0 0 {name=MELB
 L=0.15
 W=1.5
 nf=1
@@ -101,12 +138,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -430 0 0 {name=l17 sig_type=std_logic lab=DLB}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l18 sig_type=std_logic lab=WDEN}
-C {devices/lab_pin.sym} 220 -370 0 0 {name=l19 sig_type=std_logic lab=NLB}
-C {devices/lab_pin.sym} 220 -400 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {enable, matches MEL} 140 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MDLB
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -500 0 0 {name=MDLB
 L=0.15
 W=1.5
 nf=1
@@ -120,8 +152,3 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -430 0 0 {name=l21 sig_type=std_logic lab=NLB}
-C {devices/lab_pin.sym} 480 -400 0 0 {name=l22 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 520 -370 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 -400 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {data, matches MDL} 440 -350 0 0 0.2 0.2 {}
