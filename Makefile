@@ -8,21 +8,25 @@ PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 FRONTEND_STIMULI := build/stimulus/inputs_high.spice build/stimulus/row_change.spice build/stimulus/input_window.spice
-STIMULI := build/stimulus/macro.spice build/stimulus/access.spice build/stimulus/recovery.spice $(FRONTEND_STIMULI)
+STIMULI := build/stimulus/macro.spice build/stimulus/access.spice build/stimulus/recovery.spice build/stimulus/model.spice $(FRONTEND_STIMULI)
 SPLIT := build/energy/nitrow_split.spice
+FRONTEND := build/frontend/nitrow_frontend.spice
+FRONTEND_SOURCES := rtl/nitrow_frontend.sv flow/config.mk flow/constraints.sdc flow/post_cts.tcl python/nitrow/flow.py python/nitrow/frontend_netlist.py
 SPICE := spice/array.spice spice/replica_wordline.spice spice/row_decoder.spice spice/column_periphery.spice spice/replica_column.spice spice/nitrow.spice
 MEASURE := $(wildcard python/nitrow/*.py)
 CONFIGS := $(wildcard signoff/*.toml)
 CROSSING_BENCHES ?= offset trim sense access
 CROSSING_JOBS ?= 4
 TRIM_JOBS ?= 5
+MODEL_JOBS ?= 2
+PLOT_VALUES ?= build/signoff/nitrow/spec/values.csv
 
 COLUMN_CELLS := bitcell replica_cell replica_precharge trim_cap sae_driver
 COLUMN_LEAVES := $(addprefix build/xschem/,$(addsuffix .spice,$(COLUMN_CELLS)))
 
-.PHONY: all xschem stimulus layout plots sim energy trim crossings check test signoff clean
+.PHONY: all xschem stimulus layout plots sim energy trim model-sweep crossings check test signoff clean
 
-all: xschem stimulus layout $(SPLIT)
+all: xschem stimulus layout $(FRONTEND) $(SPLIT)
 
 layout: build/layout/replica_column.gds build/lvs/replica_column.spice
 
@@ -36,12 +40,25 @@ sim: all
 	signoff sim signoff/nitrow.toml macro --corner tt
 
 # Split the read energy by block at the typical corner
+# The figures are kept for make plots only when the run passes, so a failed
+# run never leaves an old table behind.
 energy: all
-	signoff sim signoff/nitrow.toml energy --corner tt --samples 0 -j 1
+	@echo "== energy bench at tt, about 1.5 CPU minutes (figures in build/energy/figures.txt)"
+	@rm -f build/energy/figures.txt
+	@status=0; \
+	signoff sim signoff/nitrow.toml energy --corner tt --samples 0 -j 1 > build/energy/figures.part 2>&1 || status=$$?; \
+	cat build/energy/figures.part; \
+	if [ $$status = 0 ]; then mv build/energy/figures.part build/energy/figures.txt; fi; \
+	exit $$status
 
 # Search the trim code of every corner with a march read at 1.62 V
 trim: all
 	PYTHONPATH=python $(PYTHON) -m nitrow.trim_search --jobs $(TRIM_JOBS)
+
+# Run the model bench at every corner and at ss at -40, 27 and 105 C
+# It writes the tables of build/model, model/params and the long logic record.
+model-sweep: all
+	PYTHONPATH=python $(PYTHON) -m nitrow.model sweep --jobs $(MODEL_JOBS)
 
 # Run each block's shortest bench once at every crossing corner
 # The figures are printed even when a row misses, then the verdict is passed on.
@@ -76,10 +93,15 @@ build/stimulus/%.spice: python/nitrow/%.py $(MEASURE)
 	@mkdir -p $(@D)
 	PYTHONPATH=python $(PYTHON) -m nitrow.$* stimulus $(@D)
 
+# Run the front end through the stock OpenROAD flow and write its routed netlist
+$(FRONTEND): $(FRONTEND_SOURCES)
+	PYTHONPATH=python $(PYTHON) -m nitrow.flow run build/flow
+	PYTHONPATH=python $(PYTHON) -m nitrow.frontend_netlist build/flow $@
+
 # Give each block of the macro its own supply
-$(SPLIT): $(NETLISTS) $(SPICE) python/nitrow/energy.py
+$(SPLIT): $(NETLISTS) $(SPICE) $(FRONTEND) python/nitrow/energy.py
 	@mkdir -p $(@D)
-	PYTHONPATH=python $(PYTHON) -m nitrow.energy netlist $@ $(NETLISTS) $(SPICE)
+	PYTHONPATH=python $(PYTHON) -m nitrow.energy netlist $@ $(NETLISTS) $(SPICE) $(FRONTEND)
 
 # Draw the replica column
 build/layout/replica_column.gds: layout/replica_column.tcl
@@ -87,8 +109,10 @@ build/layout/replica_column.gds: layout/replica_column.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 	@test -s $@
 
-# Plot the drawn column for the documents
+# Plot the drawn column and the runs' tables for the documents
 plots: doc/replica_column.png
+	PYTHONPATH=python $(PYTHON) -m nitrow.plots --model build/model --values $(PLOT_VALUES) \
+	  --energy build/energy/figures.txt doc
 
 doc/replica_column.png: build/layout/replica_column.gds layout/plot_column.py
 	$(PYTHON_EXE) layout/plot_column.py $< $@

@@ -33,8 +33,8 @@ cq7 Q7 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vrest) i(varray) i(vbitline_precharge) i(vcolumn_mux) i(vdetector) i(vq_outputs) i(vreplica_cells) i(vreplica_precharge) i(vreplica_wordline) i(vrow_decoder) i(vsae_driver) i(vsense_amplifiers) i(vtiming_other) i(vtiming_pch) i(vtiming_rpch) i(vtiming_wlen) i(vtrim_units) i(vwrite_drivers)
+save v(vdd) i(vrest) i(varray) i(vbitline_precharge) i(vcolumn_mux) i(vdetector) i(vfront_end) i(vq_outputs) i(vreplica_cells) i(vreplica_precharge) i(vreplica_wordline) i(vrow_decoder) i(vsae_driver) i(vsense_amplifiers) i(vtiming_other) i(vtiming_pch) i(vtiming_rpch) i(vtiming_wlen) i(vtrim_units) i(vwrite_drivers)
 run
-wrdata energy.txt v(vdd) i(vrest) i(varray) i(vbitline_precharge) i(vcolumn_mux) i(vdetector) i(vq_outputs) i(vreplica_cells) i(vreplica_precharge) i(vreplica_wordline) i(vrow_decoder) i(vsae_driver) i(vsense_amplifiers) i(vtiming_other) i(vtiming_pch) i(vtiming_rpch) i(vtiming_wlen) i(vtrim_units) i(vwrite_drivers)
+wrdata energy.txt v(vdd) i(vrest) i(varray) i(vbitline_precharge) i(vcolumn_mux) i(vdetector) i(vfront_end) i(vq_outputs) i(vreplica_cells) i(vreplica_precharge) i(vreplica_wordline) i(vrow_decoder) i(vsae_driver) i(vsense_amplifiers) i(vtiming_other) i(vtiming_pch) i(vtiming_rpch) i(vtiming_wlen) i(vtrim_units) i(vwrite_drivers)
 .endc
 .end

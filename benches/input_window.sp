@@ -14,6 +14,7 @@ Nitrow front-end bench, inputs valid only between setup and hold
 .include spice/column_periphery.spice
 .include spice/replica_column.spice
 .include spice/nitrow.spice
+.include build/frontend/nitrow_frontend.spice
 .include trim/codes.spice
 .include build/stimulus/input_window.spice
 

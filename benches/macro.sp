@@ -22,6 +22,7 @@ Nitrow macro pattern bench
 .include spice/column_periphery.spice
 .include spice/replica_column.spice
 .include spice/nitrow.spice
+.include build/frontend/nitrow_frontend.spice
 .include trim/codes.spice
 .include build/stimulus/macro.spice
 

@@ -22,6 +22,7 @@ Nitrow replica recovery bench
 .include spice/column_periphery.spice
 .include spice/replica_column.spice
 .include spice/nitrow.spice
+.include build/frontend/nitrow_frontend.spice
 .include build/stimulus/recovery.spice
 
 * supply and trim pins

@@ -13,6 +13,7 @@ Nitrow front-end bench, a new row every cycle
 .include spice/column_periphery.spice
 .include spice/replica_column.spice
 .include spice/nitrow.spice
+.include build/frontend/nitrow_frontend.spice
 .include trim/codes.spice
 .include build/stimulus/row_change.spice
 

@@ -132,12 +132,18 @@ def test_deck_saves_every_supply_of_the_macro():
         "array.spice", "replica_wordline.spice", "row_decoder.spice",
         "column_periphery.spice", "replica_column.spice", "nitrow.spice")]
     leaves = os.path.join(ROOT, "build", "xschem")
-    if not os.path.isdir(leaves):
-        pytest.fail("build/xschem is missing: run make first")
+    frontend = os.path.join(ROOT, "build", "frontend", "nitrow_frontend.spice")
+    if not os.path.isdir(leaves) or not os.path.isfile(frontend):
+        pytest.fail("build/xschem or the front end netlist is missing: run make first")
     sources += [os.path.join(leaves, name) for name in sorted(os.listdir(leaves))]
+    sources.append(frontend)
     text = "\n".join(open(source).read() for source in sources)
-    _, held = energy.split(energy.parse(text))
+    split_text, held = energy.split(energy.parse(text))
     assert [energy.REST] + held["nitrow"] == energy.supply_names()
+    assert held["nitrow_frontend"] == []
+    frontend_line = next(line for line in split_text.splitlines() if line.startswith("xfrontend "))
+    assert frontend_line.split()[-3:-1] == ["VDD_front_end", "VSS"]
+    assert frontend_line.split()[-1] == "nitrow_frontend_split"
     deck = open(os.path.join(ROOT, "benches", "energy.sp")).read()
     saved = re.search(r"^wrdata energy.txt v\(vdd\) (.*)$", deck, re.M).group(1).split()
     assert saved == [f"i(v{name})" for name in energy.supply_names()]

@@ -88,6 +88,7 @@ def test_deck_takes_code_and_cells_from_signoff():
     assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
     assert "replica_column.spice" not in text
     assert ".include /project/spice/nitrow.spice" in text
+    assert ".include /project/build/frontend/nitrow_frontend.spice" in text
     assert ".param code_bit2={floor(code/4) - 2*floor(code/8)}" in text
     assert f"{march.TIMING.stop(160):.6e}" in text
     assert f"wrdata {march.DATA_FILE}" in text

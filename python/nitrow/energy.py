@@ -14,6 +14,7 @@ REST = "rest"
 
 # Supply group of each instance, by parent subcircuit and instance name
 GROUPS = [
+    ("nitrow", r"xfrontend", "front_end"),
     ("nitrow", r"xarray", "array"),
     ("nitrow", r"xrows", "row_decoder"),
     ("row_decoder", r"xreplica", "replica_wordline"),

@@ -26,6 +26,7 @@ LEVELS = [
     "spice/row_decoder.spice",
     "spice/column_periphery.spice",
     "spice/nitrow.spice",
+    "build/frontend/nitrow_frontend.spice",
 ]
 
 PROBES = ["v(vdd)", "v(clk)"] + [f"v(q{bit})" for bit in range(pins.BITS)]

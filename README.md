@@ -182,12 +182,12 @@ CI:
 | `make energy` | Read energy split by block at tt |
 | `make trim` | The production trim procedure, which rewrites `trim/codes.spice` |
 | `make crossings` | Each block's shortest bench at the crossing corners of `crossings/crossings.toml` (results in `doc/crossings.rst`) |
-| `make plots` | The picture of the drawn column |
+| `make plots` | The picture of the drawn column, and the datasheet's plots from the tables of `make model-sweep`, `make energy` and the last `signoff run` (another run's with `PLOT_VALUES=FOLDER/spec/values.csv`) |
 
 The project needs these tools on the PATH: xschem, Magic, netgen and ngspice (45), the SKY130 kit under `$PDK_ROOT`
 (default `/opt/pdk`), Python 3 with numpy and pytest, GNU make, and `signoff`, the project's sign-off command.
-`make plots` also needs a Python with the klayout module (`$PYTHON_EXE`). `signoff run` judges every row of the
-specification at every corner and mismatch sample that the locked limits ask for. Only a last line of
+`make plots` also needs a Python with the klayout module (`$PYTHON_EXE`) and matplotlib for `python3`. `signoff run`
+judges every row of the specification at every corner and mismatch sample that the locked limits ask for. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, which CI prints.
 
 ## Sources
