@@ -1,0 +1,235 @@
+Real-number model
+=================
+
+``model/nitrow_model.sv`` is a real-number SystemVerilog model of the core
+behind the input latches, for Icarus (``iverilog -g2012``). It has the core's
+pins and its IDLE output, stores 32 words of 8 bits and follows the
+transistor core's timing from block runs at one corner. Every cell and Q are
+unknown (X) at power-up. Q holds through writes and idle cycles, and the
+first write of a word defines it.
+
+A read returns its word at
+
+   t_access = t_wordline + t_sae(code) + t_sense
+
+after CLK rises, where t_wordline runs from CLK to RWL, t_sae(code) from RWL
+to SAE at the trim code on the TRIM pins, and t_sense from SAE to Q, rising
+or falling, into 10 fF. The read is correct only while the bitline split at
+SAE,
+
+   split = split_slope x (t_sae(code) - t_develop)
+
+is at least the amplifier's offset budget. The budget is 60 mV, six times
+the specification's 10 mV limit on the offset sigma, so an amplifier that
+meets its row fails about one read in 1e9. A smaller split leaves Q unknown.
+
+IDLE falls when WLEN rises after CLK rises. It rises a measured delay after
+SAE on a read, or after CLK falls on a write, so the wordline and the write
+drivers stay on for a while in the low phase, as they do in the
+transistors. While IDLE is low, a change at the core's inputs acts on the
+array as the transistors would:
+
+- An address change on a write writes both rows for as long as each one
+  was on. A row whose wordline or data was on for less than the write time
+  keeps a bit only where it already held the new value, and the other bits
+  become unknown.
+- A data change on a write restarts the write time of the bits that
+  changed.
+- An address change on a read spoils Q, and the new row's cells become
+  unknown where they differ from the old row's, because the bitlines that
+  the old row discharged can write them.
+- An EN or WE change while CLK is high spoils the access. A read leaves Q
+  unknown and a write leaves its word unknown. EN rising late in the high
+  phase starts an access that is spoiled in the same way.
+- A TRIM change before SAE spoils the read, and so does CLK falling before
+  SAE.
+
+Input latches that open on CLK low alone therefore corrupt the memory in the
+model. With the tt parameters, the logic bench (March C- and 2000 random
+accesses, seed 1) finds no failure in 2608 checks, and with latches that
+open on CLK low alone (the planted logic fault) it finds 1746. The test
+bench ``tests/cases/model_window_tb.sv`` shows the corrupted bits.
+
+Parameters
+----------
+
+The model reads one corner's parameters from the file given as
+``+params=FILE``. Its first line names the generator, and every other line
+holds a name and a value. A missing, unknown, repeated or garbled entry
+stops the simulation with an error.
+
+========================= ============================================================ ========
+Name                      Meaning                                                      tt
+========================= ============================================================ ========
+replica_wordline_ns       CLK rise to RWL at 50 %, t_wordline                          0.787
+wordline_ns               CLK rise to the far wordline (row 15) at 50 %                0.772
+decoder_ns                WLEN to the far wordline, taken for a row that an address     0.328
+                          change selects
+sae_codeN_ns              RWL to SAE at 50 % at trim code N, t_sae(N)                  0.400 to 0.934
+split_slope_mv_per_ns     Bitline split rate at the amplifier input                    3090
+develop_ns                Start of the split line, counted from RWL, t_develop         0.016
+offset_budget_mv          Split that a read needs at SAE                               60
+sense_rise_ns             SAE to Q rising through 50 % into 10 fF                      0.381
+sense_fall_ns             SAE to Q falling through 50 % into 10 fF                     0.363
+idle_fall_ns              CLK rise to IDLE falling, the earlier of a read and a write   0.468
+idle_read_ns              SAE to IDLE rising on a read                                 0.140
+idle_write_ns             CLK fall to IDLE rising on a write                           0.273
+write_ns                  Far wordline at 50 % to the slowest written cell at 90 %     0.175
+========================= ============================================================ ========
+
+Block runs
+----------
+
+Three block decks, each loaded by its next stage with the macro's own
+subcircuits, give the parameters. They drive the replica column's pins
+themselves and never go through ``spice/nitrow.spice``, so a wiring fault in
+the macro moves the transistors but not the model.
+
+=============================== ===============================================================
+Deck                            Circuit and figures
+=============================== ===============================================================
+``benches/model_wordline.sp``   Timing control and decoder in the core, with the array, the
+                                column periphery and the replica column at the trimmed code as
+                                their load. A read and a write of word 31 give the wordline,
+                                IDLE and write figures.
+``benches/model_sae.sp``        Timing control, replica wordline and replica column with the
+                                eight amplifiers on SAE. One read at each code 0 to 7 gives
+                                t_sae(code).
+``benches/model_sense.sp``      One bit's two columns with their periphery and amplifier, the
+                                timing control and the generator at the trimmed code. Three
+                                reads make Q fall, rise and fall, and give t_sense and the
+                                split line through 50 mV and 150 mV.
+=============================== ===============================================================
+
+The wordline deck steps at most 20 ps. At the 50 ps step of the macro
+benches, CLK to RWL read 16 ps and RWL to SAE 14 ps longer at tt than at a
+5 ps step, and at 20 ps both came within 2 ps.
+
+The ``model`` bench
+-------------------
+
+``signoff sim signoff/nitrow.toml model --corner tt --samples 0 -j 1`` runs
+the three block decks through signoff's header and cells, writes the
+parameter file, runs the model in Icarus on the access bench's cycles
+(word 31 at 7.5 ns, after writes that store the access bench's presets),
+then runs ``benches/access.sp`` with its stimulus and measure on the macro.
+It prints ``access_error_pct``, the absolute difference of the two access
+times in percent of the transistors', which the specification's
+``model_agreement`` row holds to 10 % at tt. It also prints the signed
+error, both access times and every parameter. Any simulation or measure that
+fails ends the bench with an error.
+
+At tt the bench read 1.634 ns on the model against 1.672 ns on the
+transistors, an error of 2.26 %, in 191 s of CPU (three block runs, Icarus
+and the access deck, one ngspice at a time).
+
+The planted fault ``tests/faults/reversed_trim.patch`` wires TRIM[2:0] in
+reverse order on the replica column's instance in ``spice/nitrow.spice``.
+Code 1 then switches in the four-unit weight in the macro. With the patch
+applied to a copy of the tree, the transistor access at tt rose to 1.901 ns
+(230 ps later) while the model stayed at 1.634 ns, so the error rose to
+14.07 % and the ``model_agreement`` row failed, as its ``[[fault]]`` entry
+requires.
+
+Running the sweep
+-----------------
+
+You run the model bench at every corner and at ss at three temperatures
+with:
+
+.. code-block:: sh
+
+   make model-sweep
+
+Two model benches run at a time (``MODEL_JOBS``), each with one ngspice at a
+time. ``PYTHONPATH=python python3 -m nitrow.model sweep --reuse`` remakes the
+tables from the runs already in ``build/model/runs`` without simulating
+again.
+
+====================================== ==============================================================
+Output                                 Contents
+====================================== ==============================================================
+``build/model/runs/RUN``               The signoff run folder of each model bench
+``build/model/runs.csv``               Model and transistor access, signed error and CPU of each run
+``build/model/sae_delay.csv``          t_sae against trim code at every run
+``build/model/access_code.csv``        Model access and split at SAE against trim code at every run
+``build/model/access_temperature.csv`` Read access against temperature at ss, model and transistors
+``build/model/logic.csv``              Checks and failures of the long logic record at each corner
+``model/params/CORNER.params``         The parameters of each corner, committed for the logic bench
+====================================== ==============================================================
+
+Results
+-------
+
+These figures come from one ``make model-sweep`` on 2026-12-23, on the
+schematic macro with the routed front end and the extracted replica column,
+at the trimmed code 1. It took 13 minutes of wall time and 23 minutes of
+CPU with two runs at a time.
+
+============ ======== ========== ================= ========= ========
+Run          Temp (C) Model (ns) Transistors (ns)  Error (%) CPU (s)
+============ ======== ========== ================= ========= ========
+tt           27       1.634      1.672             -2.26     207
+ss           -40      2.564      2.593             -1.11     191
+ff           105      1.246      1.281             -2.71     195
+sf           -40      2.218      2.223             -0.24     218
+fs           105      1.472      1.506             -2.26     187
+ss           27       2.504      2.531             -1.05     184
+ss           105      2.461      2.503             -1.67     184
+============ ======== ========== ================= ========= ========
+
+The model reads 0.2 % to 2.7 % fast at every corner. Most of that is the
+access bench's own step. With its time step held to 10 ps the access bench
+read 1.636 ns at tt on the macro before the front end, against 1.669 ns at
+its usual 50 ps.
+
+SAE delay (ns) against trim code, from the model's block runs:
+
+======== ===== ===== ===== ===== ===== ===== ===== =====
+Run      0     1     2     3     4     5     6     7
+======== ===== ===== ===== ===== ===== ===== ===== =====
+tt       0.400 0.467 0.542 0.621 0.698 0.778 0.856 0.934
+ss       0.622 0.750 0.903 1.057 1.208 1.358 1.504 1.648
+ff       0.297 0.339 0.387 0.438 0.488 0.540 0.589 0.639
+sf       0.524 0.581 0.660 0.740 0.820 0.898 0.974 1.050
+fs       0.367 0.440 0.521 0.604 0.686 0.771 0.853 0.936
+ss 27 C  0.619 0.738 0.876 1.022 1.165 1.312 1.454 1.596
+ss 105 C 0.614 0.728 0.856 0.988 1.119 1.254 1.386 1.520
+======== ===== ===== ===== ===== ===== ===== ===== =====
+
+Model read access (ns) against trim code:
+
+======== ===== ===== ===== ===== ===== ===== ===== =====
+Run      0     1     2     3     4     5     6     7
+======== ===== ===== ===== ===== ===== ===== ===== =====
+tt       1.568 1.634 1.710 1.788 1.866 1.946 2.024 2.101
+ss       2.436 2.564 2.717 2.871 3.021 3.172 3.317 3.462
+ff       1.204 1.246 1.294 1.345 1.395 1.446 1.496 1.546
+sf       2.161 2.218 2.297 2.377 2.457 2.536 2.611 2.687
+fs       1.398 1.472 1.552 1.635 1.718 1.802 1.885 1.968
+ss 27 C  2.386 2.504 2.643 2.788 2.932 3.079 3.221 3.362
+ss 105 C 2.346 2.461 2.588 2.720 2.852 2.987 3.119 3.253
+======== ===== ===== ===== ===== ===== ===== ===== =====
+
+The split at SAE is at least 1167 mV on the model's development line at
+every run and code, far above the 60 mV budget, so no code reads unknown.
+The line overstates the split once a bitline nears VSS, and only its
+comparison with the budget is used.
+
+Long logic record
+-----------------
+
+The logic bench ``benches/logic/nitrow_tb.sv`` ran around the input latches
+and the model with each corner's committed parameters, seed 1: 32 writes
+that define every word, March C- on the 00 and 55 backgrounds, and 10 000
+random accesses, with every input changing during CLK high.
+
+====== ====== ========
+Corner Checks Failures
+====== ====== ========
+tt     10608  0
+ss     10608  0
+ff     10608  0
+sf     10608  0
+fs     10608  0
+====== ====== ========
