@@ -176,3 +176,55 @@ A march is a memory-hungry run: each macro or march ngspice holds about 2 GB.
 With the whole sign-off and five marches on the machine at once, the kernel
 ended the first fs march for want of memory, so the trim search can resume
 from its record and run only the missing march.
+
+Front-end timing in the stock flow
+----------------------------------
+
+The latch enable is ``~CLK & IDLE``. With IDLE given as an input delay,
+OpenSTA timed the latches as if CLK alone opened them, because it carries no
+data arrival from a latch enable through to Q, so the late opening after a
+write was never checked. IDLE and WE at the pin are now clocks with the
+measured delays as source latency, with no hold check on their later closing
+edges and a multicycle of two from CLK to the WE clock.
+
+The flow's port buffers were delay cells (``clkdlybuf4s15_1``), which added
+0.46 ns at ss to every input, so ports are no longer buffered. Clock-tree
+synthesis then built two-level trees on CLK, IDLE, WE and both enable nets
+with a delay buffer and dummy loads, 1.44 ns of insertion delay at ss, which
+asked for a hold time of 1.4 ns and a setup time of about 3.3 ns on WE. The
+trees are removed after CTS and the two enable gates are sized by hand,
+because the resizer leaves clock nets alone. Timing repair after CTS stopped
+with ODB-0445 until the tree was built without non-default rules.
+
+The size 1 NOR3 that drives IDLE in the timing control slowed from 0.43 ns to
+0.96 ns at ss under the two enable gates and their wire, with a 0.73 ns edge.
+A buffer at the IDLE pin and a smaller die brought it to 0.52 ns.
+
+Read energy with the front end
+------------------------------
+
+With the routed front end in place the access bench reads 5.378 pJ at tt,
+over the specification's 5 pJ, which the core alone met at 4.84 pJ. The
+front end takes 0.51 pJ in the energy split: about 0.19 pJ is the eight data
+latches taking the next cycle's write data, which falls inside the read's
+window because the bench reads and then writes, about 0.18 pJ is the two
+enable gates, and the rest is the seven control latches and the address and
+data lines that the pin sources drove before. Three attempts were made on
+the schematic, none kept:
+
+1. Precharge devices halved (0.5 um and an equaliser of 0.42 um) and the
+   PCH_B buffer from ``inv_6`` to ``inv_4``. The energy split at tt fell by
+   0.12 pJ, but at ss the bitlines were no longer within 20 mV of VDD at the
+   next CLK rise, because PCH_B falls about 1.7 ns after CLK at ss and leaves
+   too little of the 3 ns low phase.
+2. The PCH_B buffer alone at ``inv_4``. The access bench at ss still restored
+   every line (access 2.66 ns, cycle 5.51 ns at -40 C), but the energy fell
+   by only 0.02 pJ.
+3. The two enable gates of the front end at size 1 saved 0.06 pJ and slowed
+   the enables at ss, which the slow-corner slack can't afford.
+
+A read followed by a read reads 4.91 pJ in the energy split (schematic
+column), because the data latches then stay closed. The row keeps its bench,
+a read followed by a write, so the miss is listed in ``signoff/pending``.
+The sense amplifiers (0.96 pJ) and the full bitline swing (0.88 pJ) are the
+largest shares, and both are set by the offset and timing rows.

@@ -13,7 +13,7 @@ from nitrow import waveform
 TIMING = pins.Timing()
 
 # Published pin timing against CLK rise
-SETUP_NS = 1.0
+SETUP_NS = 2.8
 HOLD_NS = 0.6
 
 # Inputs of the next access while CLK is high: first the inverse of the
