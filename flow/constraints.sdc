@@ -9,11 +9,11 @@ set output_lead 1.0
 
 # CLK fall to IDLE rise after a write and CLK rise to IDLE fall, late at
 # ss and early at ff, with the IDLE edge at ss (20 % to 80 %)
-set idle_rise_late 0.522
-set idle_rise_early 0.266
-set idle_fall_late 0.817
-set idle_fall_early 0.377
-set idle_transition 0.200
+set idle_rise_late 0.549
+set idle_rise_early 0.268
+set idle_fall_late 0.898
+set idle_fall_early 0.404
+set idle_transition 0.184
 
 create_clock -name CLK -period $period -waveform [list 0 $high] [get_ports CLK]
 

@@ -8,31 +8,117 @@ foreach buffer [get_cells {clkbuf_* delaybuf_*}] {
   remove_buffers [get_full_name $buffer]
 }
 
-# Size up the gates that drive the latch enables. The resizer leaves clock
-# nets alone, and a size 1 gate gives the enables a 0.9 ns edge at ss.
+set block [ord::get_db_block]
+set db [ord::get_db]
+
+# Find the gates that drive the latch enables
 set drivers {}
-foreach enable [get_pins -of_objects [get_cells -filter "ref_name =~ *dlxtp*"] -filter "name == GATE"] {
+foreach enable [get_pins -of_objects [get_cells -filter "ref_name =~ *dlrtp*"] -filter "name == GATE"] {
   foreach pin [get_pins -of_objects [get_nets -of_objects $enable] -filter "direction == output"] {
     lappend drivers [get_full_name [get_cells -of_objects $pin]]
   }
 }
-foreach driver [lsort -unique $drivers] {
-  set master [get_property [get_cells $driver] ref_name]
-  regsub {_[0-9]+$} $master _4 stronger
-  puts "enable driver $driver: $master to $stronger"
-  replace_cell $driver $stronger
+if {[llength [lsort -unique $drivers]] != 2} {
+  error "expected the control and data enable gates, found: [lsort -unique $drivers]"
 }
 
-# Buffer IDLE at its pin. The timing control drives it from a size 1 NOR3,
-# whose rise at ss more than doubles under the two enable gates and their
-# wire.
-set block [ord::get_db_block]
+# Rebuild each enable gate as a NAND at the IDLE pin and a clock inverter
+# beside its latches. IDLE rises about 13 ps later at ss for each fF that it
+# drives, so it sees only two small NAND inputs and a short wire.
 set idle_box [[$block findBTerm IDLE] getBBox]
-set micron [$block getDbUnitsPerMicron]
-set x [expr {([$idle_box xMin] + [$idle_box xMax]) / 2.0 / $micron}]
-set y [expr {([$idle_box yMin] + [$idle_box yMax]) / 2.0 / $micron}]
-insert_buffer -buffer_cell sky130_fd_sc_hd__buf_2 -net IDLE -buffer_name idle_buffer \
-  -net_name idle_buffered -location [list $x $y]
+set idle_x [expr {([$idle_box xMin] + [$idle_box xMax]) / 2}]
+set idle_y [expr {([$idle_box yMin] + [$idle_box yMax]) / 2}]
+set nand_forms {
+  sky130_fd_sc_hd__nor2b {sky130_fd_sc_hd__nand2b_2 {A A_N B_N B} Y}
+  sky130_fd_sc_hd__and2b {sky130_fd_sc_hd__nand2b_2 {A_N A_N B B} X}
+  sky130_fd_sc_hd__and3b {sky130_fd_sc_hd__nand3b_1 {A_N A_N B B C C} X}
+}
+foreach driver [lsort -unique $drivers] {
+  set gate [$block findInst $driver]
+  set master [[$gate getMaster] getName]
+  regsub {_[0-9]+$} $master {} family
+  if {![dict exists $nand_forms $family]} {
+    error "enable gate $driver is a $master, which has no NAND form here"
+  }
+  lassign [dict get $nand_forms $family] nand_master pin_map output
+  set nand [odb::dbInst_create $block [$db findMaster $nand_master] ${driver}_nand]
+  set inverter [odb::dbInst_create $block [$db findMaster sky130_fd_sc_hd__clkinv_4] ${driver}_inverter]
+  set shut [odb::dbNet_create $block ${driver}_shut]
+  foreach {old new} $pin_map {
+    [$nand findITerm $new] connect [[$gate findITerm $old] getNet]
+  }
+  [$nand findITerm Y] connect $shut
+  [$inverter findITerm A] connect $shut
+  [$inverter findITerm Y] connect [[$gate findITerm $output] getNet]
+  $nand setLocation $idle_x $idle_y
+  $inverter setLocation {*}[$gate getLocation]
+  foreach cell [list $nand $inverter] {
+    $cell setPlacementStatus PLACED
+  }
+  puts "enable gate $driver: $master to $nand_master at IDLE and clkinv_4"
+  odb::dbInst_destroy $gate
+}
+
+# Hold every latch reset high from one tie cell. Its unused LO output gets a
+# net of its own, because the SPICE netlist of the front end needs every pin.
+set ties {}
+foreach cell [$block getInsts] {
+  if {[[$cell getMaster] getName] == "sky130_fd_sc_hd__conb_1"} {
+    lappend ties $cell
+  }
+}
+if {[llength $ties] == 0} {
+  error "no tie cell holds the latch resets"
+}
+set ties [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $ties]
+set tie [lindex $ties 0]
+set high [[$tie findITerm HI] getNet]
+foreach other [lrange $ties 1 end] {
+  set net [[$other findITerm HI] getNet]
+  foreach load [$net getITerms] {
+    if {[$load getInst] ne $other} {
+      $load disconnect
+      $load connect $high
+    }
+  }
+  odb::dbInst_destroy $other
+  odb::dbNet_destroy $net
+}
+[$tie findITerm LO] connect [odb::dbNet_create $block tie_low]
+puts "latch resets: [llength $ties] tie cells to one"
+
+# Split each buffer on an output port into two inverters, which drive the
+# column mux selects on A_L0 about 80 ps sooner at ss
+foreach port [$block getBTerms] {
+  if {[$port getIoType] != "OUTPUT"} {
+    continue
+  }
+  foreach driver [[$port getNet] getITerms] {
+    if {![$driver isOutputSignal]} {
+      continue
+    }
+    set buffer [$driver getInst]
+    set master [[$buffer getMaster] getName]
+    if {![regexp {^sky130_fd_sc_hd__buf_([0-9]+)$} $master -> size]} {
+      continue
+    }
+    set name [$buffer getName]
+    set first [odb::dbInst_create $block [$db findMaster sky130_fd_sc_hd__inv_2] ${name}_first]
+    set second [odb::dbInst_create $block [$db findMaster sky130_fd_sc_hd__inv_$size] ${name}_second]
+    set middle [odb::dbNet_create $block ${name}_middle]
+    [$first findITerm A] connect [[$buffer findITerm A] getNet]
+    [$first findITerm Y] connect $middle
+    [$second findITerm A] connect $middle
+    [$second findITerm Y] connect [[$buffer findITerm X] getNet]
+    foreach inverter [list $first $second] {
+      $inverter setLocation {*}[$buffer getLocation]
+      $inverter setPlacementStatus PLACED
+    }
+    puts "output buffer $name: $master to inv_2 and inv_$size"
+    odb::dbInst_destroy $buffer
+  }
+}
+global_connect
 estimate_parasitics -placement
 
 # Repair and legalise with the clocks as they are now

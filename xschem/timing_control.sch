@@ -153,4 +153,4 @@ C {sky130_stdcells/nand2_1.sym} 1200 -950 0 0 {name=xarmset VGND=VSS VNB=VSS VPB
 C {sky130_stdcells/nand2_1.sym} 1200 -800 0 0 {name=xarmhold VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/nand2_2.sym} 1500 -930 0 0 {name=xarm VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/and4_4.sym} 1200 -180 0 0 {name=xwden VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {sky130_stdcells/nor3_1.sym} 1900 -260 0 0 {name=xidle VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor3_4.sym} 1900 -260 0 0 {name=xidle VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }

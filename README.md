@@ -153,7 +153,7 @@ spends 25 s to 38 s of each sample expanding the kit's device parameters.
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | Rising edge starts an access. The high phase is the access, the low phase precharges. |
+| CLK | in | Rising edge starts an access. The high phase is the access, the low phase precharges and opens the input latches. |
 | EN | in | Access enable. |
 | WE | in | 1 writes D, 0 reads. |
 | A[4:0] | in | Word address. A[4:1] select the row and A[0] the column of each pair. |
@@ -162,8 +162,19 @@ spends 25 s to 38 s of each sample expanding the kit's device parameters.
 | Q[7:0] | out | Read data. It holds until the next read, through writes too. |
 | VDD, VSS | supply | 1.62 V to 1.98 V, -40 C to 105 C. |
 
-EN, WE, A and D must be stable from 1 ns before CLK rises until 0.5 ns after it falls, because the macro has no input
-latches yet. The cells and latches power up in unknown states, and the first write of each word defines it.
+EN, WE, A and D pass through latches (`rtl/nitrow_frontend.sv`) that are open while CLK is low and the timing
+control's IDLE output reports every wordline and the write drivers off. They close when CLK rises.
+
+| Pin timing | Value |
+|---|---|
+| Setup of EN, WE, A, D before CLK rises | 2.8 ns |
+| Hold of EN, WE, A, D after CLK rises | 0.6 ns |
+
+Outside that window the inputs may change at any time, also while CLK is high. Both figures come from the routed
+latches' static timing at the slow and fast Liberty corners with a 5 % derate, and the `input_window` bench checks
+them on the transistor macro at ss and ff with every input changing exactly at both limits. At power-up, hold CLK low
+for one low phase with EN low and WE high, so that every latch takes its pin. The cells and the amplifiers' latches
+power up unknown, and the first write of each word defines it. `doc/datasheet.rst` is the user's datasheet.
 
 ## Use
 
@@ -182,10 +193,13 @@ CI:
 | `make energy` | Read energy split by block at tt |
 | `make trim` | The production trim procedure, which rewrites `trim/codes.spice` |
 | `make crossings` | Each block's shortest bench at the crossing corners of `crossings/crossings.toml` (results in `doc/crossings.rst`) |
+| `make model-sweep` | The model bench at every corner and at ss at three temperatures, and the long logic record (results in `doc/model_sweep.rst`) |
 | `make plots` | The picture of the drawn column, and the datasheet's plots from the tables of `make model-sweep`, `make energy` and the last `signoff run` (another run's with `PLOT_VALUES=FOLDER/spec/values.csv`) |
 
-The project needs these tools on the PATH: xschem, Magic, netgen and ngspice (45), the SKY130 kit under `$PDK_ROOT`
-(default `/opt/pdk`), Python 3 with numpy and pytest, GNU make, and `signoff`, the project's sign-off command.
+The project needs these tools on the PATH: xschem, Magic, netgen and ngspice (45), Icarus Verilog (`iverilog`,
+`vvp`), Yosys and OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), the SKY130 kit under
+`$PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy, pytest and matplotlib, GNU make, and `signoff`, the project's
+sign-off command.
 `make plots` also needs a Python with the klayout module (`$PYTHON_EXE`) and matplotlib for `python3`. `signoff run`
 judges every row of the specification at every corner and mismatch sample that the locked limits ask for. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`, which CI prints.
@@ -196,24 +210,20 @@ judges every row of the specification at every corner and mismatch sample that t
 |---|---|
 | `xschem/` | Leaf cells, netlisted by `make` into `build/xschem/` |
 | `spice/` | The array, the row decoder and replica wordline, the column periphery, the replica column and the macro `nitrow` |
+| `rtl/` | The input latches in SystemVerilog |
+| `flow/` | The OpenROAD flow settings and constraints of the input latches, run by `python/nitrow/flow.py` |
+| `model/` | The real-number model of the core and its parameters at each corner |
 | `layout/` | The Magic script of the drawn replica column and the script of its picture |
-| `benches/` | ngspice decks of the benches `macro`, `access`, `energy`, `sense`, `offset`, `trim` and `recovery` |
+| `benches/` | ngspice decks of the macro, block and model benches, and the logic testbenches in `benches/logic/` |
 | `python/nitrow/` | Stimulus writers, measurements, the energy split and the trim procedure, tested in `tests/` |
 | `trim/codes.spice` | Trim code of each corner, written by `make trim` |
 | `signoff/` | The sign-off configurations of the macro and of the drawn column, the copies of the locked limits and the pending list |
 | `crossings/` | The crossing corners, run outside CI |
 | `tests/faults/` | Planted faults that `signoff run` must catch |
-| `doc/` | Design review, design failures, design notes and crossing results |
+| `doc/` | Datasheet, design review, design failures, design notes, model sweep and crossing results |
 
-## Parts still to come
+## Open items
 
-The list in `signoff/pending` holds every part that is not built yet. These rules bind them:
-
-- The input latches of the logic front end open only while CLK is low and a timing-control output marks every
-  wordline and WDEN low, never on PCH_B, so that inputs that change during CLK high can't reach a wordline or write
-  driver that is still on. A front-end run must change every input during CLK high. The data latches open only on
-  writes.
-- The front end's outputs must settle 1 ns before CLK rises at ss. Setup and hold times are published from
-  transistor runs at ss and ff, and a transistor write with every input changing at those limits must pass.
-- The core's read energy must come down to 4.25 pJ at tt with the extracted column, so that the whole macro with the
-  front end stays within 4.5 pJ.
+`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt is over the specification's
+5 pJ with the input latches in place, and the latches' outputs settle later than the flow's constraints ask at the
+slow Liberty corner. `doc/failures.rst` records the attempts on both.
