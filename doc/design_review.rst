@@ -46,8 +46,10 @@ Findings on the plan
      - A registered front end lets the previous row's wordline fire.
      - high
      - Latches transparent while CLK is low.
-     - Macro bench with the front end at ss -40 C. Not run yet: the front
-       end is not built.
+     - Bench ``row_change`` (row change every cycle, routed front end in the
+       macro) at ss, rows row_change_errors and old_wordline: 0 bit errors,
+       and the previous row's wordline stays below 0.6 mV while CLK is
+       high (limit 100 mV). (``signoff run`` of ``.ci/run`` on commit 1385beb, schematic macro with the extracted column.)
    * - R5
      - At code 1 the replica discharge is under 150 ps and a small detector
        adds trip spread, so the sigma ratio misses 0.85 too often.
@@ -86,10 +88,15 @@ Second set of cases
        decoder and write drivers while WLEN and WDEN are still falling, so
        a word that was not addressed can be written.
      - high
-     - The latches open only while both CLK and PCH_B are low, and PCH_B
-       falls only after every wordline and WDEN are low.
-     - A front-end run that changes every input during CLK high. Not built
-       yet, listed in ``signoff/pending``.
+     - The latches open only while CLK is low and IDLE, a timing-control
+       output that is high once WLEN, RWLEN and WDEN are all low, is high
+       (finding N3 replaced PCH_B with IDLE).
+     - Bench ``inputs_high`` at ss, row inputs_high_errors: every input
+       flips during CLK high and then takes the next access, and no bit is
+       wrong. (``signoff run`` of ``.ci/run`` on commit 1385beb, schematic macro with the extracted column.) The logic bench sees the same case in Icarus
+       (rows logic_failures and reset_unknown: 0 and 0), and the planted
+       fault ``tests/faults/clock_only_latches.patch`` (latches open on CLK
+       low alone) fails logic_failures.
    * - C2
      - A late address meets the latch setup but the decoder is still
        settling when WLEN rises, so the previous row's wordline pulses
@@ -97,8 +104,10 @@ Second set of cases
      - high
      - The front end's outputs must settle 1 ns before CLK rises, and the
        resulting input setup time is published.
-     - A transistor write with the inputs changing at that limit. Not built
-       yet, listed in ``signoff/pending``.
+     - Bench ``input_window`` at ss and ff, row input_window_errors: every
+       input valid only from the published setup time (2.8 ns) to the hold
+       time (0.6 ns), 0 bit errors. (``signoff run`` of ``.ci/run`` on commit 1385beb, schematic macro with the extracted column.) The flow's slow-corner slack
+       is +0.042 ns (row slack_slow).
    * - C3
      - RWL made from WLEN alone rises on a write, so SAE fires and loads
        the write data into Q.
@@ -149,8 +158,10 @@ Review of the drawn column, trim procedure, model and front end
        the extracted column, and data latches that open only on writes.
      - ``make energy`` splits the read by block (README). Three attempts
        are recorded in ``doc/failures.rst``. Access bench at tt with the
-       extracted column: 4.84 pJ (row read_energy in ``signoff run``). The 4.25 pJ target is missed and
-       listed in ``signoff/pending``. The front end is not built yet.
+       extracted column: 4.84 pJ before the front end. With the routed front
+       end the access bench reads 5.503 pJ at tt, over 5 pJ. The front end
+       takes 0.56 pJ in the split. Three more attempts are recorded in
+       ``doc/failures.rst``, and the row is listed in ``signoff/pending``.
    * - N2
      - A circuit fault planted inside the drawn column changes only its LVS
        reference once the column is extracted, so it moves no simulated
@@ -161,16 +172,20 @@ Review of the drawn column, trim procedure, model and front end
      - ``tests/faults/minimum_input_pair.patch`` draws the sense
        amplifier's input pair at minimum size, and ``sa_offset_sigma``
        fails on it (faults check of ``signoff run
-       signoff/nitrow.toml``). The reversed TRIM bus is not built yet: it
-       needs the model, and ``signoff/pending`` lists it.
+       signoff/nitrow.toml``). ``tests/faults/reversed_trim.patch`` wires
+       TRIM[2:0] in reverse on the column's instance, and model_agreement
+       fails on it (the transistor access moves by about 230 ps at tt while
+       the model's block runs do not). (``signoff run`` of ``.ci/run`` on commit 1385beb, schematic macro with the extracted column.)
    * - N3
      - Latches opened by PCH_B settle the front end's outputs 0.3 ns before
        CLK rises at ss, against the 1 ns needed.
      - high
      - The latches open on a timing-control output that marks every
        wordline and WDEN low.
-     - Not built yet: the front end and its flow are listed in
-       ``signoff/pending``.
+     - Flow bench: slack at the slow Liberty corner with a 5 % derate
+       +0.042 ns (row slack_slow), at the fast corner 0.000 ns, 0
+       routing violations. In transistors at ss, the latched address settled
+       about 1.1 ns before CLK rose after a write.
    * - N4
      - The latches close one enable delay after CLK rises, so an input
        that changes just after the edge can pass, and no hold time is
@@ -178,7 +193,9 @@ Review of the drawn column, trim procedure, model and front end
      - high
      - A hold time from transistor runs at ss and ff, constrained in the
        flow, with the routed front end and its hold buffers in the macro.
-     - Not built yet: listed in ``signoff/pending`` with the front end.
+     - Published hold time 0.6 ns, constrained in the flow and checked by
+       ``input_window`` at ss and ff (0 bit errors). The routed netlist
+       needed no hold buffers. (``signoff run`` of ``.ci/run`` on commit 1385beb, schematic macro with the extracted column.)
    * - N5
      - A first pass at code 7 plus one guard step wraps to code 0, and two
        160-cycle marches in one run pass the 30-minute limit.

@@ -228,3 +228,54 @@ column), because the data latches then stay closed. The row keeps its bench,
 a read followed by a write, so the miss is listed in ``signoff/pending``.
 The sense amplifiers (0.96 pJ) and the full bitline swing (0.88 pJ) are the
 largest shares, and both are set by the offset and timing rows.
+
+Model block runs
+----------------
+
+The model read SAE 15 ps early against the macro at tt. The cause was the
+macro benches' 50 ps time step, not the block decks: at a 5 ps step the
+core's SAE delay matched the block deck within 1 ps. The wordline deck now
+steps at most 20 ps, and the access bench itself still reads about 33 ps
+(2 %) slow at tt, which is most of the model's error.
+
+The sense deck at ss first ran with a 1.5 ns low phase. PCH_B, which waits
+for the delay gate (about 1.7 ns at ss), then never precharged the bitlines
+and Q did not rise. The deck now uses the benches' 7.5 ns period with a
+3 ns low phase.
+
+In the model an address and a data change in the same time step wrote the
+new data into the old row. A write now commits the last data that the data
+watcher saw. Icarus refused ``case`` on strings, unpacked array parameters
+and queues of structures, and ``fork``/``join_none`` in automatic tasks
+shared variables between calls, so parameters are looked up through a
+function, timers are delayed nonblocking assignments that carry the access
+number, and the logic bench packs an access into one vector.
+
+The command benches got no kit cells for the routed front end, because
+signoff supplies kit cells only for the cells that a bench lists and the
+access deck includes the front end's netlist on its own. The ``model`` and
+``trim_search`` benches now list every kit cell of the routed netlist, and
+the list must follow the netlist when the flow changes a cell.
+
+Slow-corner slack of the input latches
+--------------------------------------
+
+After a write the latches open on IDLE, and at the slow Liberty corner the
+latched address settled 0.49 ns before CLK rose against the 1 ns that the
+constraints ask (slack -0.51 ns). Three attempts:
+
+1. IDLE from a ``nor3_4`` driving both enable gates without a buffer:
+   -0.30 ns. The NOR3's stack of three PMOS sets a floor on its rise. The
+   ``nor3_4`` and the dropped buffer were kept.
+2. Negative-enable latches (``dlxtn``) from the latch map: -0.10 ns, and
+   their enables put about 24 fF on IDLE. Not kept.
+3. The enables rebuilt as a NAND at the IDLE pin and a clock inverter beside
+   the latches, the latches mapped to the resettable latch (reset tied off)
+   so that the resizer can size them, and an inverter pair on A_L0:
+   +0.042 ns, kept. It costs 0.12 pJ of read energy at tt and about 55 ps of
+   access at tt, because ``nor3_4`` loads WLEN.
+
+ORFS's platform configuration replaces a plain ``LATCH_MAP_FILE``, so the
+flow sets it with ``override``. The tie cells that ``repair_tie_fanout``
+makes, one a latch, are merged into one, whose unused output gets a net of
+its own for the netlist writer.

@@ -1,0 +1,250 @@
+Nitrow SRAM macro datasheet
+===========================
+
+Nitrow is a 256-bit static RAM hard macro, 32 words of 8 bits, in SKY130 for
+the scratchpad of a low-power processor. One access takes one clock cycle.
+The high phase of CLK is the access and the low phase restores the bitlines.
+A read is self-timed: the sense amplifier enable (SAE) fires when a dual
+replica bitline, loaded by a 3-bit binary trim of MIM capacitors, has
+discharged to its detector's threshold. Input latches in front of the core
+hold the address, data and control through the high phase, so the inputs
+may change while CLK is high.
+
+Every circuit is transistor level on the kit's ``sky130_fd_pr`` devices. The
+timing control and the input latches use ``sky130_fd_sc_hd`` cells, and the
+latches go through the kit's stock OpenROAD flow. The replica column is
+drawn in Magic and runs extracted in every macro bench.
+
+Pins
+----
+
+========== ========= ===========================================================
+Pin        Direction Function
+========== ========= ===========================================================
+CLK        in        Rising edge starts an access. High phase: the access. Low
+                     phase: precharge, and the input latches are open.
+EN         in        Access enable. With EN low the cycle is idle.
+WE         in        1 writes D, 0 reads.
+A[4:0]     in        Word address. A[4:1] select the row and A[0] the column of
+                     each pair.
+D[7:0]     in        Write data.
+TRIM[2:0]  in        SAE trim code, binary, 0 is the earliest SAE. Hold it
+                     static.
+Q[7:0]     out       Read data. It holds until the next read, through writes
+                     and idle cycles.
+VDD, VSS   supply    1.62 V to 1.98 V, -40 C to 105 C.
+========== ========= ===========================================================
+
+Timing
+------
+
+EN, WE, A and D pass through latches that are open while CLK is low and the
+core reports every wordline and the write drivers off (IDLE). They close when
+CLK rises. An input must be valid from the setup time before CLK rises to
+the hold time after it, and may change at any other time, including while
+CLK is high.
+
+=================================== ========== =========================================
+Parameter                           Value      Source
+=================================== ========== =========================================
+Setup time of EN, WE, A, D          2.8 ns     Static timing of the routed latches at the
+                                               slow Liberty corner with a 5 % derate,
+                                               plus margin
+Hold time of EN, WE, A, D           0.6 ns     Same, at the slow and fast corners
+Read access, CLK rise to Q          2.703 ns   Schematic macro with the extracted column
+Cycle time                          5.602 ns    Same
+Clock in the benches                7.5 ns     4.5 ns high, 3.0 ns low
+=================================== ========== =========================================
+
+Both pin times were checked on transistors at ss (1.62 V, -40 C) and ff
+(1.98 V, 105 C): the ``input_window`` bench holds every input at the inverse
+of its access except from exactly the setup time to exactly the hold time,
+and reads back every word without a bit error. With only 1.0 ns of setup the
+same bench also passed at both corners (``signoff sim`` on 2026-12-23, before
+the published figure was set), so the setup time carries margin over the
+transistors.
+
+Operation
+---------
+
+A read (EN high, WE low) raises the addressed wordline and the replica
+wordline at CLK rise. When the replica line pair has discharged to the
+detector's threshold, SAE fires the eight StrongARM amplifiers, the wordline
+ends, and Q takes the word about 0.4 ns later. A write (EN high, WE high)
+raises the wordline and drives the selected bitlines from the data latches
+until CLK falls. Q keeps the last read word on a write. With EN low nothing
+in the array moves.
+
+At power-up the cells and the amplifiers' output latches are unknown. Hold
+CLK low for one low phase with EN low and WE high, so that every input latch
+takes its pin. The data latches open only while WE is high at the pin, so
+with WE low they stay unknown until the first write, which is harmless
+because they act only on writes. The first write of each word defines it,
+and Q is defined by the first read.
+
+Specification figures
+---------------------
+
+Every figure below comes from one ``signoff run signoff/nitrow.toml`` in
+``.ci/run`` on a clean clone on 2026-12-23 (commit 1385beb, 34 minutes on 8 cores), unless the Run column
+names another. Source says whether the figure comes from the schematic macro
+with the extracted replica column (the macro benches), the extracted column
+alone, the schematic of one block, or the model. Every macro figure was
+taken after trim, at the shipped code of its corner.
+
+=============================== ============ =========== ========== =====================
+Row                             Limit        Result      Worst at   Source
+=============================== ============ =========== ========== =====================
+Pattern bit errors, 2 patterns  0            0           all five   schematic macro
+Read access, CLK to Q           4.5 ns       2.703 ns    ss -40 C   schematic macro
+Read energy per access          5 pJ         5.503 pJ    tt         schematic macro,
+                                                                    missed
+Cycle time (stretch)            6 ns         5.602 ns    ss -40 C   schematic macro
+Bitline split at SAE, 20        90 mV        1576.8 mV   ss         schematic, mismatch
+samples a corner
+SAE sigma, dual replica                      7.847 ps    tt         schematic, 200
+                                                                    samples
+SAE sigma, reference                         10.461 ps   tt         schematic, 200
+                                                                    samples
+SAE sigma ratio                 0.85 (0.75   0.7502      tt         schematic
+                                stretch)
+Offset sigma, 50 samples        10 mV        8.460 mV    fs         schematic, untrimmed
+Smallest trim step              60 ps        67.9 ps     tt         extracted column
+Largest trim step               150 ps       79.3 ps     tt         extracted column
+Model against transistors       10 %         1.425 %     tt         model and schematic
+Logic bench failures            0            0           Icarus     model and RTL
+Unknown outputs at power-up     0            0           Icarus     model and RTL
+Slack, slow corner, 5 % derate  0 ns         +0.042 ns   ss Liberty routed latches
+Slack, fast corner, 5 % derate  0 ns         0.000 ns    ff Liberty routed latches
+Routing violations              0            0                      routed latches
+=============================== ============ =========== ========== =====================
+
+The stretch bound of 0.75 on the SAE sigma ratio is missed by 0.0002 in
+this run (0.7497 in the run before the input latches). The project's own
+rows of the same run: inputs changing while CLK is high, a new row every
+cycle and the setup and hold window gave no bit error at ss (and at ff for
+the window), the previous row's wordline stayed below 0.6 mV, and the
+replica restore, history and reference rows held (README).
+
+Trim
+----
+
+The SAE delay is set once in production by ``make trim``. At each corner it
+runs a MATS+ march over all 32 words at 1.62 V, with no mismatch and the
+extracted column, stepping up from code 0. The first code with no bit error
+plus one step of guard band is the corner's code, and ``trim/codes.spice``
+holds it with the record of every march. Code 0 passed at every corner, so
+every corner ships code 1:
+
+====== ==== ======================= ===========
+Corner Code March at code 0, errors March CPU
+====== ==== ======================= ===========
+tt     1    0                       2466 s
+ss     1    0                       2593 s
+ff     1    0                       2445 s
+sf     1    0                       2902 s
+fs     1    0                       2261 s
+====== ==== ======================= ===========
+
+The marches ran on the core before the input latches were added. The
+latches change no timing inside a read, and the pattern rows at the shipped
+codes pass with them in place, but the search itself was not repeated.
+
+Each trim step adds a MIM unit of 1, 2 or 4 weights to both replica lines.
+The SAE delay against code from the model's block runs:
+
+.. image:: sae_delay.png
+   :width: 600
+
+Read energy
+-----------
+
+The access bench integrates the macro's VDD over a read that changes every
+bit of Q, from its CLK rise to the next CLK rise, with the next access a
+write. At tt it reads 5.503 pJ against the specification's 5 pJ, which this
+design misses (see Limits). ``make energy`` splits the same read by block on
+a netlist copy with one supply per block (schematic replica column):
+
+.. image:: read_energy.png
+   :width: 600
+
+========================================= ===========
+Block                                     Energy (pJ)
+========================================= ===========
+Sense amplifiers                          0.960
+Bitline precharge                         0.876
+Input latches (front end)                 0.561
+SAE driver                                0.491
+Replica precharge                         0.427
+Q outputs into 10 fF                      0.336
+Timing control, the rest                  0.309
+Timing control, PCH_B                     0.291
+Replica wordline                          0.218
+Row decoder and wordlines                 0.207
+Timing control, RPCH_B                    0.194
+Timing control, WLEN and RWLEN            0.172
+Write drivers (data inputs)               0.093
+Detector                                  0.052
+Total                                     5.186
+========================================= ===========
+
+This split is of ``make energy`` on 2026-12-23 with the schematic column,
+which reads about 0.32 pJ less than the access bench with the extracted
+column. About 0.19 pJ of the input latches' share is the data latches taking
+the next cycle's write data inside the read's window.
+
+Model
+-----
+
+``model/nitrow_model.sv`` is a real-number SystemVerilog model of the core
+for Icarus. Its read access is
+t_access = t_wordline + t_sae(code) + t_sense, with parameters from block
+runs at each corner (``model/params/CORNER.params``, written by
+``make model-sweep``). A read fails, leaving Q unknown, when the bitline
+split at SAE is under 60 mV. While a wordline or the write drivers are on,
+an input change corrupts the array as the transistors would. The model is
+compared with the transistor macro at tt by the ``model`` bench, and at every
+corner by ``make model-sweep`` (``doc/model_sweep.rst``):
+
+.. image:: access_temperature.png
+   :width: 600
+
+Stability and start-up
+----------------------
+
+The macro has no feedback amplifier and no self-biased block: the StrongARM
+amplifiers are clocked latches, the detector is an inverter, and every bias
+is a supply rail. So no stability or start-up figure applies. The bistable
+parts (cells, amplifier output latches, the ARM latch) power up unknown, and
+the first write or read defines them, as the power-up rule above says.
+
+Limits of the design and runs not made
+--------------------------------------
+
+- Read energy is 5.503 pJ at tt against the specification's 5 pJ. The
+  core alone read 4.84 pJ, and the input latches, which must hold every
+  input through the high phase, add 0.56 pJ. The attempts are in
+  ``doc/failures.rst``, and ``signoff/pending`` lists the row.
+- Only the replica column is drawn and extracted. The array, decoder,
+  periphery, timing control and latches run as schematics with estimated
+  wire loads, and the latches with their routed wire capacitance lumped on
+  each net.
+- The trim search ran before the input latches were added and was not
+  repeated (see Trim).
+- The crossing runs (``doc/crossings.rst``) ran before the input latches.
+- No noise run was made: ngspice's devices are silent in transient, and no
+  ``.noise`` estimate of the amplifiers was made. The offset row covers
+  mismatch only.
+- The macro pattern runs have no mismatch. Mismatch runs cover the sense
+  path (200 samples at tt, 20 at each other corner) and the amplifier
+  (50 at each corner).
+- There is no Liberty view of the macro.
+- The plot of the bitline split and offset samples was not made: its reader
+  stopped on the whole sign-off run's ``values.csv``, which lists the
+  bitline_split row at tt twice, a layout that the reader does not take yet.
+  The sample figures are in that run's logs.
+- The plots of SAE delay and access against temperature come from the model
+  sweep of 2026-12-23, which ran before the final routing of the input
+  latches (IDLE driver and latch sizes), and the committed parameter files
+  of ``model/params`` from the same sweep. The ``model`` row of the CI run
+  used block runs of the final netlist (1.425 % at tt).

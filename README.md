@@ -23,76 +23,65 @@ column, with its trim units, detector and SAE driver, is drawn in Magic and runs
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/nitrow.toml` of one `.ci/run` on a clean clone of this tree on
-2026-12-23, with the replica column as drawn and extracted by Magic (capacitance only) and every other block on its
-schematic netlist, at the trimmed codes of `trim/codes.spice`. An earlier whole run on the working tree gave the same
-figure for every row that it finished. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C),
-sf (1.62 V, -40 C) and fs (1.98 V, 105 C).
+Every figure below comes from the `signoff run signoff/nitrow.toml` of one `.ci/run` on a clean clone of commit
+1385beb on 2026-12-23, with the routed input latches in front of the core, the replica column as drawn and extracted by
+Magic (capacitance only) and every other block on its schematic netlist, at the trimmed codes of `trim/codes.spice`.
+The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, -40 C) and fs (1.98 V, 105 C).
+`doc/datasheet.rst` gives each figure with its source.
 
 | Row of the specification | Limit | Result | Worst at |
 |---|---|---|---|
 | Function at typical, both patterns, bit errors | 0 | 0 | tt |
 | Pattern write and read, bit errors | 0 | 0 at every corner | all five |
-| Read access, CLK to Q | at most 4.5 ns | 2.55 ns | ss, -40 C |
-| Read energy per access | at most 5 pJ | 4.84 pJ | tt |
-| Cycle time (stretch) | at most 6 ns | 5.44 ns | ss, -40 C |
-| Bitline split at SAE, 20 mismatch samples | at least 90 mV | 1577 mV | ss |
-| SAE delay sigma, dual replica, 200 samples | | 7.84 ps | tt |
-| SAE delay sigma, single replica reference, 200 samples | | 10.46 ps | tt |
-| SAE sigma ratio (goal) | at most 0.85, stretch 0.75 | 0.7497 | tt |
-| Sense amplifier offset sigma, 50 samples | at most 10 mV | 8.63 mV | fs |
+| Read access, CLK to Q | at most 4.5 ns | 2.703 ns | ss, -40 C |
+| Read energy per access | at most 5 pJ | 5.503 pJ, missed | tt |
+| Cycle time (stretch) | at most 6 ns | 5.602 ns | ss, -40 C |
+| Bitline split at SAE, 20 mismatch samples | at least 90 mV | 1576.8 mV | ss |
+| SAE delay sigma, dual replica, 200 samples | | 7.847 ps | tt |
+| SAE delay sigma, single replica reference, 200 samples | | 10.461 ps | tt |
+| SAE sigma ratio (goal) | at most 0.85, stretch 0.75 | 0.7502 | tt |
+| Sense amplifier offset sigma, 50 samples | at most 10 mV | 8.46 mV | fs |
 | Smallest trim step | at least 60 ps | 67.9 ps | tt |
 | Largest trim step | at most 150 ps | 79.3 ps | tt |
+| Model against transistors, read access | at most 10 % | 1.425 % | tt |
+| Logic bench failures | 0 | 0 | Icarus |
+| Unknown outputs after power-up | 0 | 0 | Icarus |
+| Slack of the routed latches, slow corner, 5 % derate | at least 0 | +0.042 ns | slow Liberty |
+| Slack, fast corner, 5 % derate | at least 0 | 0.000 ns | fast Liberty |
+| Routing violations | 0 | 0 | |
 
-The SAE sigma ratio was 0.739 on the first circuit (schematic column, fixed loads) and is 0.7497 with the extracted
-column, so the 0.75 stretch is met by 0.0003 on 200 samples.
+The stretch ratio of 0.75 is missed by 0.0002 (it was 0.7497 before the input latches). Read energy is over its
+limit with the input latches in place and is listed in `signoff/pending`. The three planted faults of this
+configuration (minimum amplifier input pair, TRIM bus reversed, latches that open on CLK low alone) each failed their
+row.
 
-The project's own rows, from the same run, cover the design review:
+The project's own rows, from the same run:
 
 | Row | Limit | Result | Corner |
 |---|---|---|---|
-| RBLM shortfall at each CLK rise, reads at 6 ns, codes 1 and 7 | at most 20 mV | 0.0004 mV | ss |
+| Bit errors with every input changing twice while CLK is high | 0 | 0 | ss |
+| Bit errors with the row changing every cycle | 0 | 0 | ss |
+| Previous row's wordline while CLK is high | at most 100 mV | 0.6 mV | ss |
+| Bit errors with inputs valid only from setup to hold | 0 | 0 | ss, ff |
+| RBLM shortfall at each CLK rise, reads at 6 ns, codes 1 and 7 | at most 20 mV | 0.0009 mV | ss |
 | Read errors in those reads | 0 | 0 | ss |
-| SAE delay range over those reads | at most 2 % | 0.24 % | ss, code 1 |
+| SAE delay range over those reads | at most 2 % | 0.48 % | ss, code 1 |
 | SAE delay change, first read to eleventh, worst code | at most 2 % | 0.23 % | tt |
 | Replica discharge at code 1, RWL to detector trip | at least 150 ps | 326 ps | tt |
 | RBLM restore after a code-7 read | at most 1 ns | 895 ps | ss |
 | Reference generator's mean SAE delay against the shipped one | within 1 % | +0.09 % | tt |
 
-The drawn column is judged on its own by `signoff run signoff/replica_column.toml`: zero DRC errors in KLayout's
-and Magic's rules, an LVS match, and trim steps of 67.9 ps to 79.3 ps at tt on its extracted netlist
-(limits 60 ps and 150 ps). Read energy misses the 4.25 pJ that the input latches still to come leave within 4.5 pJ,
-which `signoff/pending` lists. The model, the logic front end and its flow are not built yet, so their rows are
-open there too.
+`signoff run signoff/replica_column.toml` judges the drawn column alone: zero DRC errors in KLayout's and Magic's
+rules, an LVS match, and trim steps of 67.9 ps to 79.3 ps at tt on its extracted netlist. It ends in SIGNOFF PASS, and
+its planted fault fails LVS.
 
 ## Read energy by block
 
 `make energy` runs the access bench's cycles on a copy of the macro netlist in which each block draws from its own
 supply, and integrates each supply over the read of the fourth cycle (CLK rise to CLK rise). The copy is written by
-`python/nitrow/energy.py` from the schematic netlists, so the replica column in it is the schematic one. The run of
-2026-12-23 at tt, code 1, gave:
-
-| Block | Energy (pJ) |
-|---|---|
-| Bitline precharge | 0.876 |
-| Sense amplifiers | 0.959 |
-| Q outputs into 10 fF | 0.332 |
-| Write drivers (data inputs) | 0.089 |
-| Replica precharge | 0.428 |
-| SAE driver | 0.493 |
-| Detector | 0.051 |
-| Replica wordline | 0.218 |
-| Row decoder and wordlines | 0.208 |
-| Timing control, WLEN and RWLEN | 0.121 |
-| Timing control, PCH_B | 0.291 |
-| Timing control, RPCH_B | 0.194 |
-| Timing control, the rest | 0.254 |
-| Array, column mux, replica cells, trim units | 0.000 |
-| Total | 4.513 |
-
-With the extracted column the access bench reads 4.84 pJ at tt, because the drawn column adds about
-45 fF of wiring to RBLM and a little to its inner nodes. The three attempts to bring the core to 4.25 pJ are in
-`doc/failures.rst`.
+`python/nitrow/energy.py` from the schematic netlists, so the replica column in it is the schematic one, which reads
+about 0.32 pJ less than the extracted one. The table of the run of 2026-12-23 at tt, code 1 (5.186 pJ in all, the
+input latches 0.561 pJ of it) is in `doc/datasheet.rst`.
 
 ## Drawn replica column
 
@@ -141,13 +130,11 @@ again alone (48 minutes), and `--resume` then wrote the table from the record.
 
 ## Simulation time
 
-The whole `.ci/run` of the results above, on a clean clone with an empty HOME, took 336 CPU minutes and 47 minutes of
-wall time on 8 cores. Its `signoff run signoff/nitrow.toml` spent 41 minutes on the specification's rows and
-3 minutes on the planted fault, and `signoff run signoff/replica_column.toml` 3 minutes. Each macro or march
-ngspice holds about 2 GB, so the eight that `signoff run` starts at once fit in the machine's 24 GB, but not with
-other large runs beside them: an earlier whole run with five trim marches beside it lost four pattern runs to the
-kernel. The sense bench, 280 samples over the corners, is the largest part after the pattern runs, because ngspice
-spends 25 s to 38 s of each sample expanding the kit's device parameters.
+The whole `.ci/run` of the results above, on a clean clone with an empty HOME, took 221 CPU minutes (12949 s user,
+321 s system) and 34 minutes of wall time on 8 cores. Its `signoff run signoff/nitrow.toml` spent 27 minutes on the
+specification's rows and 5 minutes on the three planted faults. Each macro ngspice holds about 2 GB, so the eight that
+`signoff run` starts at once fit in the machine's 24 GB, but not with other large runs beside them. The sense bench,
+280 samples over the corners, is the largest part after the pattern runs.
 
 ## Pins
 
