@@ -5,18 +5,17 @@ K {}
 V {}
 S {}
 E {}
-T {tail 2.0/0.15, sets the speed at ss} 1060 -300 0 0 0.2 0.2 {}
+T {tail 1.2/0.15, light SAE load, SAE to Q at ss within 50 ps of a 2.0 tail} 1060 -300 0 0 0.2 0.2 {}
 T {input 4.0/0.5, 2 um2 for offset, two fingers so PL carries one drain strip} 230 -440 0 0 0.2 0.2 {}
 T {input, matches MIL} 1310 -440 0 0 0.2 0.2 {}
 T {latch NMOS 3.5/0.3, 1 um2 for offset, two fingers to lighten OUTL} 280 -700 0 0 0.2 0.2 {}
 T {latch NMOS, matches MNL} 1060 -630 0 0 0.2 0.2 {}
 T {latch PMOS 3.5/0.3, 1 um2 for offset, two fingers to lighten OUTL} 460 -980 0 0 0.2 0.2 {}
 T {latch PMOS, matches MPL} 1060 -870 0 0 0.2 0.2 {}
-T {output reset, light SAE load} 360 -890 0 0 0.2 0.2 {}
+T {output reset 0.42/0.15, minimum for a light SAE load} 360 -890 0 0 0.2 0.2 {}
 T {output reset, matches MRL} 1540 -880 0 0 0.2 0.2 {}
-T {inner reset, clears history} 250 -640 0 0 0.2 0.2 {}
-T {inner reset, matches MRPL} 1640 -560 0 0 0.2 0.2 {}
-T {set NAND 0.42, SAE to Q under 0.6 ns at ss} 1760 -1080 0 0 0.2 0.2 {}
+T {no inner reset, PL and PR precharge to VDD - Vt through the latch NMOS} 250 -640 0 0 0.2 0.2 {}
+T {set NAND 0.42, a wider pull-up here loads OUTL by the latch state and adds hysteresis} 1760 -1080 0 0 0.2 0.2 {}
 T {set NAND feedback, as MSP1} 2000 -1040 0 0 0.2 0.2 {}
 T {set NAND, OUTL at the bottom so its gate load ignores the latch state} 1960 -440 0 0 0.2 0.2 {}
 T {set NAND, feedback on top} 1960 -580 0 0 0.2 0.2 {}
@@ -24,7 +23,7 @@ T {reset NAND, matches set NAND} 2360 -1080 0 0 0.2 0.2 {}
 T {reset NAND, matches set NAND} 2480 -880 0 0 0.2 0.2 {}
 T {reset NAND, matches set NAND} 2380 -500 0 0 0.2 0.2 {}
 T {reset NAND, matches set NAND} 2380 -640 0 0 0.2 0.2 {}
-T {output buffer, 10 fF in about 50 ps} 2940 -500 0 0 0.2 0.2 {}
+T {output buffer 0.5, Q rises in about 160 ps into 10 fF, light on LATCH_B} 2940 -500 0 0 0.2 0.2 {}
 T {output buffer pull-up, twice the NMOS} 2940 -800 0 0 0.2 0.2 {}
 N 760 -850 760 -1000 {}
 N 760 -790 760 -760 {}
@@ -87,8 +86,6 @@ N 1500 -840 1460 -840 {}
 N 520 -160 520 -580 {}
 N 520 -580 520 -840 {}
 N 520 -840 560 -840 {}
-N 520 -580 480 -580 {}
-N 1500 -580 1540 -580 {}
 N 940 -160 940 -320 {}
 N 940 -320 970 -320 {}
 N 600 -870 600 -900 {}
@@ -105,20 +102,6 @@ N 1420 -760 1260 -760 {}
 N 1420 -840 1380 -840 {}
 N 1380 -840 1380 -900 {}
 N 1380 -900 1420 -900 {}
-N 440 -610 440 -640 {}
-N 440 -640 440 -1000 {}
-N 440 -550 440 -540 {}
-N 440 -540 760 -540 {}
-N 440 -580 400 -580 {}
-N 400 -580 400 -640 {}
-N 400 -640 440 -640 {}
-N 1580 -610 1580 -640 {}
-N 1580 -640 1580 -1000 {}
-N 1580 -550 1580 -540 {}
-N 1580 -540 1260 -540 {}
-N 1580 -580 1620 -580 {}
-N 1620 -580 1620 -640 {}
-N 1620 -640 1580 -640 {}
 N 1900 -870 1900 -900 {}
 N 1900 -900 1900 -1000 {}
 N 1900 -810 1900 -760 {}
@@ -234,7 +217,7 @@ C {devices/iopin.sym} 440 -1060 3 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} 1050 -40 1 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 990 -320 0 0 {name=MT
 L=0.15
-W=2.0
+W=1.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -332,7 +315,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 580 -840 0 0 {name=MRL
 L=0.15
-W=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -346,35 +329,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -840 0 1 {name=MRR
 L=0.15
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -580 0 1 {name=MRPL
-L=0.15
-W=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 -580 0 0 {name=MRPR
-L=0.15
-W=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -500,7 +455,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2860 -520 0 0 {name=MBN
 L=0.15
-W=0.84
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -514,7 +469,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2860 -760 0 0 {name=MBP
 L=0.15
-W=1.68
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -526,3 +481,5 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {devices/lab_wire.sym} 2000 -760 0 0 {name=l1 sig_type=std_logic lab=LATCH}
+C {devices/lab_wire.sym} 2600 -760 0 0 {name=l2 sig_type=std_logic lab=LATCH_B}
