@@ -8,7 +8,7 @@ Nitrow front-end bench, inputs changing while CLK is high
 * row. bit_errors (post script python/nitrow/frontend.py) counts wrong or
 * invalid read bits 0.2 ns before the next CLK rise and bits of Q that
 * change across a write. Inputs come through 500 ohm with 100 ps edges,
-* CLK at 7.5 ns (4.5 ns high), and Q is loaded with 10 fF.
+* CLK at 6.5 ns (3.5 ns high), and Q is loaded with 10 fF.
 
 .param corner_index=0
 
@@ -44,6 +44,11 @@ cq4 Q4 0 10f
 cq5 Q5 0 10f
 cq6 Q6 0 10f
 cq7 Q7 0 10f
+
+* solver
+* KLU factors the macro's 15,500 equations in about a quarter of the time of
+* the default Sparse solver and steps through the same time points.
+.options klu
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ Nitrow macro pattern bench
 *   a level between them is an error)
 * - each bit of Q that changes across a write cycle, because a write must
 *   leave Q holding the last read.
-* Inputs come through 500 ohm with 100 ps edges, CLK at 7.5 ns (4.5 ns
+* Inputs come through 500 ohm with 100 ps edges, CLK at 6.5 ns (3.5 ns
 * high), inputs changing 1.5 ns after CLK falls. Q is loaded with 10 fF.
 
 .param pattern=0
@@ -49,6 +49,11 @@ cq4 Q4 0 10f
 cq5 Q5 0 10f
 cq6 Q6 0 10f
 cq7 Q7 0 10f
+
+* solver
+* KLU factors the macro's 15,500 equations in about a quarter of the time of
+* the default Sparse solver and steps through the same time points.
+.options klu
 
 .control
 set num_threads=1

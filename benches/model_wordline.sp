@@ -26,7 +26,7 @@ rtrim2 trim2_drive TRIM2 500
 
 * timing control and decoder
 xtiming CLK EN WE RWL SAE PCH_B WLEN RWLEN RPCH_B WDEN ARM IDLE vdd 0 timing_control
-xrows A1 A2 A3 A4 WLEN RWLEN DET
+xrows A1 A2 A3 A4 WLEN RWLEN DET ARM
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL vdd 0 row_decoder
 

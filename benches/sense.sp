@@ -8,9 +8,20 @@
 * - reference_offset_pct: the reference's delay less the shipped one, in
 *   percent of the shipped one
 * - split_mv: DL - DLB at the amplifier input when SAE rises through 50 %
+* - wordline_end_ps: RWL rising through 50 % to the read wordline falling
+*   through 50 %
+* - split_fall_mv: DL - DLB when the read wordline falls through 50 %
+* - fall_to_sae_ps: the read wordline's fall to SAE rising, positive when
+*   the wordline ends first
 
 .param corner_index=0
 .include trim/codes.spice
+
+* Trim code, the corner's own unless given
+.param code={trim_code}
+.param code_bit0={code - 2*floor(code/2)}
+.param code_bit1={floor(code/2) - 2*floor(code/4)}
+.param code_bit2={floor(code/4) - 2*floor(code/8)}
 .include spice/replica_wordline.spice
 .include spice/replica_column.spice
 .include benches/reference_cell.spice
@@ -26,23 +37,43 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * Read timing
-* PCH_B and RPCH_B rise first, then WLEN and RWLEN rise together. ARM
-* rises once RWL is high. Each detector ends its own replica wordline as in
-* the macro, but the read wordline stays high past SAE because no timing
-* control ends it here.
+* PCH_B and RPCH_B rise first, then WLEN, RWLEN and the read phase rise
+* together. Each detector ends its own replica wordline, and the wordline
+* end of the decoder ends the read wordline through its row gate.
 vpch PCH_SRC 0 pwl 0 0 0.1n 0 0.2n {vdd}
-vwlen WLEN_SRC 0 pwl 0 0 0.2n 0 0.3n {vdd} 2.2n {vdd} 2.3n 0
-varm ARM_SRC 0 pwl 0 0 0.5n 0 0.6n {vdd}
+vwlen WLEN_SRC 0 pwl 0 0 0.2n 0 0.3n {vdd} 3.2n {vdd} 3.3n 0
+vread READ_SRC 0 pwl 0 0 0.2n 0 0.3n {vdd}
 va0 A0_SRC 0 0
 vdlb DLB_SRC 0 {vdd-0.1}
-vtrim0 TRIM0_SRC 0 {vdd*trim_bit0}
-vtrim1 TRIM1_SRC 0 {vdd*trim_bit1}
-vtrim2 TRIM2_SRC 0 {vdd*trim_bit2}
+vtrim0 TRIM0_SRC 0 {vdd*code_bit0}
+vtrim1 TRIM1_SRC 0 {vdd*code_bit1}
+vtrim2 TRIM2_SRC 0 {vdd*code_bit2}
+
+* Arm latch of the timing control, set by RWL and held until the read ends
+rread READ_SRC read 500
+xarmset RWL read VSS VSS VDD VDD arm_set_b sky130_fd_sc_hd__nand2_1
+xarmhold arm read VSS VSS VDD VDD arm_hold_b sky130_fd_sc_hd__nand2_1
+xarm arm_set_b arm_hold_b VSS VSS VDD VDD arm sky130_fd_sc_hd__nand2_2
+cwire_arm arm VSS 13.5f
 
 * Read row wordline, one row of load
-* The replica wordline path with DET held low rises as a decoded row does.
+* The enable gate, the row gate and the wordline end are those of the
+* decoder. The row's END also loads the three other row gates of its high
+* predecoded line, as in the decoder.
 rwlen WLEN_SRC wlen 500
-xwl_path wlen VSS WL VDD VSS replica_wordline
+xwl_pre VDD VDD WP0_B WP1_B WP2_B WP_B VDD VSS wlen predecoder
+xend rwlen arm VSS END VDD END1 VDD END2 VDD END3 VDD VSS wordline_end
+xwl_gate WP_B VSS END WY VDD VSS row_gate
+xwl_dummy0 WP_B VDD VSS WYD0 VDD VSS row_gate
+xwl_dummy1 WP_B VDD VSS WYD1 VDD VSS row_gate
+xwl_dummy2 WP_B VDD VSS WYD2 VDD VSS row_gate
+cwire_wp WP_B VSS 5.2f
+xrow1 VDD VSS END Y1 VDD VSS row_gate
+xrow2 VDD VSS END Y2 VDD VSS row_gate
+xrow3 VDD VSS END Y3 VDD VSS row_gate
+cwire_end END VSS 2.4f
+xwl_driver WY WL VDD VSS wordline_driver
+xwl_load WL VSS wordline_load
 xwl_extra0 VDD VDD WL VDD VSS bitcell
 xwl_extra1 VDD VDD WL VDD VSS bitcell
 cwire_wl WL VSS 10.4f
@@ -103,7 +134,6 @@ rrwlen WLEN_SRC rwlen 500
 xrwl_path rwlen DET RWL VDD VSS replica_wordline
 cwire_rwl RWL VSS 10.4f
 rrpch PCH_SRC rpch_b 500
-rarm ARM_SRC arm 500
 rtrim0 TRIM0_SRC trim0 500
 rtrim1 TRIM1_SRC trim1 500
 rtrim2 TRIM2_SRC trim2 500
@@ -123,7 +153,10 @@ rrwlen_ref WLEN_SRC rwlen_ref 500
 xref_path rwlen_ref DET_REF RWL_REF VDD VSS replica_wordline
 cwire_rwl_ref RWL_REF VSS 10.4f
 rrpch_ref PCH_SRC rpch_b_ref 500
-rarm_ref ARM_SRC arm_ref 500
+xarmset_ref RWL_REF read VSS VSS VDD VDD arm_set_b_ref sky130_fd_sc_hd__nand2_1
+xarmhold_ref arm_ref read VSS VSS VDD VDD arm_hold_b_ref sky130_fd_sc_hd__nand2_1
+xarm_ref arm_set_b_ref arm_hold_b_ref VSS VSS VDD VDD arm_ref sky130_fd_sc_hd__nand2_2
+cwire_arm_ref arm_ref VSS 13.5f
 rtrim0_ref TRIM0_SRC trim0_ref 500
 rtrim1_ref TRIM1_SRC trim1_ref 500
 rtrim2_ref TRIM2_SRC trim2_ref 500
@@ -164,8 +197,17 @@ xsa_ref7 VDD dlb_load_ref SAE_REF q_ref7 VDD VSS sense_amp
 .meas tran dlb_at_sae find v(DLB) when v(SAE)='vdd/2' rise=1
 .meas tran split_mv param='1000*(dl_at_sae - dlb_at_sae)'
 
-.tran 5p 1.6n
-.save v(DET) v(DET_REF) v(RWL) v(SAE) v(RWL_REF) v(SAE_REF) v(DL) v(DLB) v(Q) v(RBLM) v(RBL_REF)
+* Read wordline's end against RWL, and the split there
+.meas tran wordline_end trig v(RWL) val='vdd/2' rise=1 targ v(WL) val='vdd/2' fall=1
+.meas tran wordline_end_ps param='1e12*wordline_end'
+.meas tran dl_at_fall find v(DL) when v(WL)='vdd/2' fall=1
+.meas tran dlb_at_fall find v(DLB) when v(WL)='vdd/2' fall=1
+.meas tran split_fall_mv param='1000*(dl_at_fall - dlb_at_fall)'
+.meas tran fall_to_sae_ps param='1e12*(delay - wordline_end)'
+
+* Run longer at the slower codes, for SAE at ss
+.tran 5p {1.6n + 0.15n*code}
+.save v(DET) v(DET_REF) v(RWL) v(WL) v(arm) v(SAE) v(RWL_REF) v(SAE_REF) v(DL) v(DLB) v(Q) v(RBLM) v(RBL_REF)
 
 .control
 set num_threads=1

@@ -53,7 +53,8 @@ Setup time of EN, WE, A, D          2.8 ns     Static timing of the routed latch
 Hold time of EN, WE, A, D           0.6 ns     Same, at the slow and fast corners
 Read access, CLK rise to Q          2.703 ns   Schematic macro with the extracted column
 Cycle time                          5.602 ns    Same
-Clock in the benches                7.5 ns     4.5 ns high, 3.0 ns low
+Clock, access and sense benches     7.5 ns     4.5 ns high, 3.0 ns low
+Clock, macro and front-end benches  6.5 ns     3.5 ns high, 3.0 ns low
 =================================== ========== =========================================
 
 Both pin times were checked on transistors at ss (1.62 V, -40 C) and ff

@@ -279,3 +279,90 @@ ORFS's platform configuration replaces a plain ``LATCH_MAP_FILE``, so the
 flow sets it with ``override``. The tie cells that ``repair_tie_fanout``
 makes, one a latch, are merged into one, whose unused output gets a net of
 its own for the netlist writer.
+
+Read wordline that outlasted SAE
+--------------------------------
+
+With the routed front end in place the access bench read 5.50 pJ at tt. The
+energy split showed every low bitline reaching ground in each read, because
+the wordline was ended by SAE through WLEN and the predecoders, about 300 ps
+after SAE. A read's wordline now ends before SAE through a third input of the
+row gates (see the design notes). The attempts, each on the access bench at tt
+with the extracted column unless said otherwise:
+
+1. END taken straight from ARM, the timing control's latch that is set by
+   RWL. ARM rose 284 ps after RWL through the kit's ``nand2_2``, and the
+   wordline fell 536 ps after RWL, after SAE, with a split of 1.32 V at its
+   fall. Larger kit NANDs and an own buffer on ARM still left the fall 380 to
+   420 ps after RWL, and a gate on RWL itself about 250 ps (1.1 V), because
+   RWL rises slowly. Not kept.
+2. A delay chain started by RWLEN and held by ARM, with one END line on all
+   sixteen row gates: 5.516 pJ against 5.503 pJ before. The bitline
+   precharge fell by 0.34 pJ, but END toggled about 50 fF in every read
+   (+0.17 pJ) and the amplifiers, whose inputs both conduct at a floating
+   split, took 0.14 pJ more. The unselected columns carry no data line and
+   develop about three times faster than the selected ones, so in the 190 ps
+   pulse half the bitlines still swung about 1.5 V. Not kept.
+3. The same delay ending the read's enable at the low predecoder, so that
+   both edges of the wordline cross the same predecoder, row gate and driver
+   and no line toggles sixteen gates (sense bench, tt). The predecoded line
+   rises through the predecoder's 0.84 um enable PMOS and the row gate pulls
+   Y down through one 0.42 um NMOS, so the fall path is about 125 ps slower
+   than the rise path and the wordline fell 320 ps after RWL with a split of
+   1.41 V. Not kept.
+4. One END line per high predecoded line, so that four row gates toggle in a
+   read, with the chain at L = 0.19 um: 5.288 pJ (split at the fall 526 mV at
+   tt). A stronger wordline driver (first stage PMOS 2.0 um, output NMOS
+   2.4 um) and a 0.84 um END NMOS in the row gate end the wordline cleanly
+   from a shorter pulse, and with the chain at L = 0.22 um, the lighter
+   amplifier tail and output buffer and the smaller precharge the figure is
+   the one of the datasheet. Chains shorter than L = 0.2 um end the wordline
+   before it has risen (a split of 26 mV at L = 0.20 um with the stronger
+   driver), so the pulse is kept clear of that edge at every corner.
+
+Dropping RWLEN from the IDLE gate (its input tied to VSS) would save about
+0.03 pJ. In the access bench at tt and -40 C the first read then left Q0
+unchanged, so it was not kept and its cause was not run down.
+
+Sense amplifier energy
+----------------------
+
+The amplifier's tail went from 2.0 um to 0.84 um, its output resets from
+0.5 um to the minimum, its inner-node resets were removed (the inner nodes
+now charge to VDD - Vt through the latch NMOS), and the output buffer went
+to 0.42/0.84 um. Attempts that were not kept (``sense_energy`` bench, tt and
+ss):
+
+1. NAND pull-ups of the set-reset latch at 0.84 um: 21 to 30 ps faster at ss
+   but 3 to 5 fJ more per amplifier, and about 2 mV of hysteresis (a 2 mV
+   read from the opposite Q state failed).
+2. NAND NMOS at 0.84 um: 18 ps slower at ss and 6 fJ more.
+3. Inner resets kept at the minimum size: they save only 0.3 fJ of the
+   17 fJ that removing them saves.
+4. Latch devices at 3.4/0.3 um (1.02 um2): 1.4 fJ less, not worth the
+   offset margin, and no offset run was made.
+
+Precharge and its enable
+------------------------
+
+The precharge waited for SAE to fall and then for a ``dlygate4sd1``, so at
+ss and -40 C a read left only 0.94 ns of the low phase to restore the
+bitlines, and the devices could not shrink. SAE now enters the gate that
+holds PCH_B high on its own input, the delay gate covers only WLEN and
+RWLEN (the far wordline's fall in a write), and PCH_B falls 0.37 ns sooner
+after a read. The write's PCH_B falls 0.2 ns later than before, so the
+write's full-swing restore now sets the precharge size. A 0.6 um precharge
+with the old read timing was judged from the 0.7 um figures to miss the
+first read's restore at ss by about 45 ps of its 3 ns low phase and was not
+run.
+
+Simulation time of the macro benches
+------------------------------------
+
+The whole-macro decks now use ngspice's KLU solver, with the same time
+points and iterations and waveforms within 1e-10 V (recovery bench at ss),
+which cut a pattern run from about 600 to about 380 CPU seconds with the
+shorter clock below. The pattern and front-end benches run at 6.5 ns
+(3.5 ns high, 3.0 ns low). A maximum step of 500 ps instead of 200 ps in the
+pattern bench saved about 5 %, within the run-to-run spread on a shared
+machine, and was not kept.

@@ -16,7 +16,7 @@ module nitrow_model (
   localparam int WORDS = 32;
   localparam int BITS = 8;
   localparam int CODES = 8;
-  localparam int NAMES = 20;
+  localparam int NAMES = 21;
   localparam real LONG_AGO = -1.0e9;
 
   // Corner parameters, times in ns
@@ -33,6 +33,7 @@ module nitrow_model (
   real idle_read_ns;
   real idle_write_ns;
   real write_ns;
+  real wordline_end_ns;
   logic loaded = 1'b0;
 
   logic [BITS-1:0] memory[WORDS];
@@ -69,8 +70,10 @@ module nitrow_model (
   endfunction
 
   // Bitline split at SAE, against the amplifier's offset budget
+  // The lines float from the read's wordline end, so the earlier of that and SAE counts.
   function automatic real split_mv(input logic [2:0] trim_code);
-    split_mv = split_slope_mv_per_ns * (sae_ns[trim_code] - develop_ns);
+    split_mv = split_slope_mv_per_ns
+             * (((wordline_end_ns < sae_ns[trim_code]) ? wordline_end_ns : sae_ns[trim_code]) - develop_ns);
   endfunction
 
   function automatic logic known(input logic value);
@@ -96,7 +99,8 @@ module nitrow_model (
       16: return "idle_fall_ns";
       17: return "idle_read_ns";
       18: return "idle_write_ns";
-      default: return "write_ns";
+      19: return "write_ns";
+      default: return "wordline_end_ns";
     endcase
   endfunction
 
@@ -157,6 +161,7 @@ module nitrow_model (
     idle_read_ns = values[17];
     idle_write_ns = values[18];
     write_ns = values[19];
+    wordline_end_ns = values[20];
     $display("nitrow_model: parameters from %s, split %.0f mV at code 1 against %.0f mV",
              path, split_mv(3'd1), offset_budget_mv);
   endtask

@@ -17,7 +17,7 @@ xfrontend CLK IDLE EN WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7
 + VDD VSS nitrow_frontend
 
 * Row decoder and wordline drivers
-xrows A_L1 A_L2 A_L3 A_L4 WLEN RWLEN DET
+xrows A_L1 A_L2 A_L3 A_L4 WLEN RWLEN DET ARM
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL VDD VSS row_decoder
 

@@ -6,10 +6,11 @@
 xpre VDD VDD RP0_B RP1_B RP2_B RP_B VDD VSS RWLEN predecoder
 
 * Load RP_B like a predecoded line, four row gates and the same wire
-xgate RP_B DET YR VDD VSS row_gate
-xdummy0 RP_B VDD YD0 VDD VSS row_gate
-xdummy1 RP_B VDD YD1 VDD VSS row_gate
-xdummy2 RP_B VDD YD2 VDD VSS row_gate
+* END stays low, because DET alone ends RWL.
+xgate RP_B DET VSS YR VDD VSS row_gate
+xdummy0 RP_B VDD VSS YD0 VDD VSS row_gate
+xdummy1 RP_B VDD VSS YD1 VDD VSS row_gate
+xdummy2 RP_B VDD VSS YD2 VDD VSS row_gate
 cwire_rp RP_B VSS 5.2f
 
 * Driver and one row of access gates

@@ -1,6 +1,6 @@
 * Row decoder and wordline drivers
 
-.subckt row_decoder A1 A2 A3 A4 WLEN RWLEN DET
+.subckt row_decoder A1 A2 A3 A4 WLEN RWLEN DET ARM
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + RWL VDD VSS
 
@@ -10,23 +10,32 @@
 xlow A1 A2 PL0_B PL1_B PL2_B PL3_B VDD VSS WLEN predecoder
 xhigh A3 A4 PH0_B PH1_B PH2_B PH3_B VDD VSS VDD predecoder
 
+* End of a read's wordline
+* END rises a fixed delay after RWLEN and ends the row through its gate, well
+* before SAE, so the bitlines stop at a split of a few hundred millivolts.
+* Each high predecoded line has its own END, so one END line of four row
+* gates toggles in a read.
+* ARM holds END after RWLEN falls, until CLK falls. Both stay low in a
+* write, which keeps its wordline until CLK falls.
+xend RWLEN ARM PH0_B END0 PH1_B END1 PH2_B END2 PH3_B END3 VDD VSS wordline_end
+
 * Row gates, row r = 4 * {A4,A3} + {A2,A1}
-xg0 PL0_B PH0_B Y0 VDD VSS row_gate
-xg1 PL1_B PH0_B Y1 VDD VSS row_gate
-xg2 PL2_B PH0_B Y2 VDD VSS row_gate
-xg3 PL3_B PH0_B Y3 VDD VSS row_gate
-xg4 PL0_B PH1_B Y4 VDD VSS row_gate
-xg5 PL1_B PH1_B Y5 VDD VSS row_gate
-xg6 PL2_B PH1_B Y6 VDD VSS row_gate
-xg7 PL3_B PH1_B Y7 VDD VSS row_gate
-xg8 PL0_B PH2_B Y8 VDD VSS row_gate
-xg9 PL1_B PH2_B Y9 VDD VSS row_gate
-xg10 PL2_B PH2_B Y10 VDD VSS row_gate
-xg11 PL3_B PH2_B Y11 VDD VSS row_gate
-xg12 PL0_B PH3_B Y12 VDD VSS row_gate
-xg13 PL1_B PH3_B Y13 VDD VSS row_gate
-xg14 PL2_B PH3_B Y14 VDD VSS row_gate
-xg15 PL3_B PH3_B Y15 VDD VSS row_gate
+xg0 PL0_B PH0_B END0 Y0 VDD VSS row_gate
+xg1 PL1_B PH0_B END0 Y1 VDD VSS row_gate
+xg2 PL2_B PH0_B END0 Y2 VDD VSS row_gate
+xg3 PL3_B PH0_B END0 Y3 VDD VSS row_gate
+xg4 PL0_B PH1_B END1 Y4 VDD VSS row_gate
+xg5 PL1_B PH1_B END1 Y5 VDD VSS row_gate
+xg6 PL2_B PH1_B END1 Y6 VDD VSS row_gate
+xg7 PL3_B PH1_B END1 Y7 VDD VSS row_gate
+xg8 PL0_B PH2_B END2 Y8 VDD VSS row_gate
+xg9 PL1_B PH2_B END2 Y9 VDD VSS row_gate
+xg10 PL2_B PH2_B END2 Y10 VDD VSS row_gate
+xg11 PL3_B PH2_B END2 Y11 VDD VSS row_gate
+xg12 PL0_B PH3_B END3 Y12 VDD VSS row_gate
+xg13 PL1_B PH3_B END3 Y13 VDD VSS row_gate
+xg14 PL2_B PH3_B END3 Y14 VDD VSS row_gate
+xg15 PL3_B PH3_B END3 Y15 VDD VSS row_gate
 
 * Wordline drivers
 xd0 Y0 WL0 VDD VSS wordline_driver
@@ -63,4 +72,9 @@ cwire_ph2 PH2_B VSS 5.2f
 cwire_ph3 PH3_B VSS 5.2f
 cwire_wlen WLEN VSS 3f
 cwire_rwlen RWLEN VSS 3f
+* Each END runs its four rows from the gates beside the predecoders.
+cwire_end0 END0 VSS 2.4f
+cwire_end1 END1 VSS 2.4f
+cwire_end2 END2 VSS 2.4f
+cwire_end3 END3 VSS 2.4f
 .ends row_decoder

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from nitrow import frontend
+from nitrow import macro
 from nitrow import stimulus as pins
 from nitrow import waveform
 
@@ -131,6 +132,12 @@ def test_missing_wordline_and_file_fail(tmp_path):
     (tmp_path / "row_change.txt").write_text("time v(vdd)\n0 x\n")
     with pytest.raises(waveform.WaveformError):
         frontend.measure(str(tmp_path), "row_change")
+
+
+def test_benches_share_the_macro_clock():
+    assert frontend.TIMING == macro.TIMING
+    lines = frontend.deck_lines("row_change")
+    assert f"{TIMING.stop(16):.6e}" in lines[2]
 
 
 def test_command_line_names_a_bench():

@@ -102,7 +102,21 @@ def test_checkerboard_alternates_by_row_and_column():
 
 
 def test_stimulus_holds_inputs_across_clock_low():
-    timing = pins.Timing()
+    timing = macro.TIMING
     change = timing.inputs(1)
     assert change - timing.fall(0) >= 0.5e-9
     assert timing.rise(1) - (change + timing.edge) >= 1e-9
+
+
+def test_clock_keeps_the_low_phase_and_room_for_the_slow_read():
+    timing = macro.TIMING
+    assert timing.period - timing.high == pytest.approx(3.0e-9)
+    assert timing.inputs(1) - timing.fall(0) == pytest.approx(1.5e-9)
+    assert timing.high >= 2.70e-9 + 0.5e-9
+
+
+def test_deck_stops_after_the_last_read():
+    lines = macro.deck_lines()
+    stop = macro.TIMING.rise(64) + macro.TIMING.edge
+    assert lines[2] == f".tran 50p {stop:.6e} 0 {macro.MAX_STEP:.6e} uic"
+    assert stop == pytest.approx(418.1e-9)

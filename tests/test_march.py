@@ -82,6 +82,11 @@ def test_output_that_settles_after_the_strobe_fails():
     assert march.bit_errors(waves) > 0
 
 
+def test_march_keeps_the_clock_of_the_shipped_codes():
+    assert march.TIMING == pins.Timing(period=7.5e-9, high=4.5e-9)
+    assert march.TIMING != macro.TIMING
+
+
 def test_deck_takes_code_and_cells_from_signoff():
     text = "\n".join(march.deck_lines("/run/header.spice", "/run/cells.spice", "/project"))
     assert text.splitlines()[0].startswith("Nitrow march")

@@ -25,6 +25,7 @@ KNOWN = {
     "split_slope_mv_per_ns": 3000.0, "develop_ns": 0.03, "offset_budget_mv": 60.0,
     "sense_rise_ns": 0.38, "sense_fall_ns": 0.36,
     "idle_fall_ns": 0.47, "idle_read_ns": 0.14, "idle_write_ns": 0.28, "write_ns": 0.17,
+    "wordline_end_ns": 0.2,
 }
 
 
@@ -79,7 +80,7 @@ def test_wordline_figures_have_their_known_answers():
     figures = model.wordline_figures(wordline_waves())
     expected = {"replica_wordline_ns": 0.8, "wordline_ns": 0.79, "decoder_ns": 0.34,
                 "idle_fall_ns": 0.47, "idle_read_ns": 0.14, "idle_write_ns": 0.28,
-                "sae_in_core_ns": 0.48}
+                "sae_in_core_ns": 0.48, "wordline_end_ns": 0.68}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-3), name
 
@@ -228,7 +229,7 @@ def test_development_line_of_a_known_ramp():
 def test_parameters_count_the_development_start_from_rwl():
     wordline = {"replica_wordline_ns": 0.8, "wordline_ns": 0.79, "decoder_ns": 0.33,
                 "idle_fall_ns": 0.47, "idle_read_ns": 0.14, "idle_write_ns": 0.28,
-                "write_ns": 0.17, "sae_in_core_ns": 0.48}
+                "write_ns": 0.17, "sae_in_core_ns": 0.48, "wordline_end_ns": 0.2}
     sae = {code: 0.4 + 0.075 * code for code in model.CODES}
     sense = {"sense_rise_ns": 0.38, "sense_fall_ns": 0.36, "split_slope_mv_per_ns": 3000.0,
              "develop_from_wordline_ns": 0.05, "sae_trimmed_ns": 0.47}
@@ -236,6 +237,7 @@ def test_parameters_count_the_development_start_from_rwl():
     assert values["develop_ns"] == pytest.approx(0.05 + 0.79 - 0.8)
     assert values["offset_budget_mv"] == 60.0
     assert values["sae_code3_ns"] == pytest.approx(0.625)
+    assert values["wordline_end_ns"] == pytest.approx(0.2)
     assert sorted(values) == sorted(model.PARAMETERS)
 
 
@@ -247,7 +249,13 @@ def test_parameters_need_every_code():
 def test_access_equation_and_split_of_known_parameters():
     assert model.access_equation(KNOWN, 1, True) == pytest.approx(0.8 + 0.475 + 0.38)
     assert model.access_equation(KNOWN, 1, False) == pytest.approx(0.8 + 0.475 + 0.36)
-    assert model.split_at_sae(KNOWN, 1) == pytest.approx(3000.0 * (0.475 - 0.03))
+    assert model.split_at_sae(KNOWN, 1) == pytest.approx(3000.0 * (0.2 - 0.03))
+
+
+@pytest.mark.parametrize("end, stop", [(0.2, 0.2), (0.9, 0.475)])
+def test_split_stops_at_the_earlier_of_wordline_end_and_sae(end, stop):
+    values = dict(KNOWN, wordline_end_ns=end)
+    assert model.split_at_sae(values, 1) == pytest.approx(3000.0 * (stop - 0.03))
 
 
 def test_parameter_file_reads_back(tmp_path):

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {tail 1.2/0.15, light SAE load, SAE to Q at ss within 50 ps of a 2.0 tail} 1060 -300 0 0 0.2 0.2 {}
+T {tail 0.84/0.15, light SAE load, the access at ss has room for its delay} 1060 -300 0 0 0.2 0.2 {}
 T {input 4.0/0.5, 2 um2 for offset, two fingers so PL carries one drain strip} 230 -440 0 0 0.2 0.2 {}
 T {input, matches MIL} 1310 -440 0 0 0.2 0.2 {}
 T {latch NMOS 3.5/0.3, 1 um2 for offset, two fingers to lighten OUTL} 280 -700 0 0 0.2 0.2 {}
@@ -23,8 +23,8 @@ T {reset NAND, matches set NAND} 2360 -1080 0 0 0.2 0.2 {}
 T {reset NAND, matches set NAND} 2480 -880 0 0 0.2 0.2 {}
 T {reset NAND, matches set NAND} 2380 -500 0 0 0.2 0.2 {}
 T {reset NAND, matches set NAND} 2380 -640 0 0 0.2 0.2 {}
-T {output buffer 0.5, Q rises in about 160 ps into 10 fF, light on LATCH_B} 2940 -500 0 0 0.2 0.2 {}
-T {output buffer pull-up, twice the NMOS} 2940 -800 0 0 0.2 0.2 {}
+T {output buffer 0.42, minimum, Q rises in about 190 ps into 10 fF} 2940 -500 0 0 0.2 0.2 {}
+T {output buffer pull-up 0.84, twice the NMOS} 2940 -800 0 0 0.2 0.2 {}
 N 760 -850 760 -1000 {}
 N 760 -790 760 -760 {}
 N 760 -760 760 -720 {}
@@ -217,7 +217,7 @@ C {devices/iopin.sym} 440 -1060 3 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} 1050 -40 1 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 990 -320 0 0 {name=MT
 L=0.15
-W=1.2
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -455,7 +455,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2860 -520 0 0 {name=MBN
 L=0.15
-W=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -469,7 +469,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2860 -760 0 0 {name=MBP
 L=0.15
-W=1.0
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

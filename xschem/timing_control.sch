@@ -12,10 +12,10 @@ T {waits for PCH_B, small input load} 1140 -1500 0 0 0.2 0.2 {}
 T {same cell as the WLEN request} 1140 -1270 0 0 0.2 0.2 {}
 T {SAE ends the wordline, drives four predecoder enables} 1440 -1480 0 0 0.2 0.2 {}
 T {same cell as the WLEN end} 1440 -1250 0 0 0.2 0.2 {}
-T {SAE holds precharge off until the amplifiers reset} 1840 -1800 0 0 0.2 0.2 {}
+T {any wordline enable still high} 1840 -1800 0 0 0.2 0.2 {}
 T {covers the far wordline fall at ss} 2120 -1660 0 0 0.2 0.2 {}
-T {rises at once, falls after the hold} 2360 -1860 0 0 0.2 0.2 {}
-T {48 PMOS gates of 1 um and wire} 2600 -1680 0 0 0.2 0.2 {}
+T {rises at once, falls on SAE low after the hold, SAE next to Y} 2360 -1860 0 0 0.2 0.2 {}
+T {16 precharge cells of 1.42 um gate and wire} 2600 -1680 0 0 0.2 0.2 {}
 T {replica precharge off until SAE} 1140 -640 0 0 0.2 0.2 {}
 T {one gate load on SAE} 560 -600 0 0 0.2 0.2 {}
 T {replica precharge gates and wire} 1460 -620 0 0 0.2 0.2 {}
@@ -61,22 +61,29 @@ N 1380 -1150 1440 -1150 {}
 N 1380 -1380 1440 -1380 {}
 N 1380 -2040 1800 -2040 {}
 N 1800 -2040 1800 -1660 {}
-N 1800 -1660 1840 -1660 {}
+N 1800 -1660 1800 -1640 {}
+N 1800 -1640 2320 -1640 {}
+N 2320 -1640 2320 -1680 {}
+N 2320 -1680 2340 -1680 {}
 N 1600 -1400 1600 -1740 {}
 N 1600 -1740 1840 -1740 {}
 N 1640 -1170 1640 -1700 {}
 N 1640 -1700 1840 -1700 {}
-N 1960 -1700 2120 -1700 {}
-N 2200 -1700 2340 -1700 {}
+N 1960 -1720 2040 -1720 {}
+N 2040 -1720 2040 -1700 {}
+N 2040 -1700 2120 -1700 {}
+N 2200 -1700 2240 -1700 {}
+N 2240 -1700 2240 -1720 {}
+N 2240 -1720 2340 -1720 {}
 N 2500 -1740 2600 -1740 {}
 N 2680 -1740 2740 -1740 {}
 N 2740 -1740 2900 -1740 {}
 N 120 -1880 2300 -1880 {}
-N 2300 -1880 2300 -1780 {}
-N 2300 -1780 2340 -1780 {}
+N 2300 -1880 2300 -1800 {}
+N 2300 -1800 2340 -1800 {}
 N 160 -1920 2260 -1920 {}
-N 2260 -1920 2260 -1740 {}
-N 2260 -1740 2340 -1740 {}
+N 2260 -1920 2260 -1760 {}
+N 2260 -1760 2340 -1760 {}
 N 2740 -1740 2740 -1580 {}
 N 2740 -1580 1100 -1580 {}
 N 1100 -1580 1100 -1440 {}
@@ -142,10 +149,10 @@ C {sky130_stdcells/nand2_1.sym} 1200 -1420 0 0 {name=xwlenreq VGND=VSS VNB=VSS V
 C {sky130_stdcells/nand2_1.sym} 1200 -1190 0 0 {name=xrwlenreq VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/nor2_2.sym} 1500 -1400 0 0 {name=xwlenend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/nor2_2.sym} 1500 -1170 0 0 {name=xrwlenend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {sky130_stdcells/nor3_1.sym} 1900 -1700 0 0 {name=xactive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/or2_1.sym} 1900 -1720 0 0 {name=xactive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/dlygate4sd1_1.sym} 2160 -1700 0 0 {name=xhold VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {sky130_stdcells/a21boi_2.sym} 2420 -1740 0 0 {name=xpch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {sky130_stdcells/inv_6.sym} 2640 -1740 0 0 {name=xpchbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/a211oi_2.sym} 2420 -1740 0 0 {name=xpch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_4.sym} 2640 -1740 0 0 {name=xpchbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/and2_1.sym} 1200 -560 0 0 {name=xrpch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/inv_1.sym} 600 -540 0 0 {name=xsae VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/buf_2.sym} 1500 -560 0 0 {name=xrpchbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }

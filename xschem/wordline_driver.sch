@@ -5,10 +5,10 @@ K {}
 V {}
 S {}
 E {}
-T {first stage, fanout of about 4 into the output stage} 30 -700 0 0 0.2 0.2 {}
+T {first stage PMOS 2.0, turns the output NMOS on fast to end a short read pulse} 30 -700 0 0 0.2 0.2 {}
 T {first stage, strong fall starts the wordline} 30 -320 0 0 0.2 0.2 {}
 T {raises 32 access gates and 8.4 fF of wire} 680 -660 0 0 0.2 0.2 {}
-T {ends the wordline quickly after SAE} 680 -340 0 0 0.2 0.2 {}
+T {output NMOS 2.4, drops the far wordline cleanly after a short pulse} 680 -340 0 0 0.2 0.2 {}
 N 280 -620 260 -620 {}
 N 260 -620 260 -500 {}
 N 260 -500 260 -380 {}
@@ -56,7 +56,7 @@ C {devices/iopin.sym} 480 -860 3 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} 480 -140 1 0 {name=p4 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -620 0 0 {name=MP1
 L=0.15
-W=1.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -98,7 +98,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 -380 0 0 {name=MN2
 L=0.15
-W=1.2
+W=2.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -10,7 +10,7 @@ from nitrow import macro
 from nitrow import stimulus as pins
 from nitrow import waveform
 
-TIMING = pins.Timing()
+TIMING = macro.TIMING
 
 # Published pin timing against CLK rise
 SETUP_NS = 2.8

@@ -7,7 +7,11 @@ from nitrow import bench
 from nitrow import stimulus as pins
 from nitrow import waveform
 
-TIMING = pins.Timing()
+# The high phase is cut to 3.5 ns. The slowest read, at ss and -40 C, reaches
+# Q 2.70 ns after CLK rises and a write takes 1.63 ns (2.37 ns and 1.47 ns at
+# sf). The low phase stays at 3.0 ns because the bitlines need 2.9 ns from CLK
+# fall to come back within 20 mV of VDD at ss.
+TIMING = pins.Timing(period=6.5e-9, high=3.5e-9)
 DATA_FILE = "macro.txt"
 STROBE_BEFORE_RISE = 0.2e-9
 LOGIC_LOW = 0.3

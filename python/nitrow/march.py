@@ -11,7 +11,8 @@ from nitrow import stimulus as pins
 from nitrow import trim_table
 from nitrow import waveform
 
-TIMING = macro.TIMING
+# Keep the 7.5 ns clock at which the shipped trim codes were searched
+TIMING = pins.Timing()
 DATA_FILE = "march.txt"
 DECK_FILE = "march.sp"
 LOG_FILE = "march.log"

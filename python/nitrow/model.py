@@ -71,6 +71,7 @@ PARAMETERS = (
     "split_slope_mv_per_ns", "develop_ns", "offset_budget_mv",
     "sense_rise_ns", "sense_fall_ns",
     "idle_fall_ns", "idle_read_ns", "idle_write_ns", "write_ns",
+    "wordline_end_ns",
 )
 SIGNED = ("develop_ns",)
 
@@ -157,6 +158,7 @@ def wordline_figures(waves, cycles=None, timing=TIMING):
     # Read: wordlines, SAE and the end of the access
     replica = crossing(waves, "v(rwl)", half, "rise", read_rise, read_fall)
     wordline = crossing(waves, "v(wl15)", half, "rise", read_rise, read_fall)
+    wordline_end = crossing(waves, "v(wl15)", half, "fall", wordline, read_fall)
     enable = crossing(waves, "v(wlen)", half, "rise", read_rise, read_fall)
     sae = crossing(waves, "v(sae)", half, "rise", read_rise, read_fall)
     read_end = crossing(waves, "v(idle)", half, "rise", sae, read_fall)
@@ -187,6 +189,7 @@ def wordline_figures(waves, cycles=None, timing=TIMING):
         "idle_write_ns": (write_end - write_fall) * 1e9,
         "write_ns": (slowest - write_wordline) * 1e9,
         "sae_in_core_ns": (sae - replica) * 1e9,
+        "wordline_end_ns": (wordline_end - replica) * 1e9,
     }
 
 
@@ -258,7 +261,7 @@ def parameters(wordline, sae, sense):
         raise ModelError(f"SAE delays for codes {sorted(sae)}, not 0 to 7")
     values = {name: wordline[name] for name in (
         "replica_wordline_ns", "wordline_ns", "decoder_ns",
-        "idle_fall_ns", "idle_read_ns", "idle_write_ns", "write_ns")}
+        "idle_fall_ns", "idle_read_ns", "idle_write_ns", "write_ns", "wordline_end_ns")}
     values.update({f"sae_code{code}_ns": sae[code] for code in CODES})
     values["split_slope_mv_per_ns"] = sense["split_slope_mv_per_ns"]
     values["develop_ns"] = (sense["develop_from_wordline_ns"]
@@ -330,8 +333,13 @@ def access_equation(values, code, rising):
 
 
 def split_at_sae(values, code):
-    """Bitline split when SAE rises, in mV."""
-    return values["split_slope_mv_per_ns"] * (values[f"sae_code{code}_ns"] - values["develop_ns"])
+    """Bitline split when SAE rises, in mV.
+
+    The lines stop developing when the read's wordline ends, and a wordline
+    that outlasts SAE leaves the split that SAE sees.
+    """
+    stop = min(values["wordline_end_ns"], values[f"sae_code{code}_ns"])
+    return values["split_slope_mv_per_ns"] * (stop - values["develop_ns"])
 
 
 # The model in Icarus

@@ -100,7 +100,7 @@ is 23.8 um by 46.8 um (1112 um2 in signoff's figure). The picture is made from t
 
 The code of each corner in `trim/codes.spice` comes from `make trim`, and the table is committed with its generator.
 At each corner of the limits file the procedure runs a MATS+ march (up w0, up r0 w1, down r1 w0) over all 32 words,
-160 cycles at the 7.5 ns clock of the macro bench. Every cell is preset to 1, so the first writes flip every cell.
+160 cycles at a 7.5 ns clock (4.5 ns high). Every cell is preset to 1, so the first writes flip every cell.
 The macro has no mismatch, its replica column is the extracted layout, and the supply is 1.62 V at the corner's own
 process and temperature. The search starts at code 0 and steps up. The first code with no bit error, plus one step of
 guard band, is the corner's code. The corners run in parallel (five at once by default, `TRIM_JOBS`).
@@ -135,6 +135,16 @@ The whole `.ci/run` of the results above, on a clean clone with an empty HOME, t
 specification's rows and 5 minutes on the three planted faults. Each macro ngspice holds about 2 GB, so the eight that
 `signoff run` starts at once fit in the machine's 24 GB, but not with other large runs beside them. The sense bench,
 280 samples over the corners, is the largest part after the pattern runs.
+
+The whole-macro benches (pattern, front-end and recovery) solve with ngspice's KLU (`.options klu`). It factors the
+macro's 15,500 equations in about a quarter of the time of the default Sparse solver and steps through the same time
+points, so the recovery figures are unchanged. The pattern and front-end benches also run at a 6.5 ns clock (3.5 ns
+high) in place of 7.5 ns (4.5 ns high). The access bench at ss and -40 C reads Q 2.70 ns after CLK rises, writes in
+1.63 ns and restores the bitlines 2.90 ns after CLK falls (2.37 ns, 1.47 ns and 2.69 ns at sf), so the high phase
+keeps 0.8 ns over the slowest read and the 3.0 ns low phase is kept as it was. With two runs at a time beside other
+work, a pattern run at tt or ss took 312 s to 392 s of CPU in place of 572 s to 687 s, with no bit error and Q at
+the rails at every strobe. A front-end run took 81 s to 123 s in place of 121 s to 212 s, and a recovery run 64 s to
+72 s in place of 114 s to 125 s.
 
 ## Pins
 
