@@ -138,3 +138,114 @@ The planted fault with the minimum-size input pair was written again against
 the redrawn amplifier. Its netlist differs from the good one only in W, L and
 the finger count of MIL and MIR, as before, and the junction areas follow
 from those through their expressions.
+
+Read wordline end
+-----------------
+
+A read's wordline ends well before SAE, so the bitlines stop at a split of a
+few hundred millivolts instead of swinging to ground. The cell
+``wordline_end`` in the row decoder starts a chain of four inverters
+(0.84/0.42 um at L = 0.22 um) with RWLEN, which rises only in reads and at
+the same time as WLEN. The chain's output and ARM, the timing control's latch
+that RWL sets and CLK's fall clears, drive a NOR that gives END_B. One NOR per
+high predecoded line turns END_B into END0 to END3, and the row gate is a NOR3
+of its two predecoded lines and its group's END. The selected row's gate pulls
+its driver's input low through a 0.84 um NMOS, and the wordline driver, whose
+first-stage PMOS is 2.0 um and output NMOS 2.4 um, drops the far wordline
+about 80 ps after RWL rises at tt. ARM holds END until CLK falls, by which time
+SAE has ended WLEN and the predecoders, so no wordline rises again. A write
+raises neither RWLEN nor ARM, so its wordline stays on until CLK falls. The
+replica wordline uses the same row gate with END tied to VSS, so RWL still
+rises with the array's wordline and DET alone ends it. Nothing new hangs on
+RBLM, and SAE still comes from the dual replica alone.
+
+The pulse is a gate delay and does not track the cell current, so the split
+at its fall moves with the corner. The sense bench, which carries the same
+pulse gate, predecoder, row gate and driver as the decoder, gives these
+figures without mismatch (``signoff sim signoff/nitrow.toml sense --corner C
+--samples 0 --at code=N``, schematic column, 2026-12-23). Times are from RWL
+rising through 50 %, and the split is DL - DLB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Wordline fall
+     - Split at the fall
+     - SAE
+     - Split at SAE
+     - Fall ahead of SAE
+   * - tt
+     - 0
+     - 81 ps
+     - 220 mV
+     - 399 ps
+     - 294 mV
+     - 318 ps
+   * - tt
+     - 7
+     - 81 ps
+     - 220 mV
+     - 934 ps
+     - 294 mV
+     - 853 ps
+   * - ss
+     - 0
+     - 160 ps
+     - 276 mV
+     - 621 ps
+     - 366 mV
+     - 462 ps
+   * - ss
+     - 7
+     - 160 ps
+     - 276 mV
+     - 1647 ps
+     - 366 mV
+     - 1487 ps
+   * - ff
+     - 0
+     - 66 ps
+     - 290 mV
+     - 296 ps
+     - 390 mV
+     - 230 ps
+   * - ff
+     - 7
+     - 66 ps
+     - 290 mV
+     - 639 ps
+     - 389 mV
+     - 573 ps
+
+At the trimmed code the smallest split at SAE without mismatch is 161 mV at
+fs (fall 57 ps after RWL, 116 mV at the fall) and the largest 620 mV at sf.
+The split keeps growing for a while after the 50 % point of the fall,
+because the cell still conducts on the wordline's tail.
+
+Two other ends were run and not kept (see the design failures). Ending the
+enable at the low predecoder sends both edges through the same predecoder,
+row gate and driver, but the predecoded line rises through a 0.84 um enable
+PMOS and the row gate pulls down through a 0.42 um NMOS, so the wordline fell
+320 ps after RWL (split 1.41 V at tt). END taken from ARM alone fell after
+SAE. The light third replica line with its own detector was not built: its
+detector trips only after a line of its own has discharged from RWL's rise
+and then needs the same row gate and driver, so its end comes later than
+RWL's own gates, which already ended the wordline 250 ps after RWL with a
+split of 1.1 V, and it adds a line to discharge and restore in every read.
+No run gives its split over the corners.
+
+Kickback on floating lines
+--------------------------
+
+From the wordline's fall to SAE the lines float, and the amplifier's
+kickback lands on them. The worst case is the smallest split with the
+longest float, fs at code 7: the split is 109 mV at the fall (682 ps into the
+run) and 157 mV when SAE rises 880 ps later. As the amplifier fires, DL
+droops from 2.02 V to 1.41 V and DLB from 1.87 V to 1.31 V, and the split
+falls to 100 mV at its least, but never changes sign. With the output latch
+preset to the opposite value (Q low), Q rises 460 ps after SAE and the read is
+right. (Sense bench at fs, code 7, no mismatch, with DL, DLB, SAE, Q and WL
+saved and the amplifier's latch preset by ``.ic``, run by hand on
+2026-12-23.)

@@ -209,3 +209,67 @@ Review of the drawn column, trim procedure, model and front end
        a first pass at 7 and a resumed search. The run of 2026-12-23 found
        code 0 passing at every corner and ships code 1 everywhere. Each march
        ran as its own ``signoff sim`` and took 38 to 48 CPU minutes.
+
+Review of the read energy plan
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - E1
+     - A trigger that ends the wordline through the timing control, WLEN,
+       the predecoders, the row gate and the driver still leaves it on
+       until about SAE, with a split near 1.3 V.
+     - high
+     - A read's wordline ends through a third input of the row gates, from
+       a delay chain started by RWLEN and held by ARM, one END line per
+       high predecoded line.
+     - Sense bench with the decoder's pulse gate, row gate and driver, no
+       mismatch, codes 0 and 7 at tt, ss and ff (design notes, Read
+       wordline end): the far wordline falls 66 to 160 ps after RWL with a
+       split of 220 to 290 mV, and 230 to 1487 ps ahead of SAE at every
+       corner and code. Run, schematic, 2026-12-23.
+   * - E2
+     - An inverter on RBLM can't trip near 1.3 V, because a PMOS there has
+       less gate drive than its threshold.
+     - high
+     - The trigger is a gate delay from RWLEN, not a detector on RBLM.
+     - Row bitline_split at every corner, 20 mismatch samples each, with the
+       same end in the sense bench. Without mismatch the split at SAE is
+       161 mV at fs and 294 mV at tt at the trimmed code (design notes).
+       The mismatch samples run in ``signoff run``.
+   * - E3
+     - A second detector on RBLM moves SAE by 13 to 34 ps and the reference
+       match by -3 % to -7 %.
+     - medium
+     - Nothing new loads RBLM. The chain takes RWLEN and ARM only.
+     - Rows reference_match, sae_sigma and sae_sigma_reference in
+       ``signoff run``. Without mismatch the reference reads +0.32 % at tt
+       at the trimmed code (sense bench, 2026-12-23).
+   * - E4
+     - At a floating split both amplifier inputs conduct, and the latch
+       pair that the offset row needs sets most of the amplifier's energy.
+     - medium
+     - The amplifier keeps its offset sizes. Its tail (0.84 um), resets and
+       output buffer shrink and its inner resets go, and its line is
+       measured at the chosen split.
+     - ``make energy`` at tt on the final circuit: amplifiers 0.956 pJ
+       (budget 0.95 pJ), against 0.960 pJ at a full swing before. Offset
+       sigma over 50 samples 8.41 mV at ff and 7.76 mV at fs with the
+       final amplifier (``signoff sim ... offset``, 2026-12-23).
+   * - E5
+     - The other budget lines were not backed by C x V x VDD.
+     - medium
+     - Precharge 0.5 um with a 0.42 um equaliser, SAE straight into the
+       gate that holds PCH_B, ``inv_4`` on PCH_B. Whole macro 4.75 pJ or
+       less at tt as the target, 5 pJ as the row.
+     - ``make energy`` at tt, schematic column: 4.701 pJ (5.186 pJ before).
+       Access bench at tt, extracted column: 5.013 pJ, over the row by
+       0.013 pJ and over the 4.75 pJ target. Attempts in the design
+       failures. Listed in ``signoff/pending``.
