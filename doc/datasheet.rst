@@ -70,8 +70,10 @@ Operation
 
 A read (EN high, WE low) raises the addressed wordline and the replica
 wordline at CLK rise. When the replica line pair has discharged to the
-detector's threshold, SAE fires the eight StrongARM amplifiers, the wordline
-ends, and Q takes the word about 0.4 ns later. A write (EN high, WE high)
+detector's threshold, SAE fires the eight StrongARM amplifiers, and Q takes
+the word about 0.45 ns later. The read's wordline has already ended by then,
+a fixed gate delay after it rose, so the bitlines float at a split of a few
+hundred millivolts. A write (EN high, WE high)
 raises the wordline and drives the selected bitlines from the data latches
 until CLK falls. Q keeps the last read word on a write. With EN low nothing
 in the array moves.
@@ -162,37 +164,48 @@ Read energy
 
 The access bench integrates the macro's VDD over a read that changes every
 bit of Q, from its CLK rise to the next CLK rise, with the next access a
-write. At tt it reads 5.503 pJ against the specification's 5 pJ, which this
-design misses (see Limits). ``make energy`` splits the same read by block on
-a netlist copy with one supply per block (schematic replica column):
+write. At tt it reads 5.013 pJ against the specification's 5 pJ, which this
+design misses by 0.013 pJ (see Limits). It read 5.503 pJ before a read's
+wordline was ended ahead of SAE. ``make energy`` splits the same read by
+block on a netlist copy with one supply per block (schematic replica
+column):
 
 .. image:: read_energy.png
    :width: 600
 
-========================================= ===========
-Block                                     Energy (pJ)
-========================================= ===========
-Sense amplifiers                          0.960
-Bitline precharge                         0.876
-Input latches (front end)                 0.561
-SAE driver                                0.491
-Replica precharge                         0.427
-Q outputs into 10 fF                      0.336
-Timing control, the rest                  0.309
-Timing control, PCH_B                     0.291
-Replica wordline                          0.218
-Row decoder and wordlines                 0.207
-Timing control, RPCH_B                    0.194
-Timing control, WLEN and RWLEN            0.172
-Write drivers (data inputs)               0.093
-Detector                                  0.052
-Total                                     5.186
-========================================= ===========
+========================================= =========== ===========
+Block                                     Energy (pJ) Before (pJ)
+========================================= =========== ===========
+Sense amplifiers                          0.956       0.960
+Input latches (front end)                 0.561       0.561
+Replica precharge                         0.423       0.427
+SAE driver                                0.422       0.491
+Bitline precharge                         0.400       0.876
+Row decoder, wordlines and wordline end   0.355       0.207
+Timing control, the rest                  0.324       0.309
+Q outputs into 10 fF                      0.299       0.336
+Replica wordline                          0.248       0.218
+Timing control, PCH_B                     0.203       0.291
+Timing control, RPCH_B                    0.193       0.194
+Timing control, WLEN and RWLEN            0.173       0.172
+Write drivers (data inputs)               0.093       0.093
+Detector                                  0.051       0.052
+Total                                     4.701       5.186
+========================================= =========== ===========
 
-This split is of ``make energy`` on 2026-12-23 with the schematic column,
-which reads about 0.32 pJ less than the access bench with the extracted
+Both splits are of ``make energy`` on 2026-12-23 with the schematic column,
+which reads about 0.31 pJ less than the access bench with the extracted
 column. About 0.19 pJ of the input latches' share is the data latches taking
-the next cycle's write data inside the read's window.
+the next cycle's write data inside the read's window. In the same run a read
+that changes Q followed by a read (the first cycle of the bench) draws
+4.548 pJ, because the data latches then stay closed.
+
+A read's wordline ends about 80 ps after RWL rises at tt, through a third
+input of its row gate, so the selected bitlines stop at a split of about
+220 mV and the unselected ones, which carry no data line, at about three
+times that. The lines then float until SAE. The sense amplifiers cost more
+at such a split than at a full swing, because both inputs conduct, and the
+wordline end costs about 0.15 pJ in the row decoder.
 
 Model
 -----
@@ -201,8 +214,9 @@ Model
 for Icarus. Its read access is
 t_access = t_wordline + t_sae(code) + t_sense, with parameters from block
 runs at each corner (``model/params/CORNER.params``, written by
-``make model-sweep``). A read fails, leaving Q unknown, when the bitline
-split at SAE is under 60 mV. While a wordline or the write drivers are on,
+``make model-sweep``). The bitline split grows at the corner's slope from
+the start of development until the earlier of the read wordline's end and
+SAE. A read fails, leaving Q unknown, when that split is under 60 mV. While a wordline or the write drivers are on,
 an input change corrupts the array as the transistors would. The model is
 compared with the transistor macro at tt by the ``model`` bench, and at every
 corner by ``make model-sweep`` (``doc/model_sweep.rst``):
@@ -222,10 +236,11 @@ the first write or read defines them, as the power-up rule above says.
 Limits of the design and runs not made
 --------------------------------------
 
-- Read energy is 5.503 pJ at tt against the specification's 5 pJ. The
-  core alone read 4.84 pJ, and the input latches, which must hold every
-  input through the high phase, add 0.56 pJ. The attempts are in
-  ``doc/failures.rst``, and ``signoff/pending`` lists the row.
+- Read energy is 5.013 pJ at tt against the specification's 5 pJ, and
+  the design's own target of 4.75 pJ is missed by 0.26 pJ. The input
+  latches, which must hold every input through the high phase, take
+  0.56 pJ of it. The attempts are in ``doc/failures.rst``, and
+  ``signoff/pending`` lists both.
 - Only the replica column is drawn and extracted. The array, decoder,
   periphery, timing control and latches run as schematics with estimated
   wire loads, and the latches with their routed wire capacitance lumped on
@@ -244,8 +259,11 @@ Limits of the design and runs not made
   stopped on the whole sign-off run's ``values.csv``, which lists the
   bitline_split row at tt twice, a layout that the reader does not take yet.
   The sample figures are in that run's logs.
-- The plots of SAE delay and access against temperature come from the model
-  sweep of 2026-12-23, which ran before the final routing of the input
-  latches (IDLE driver and latch sizes), and the committed parameter files
-  of ``model/params`` from the same sweep. The ``model`` row of the CI run
-  used block runs of the final netlist (1.425 % at tt).
+- The committed parameter files of ``model/params`` come from
+  ``make model-sweep`` on 2026-12-23 on the circuit with the read wordline's
+  end (errors of 0.52 % to 2.36 % over the corners and ss temperatures, and
+  0 failures in the long logic record at every corner). The plots of SAE
+  delay and access against temperature and ``doc/model_sweep.rst`` come
+  from the earlier sweep, before the wordline end, and were not remade.
+- The trim search, the crossing runs and the model sweep's document ran
+  before the read wordline's end and were not repeated.

@@ -77,11 +77,34 @@ its planted fault fails LVS.
 
 ## Read energy by block
 
-`make energy` runs the access bench's cycles on a copy of the macro netlist in which each block draws from its own
-supply, and integrates each supply over the read of the fourth cycle (CLK rise to CLK rise). The copy is written by
-`python/nitrow/energy.py` from the schematic netlists, so the replica column in it is the schematic one, which reads
-about 0.32 pJ less than the extracted one. The table of the run of 2026-12-23 at tt, code 1 (5.186 pJ in all, the
-input latches 0.561 pJ of it) is in `doc/datasheet.rst`.
+A read's wordline ends about 80 ps after it rises at tt, through a third input of its row gate (`xschem/row_gate.sch`,
+`xschem/wordline_end.sch`), so the bitlines float at a split of a few hundred millivolts until SAE instead of swinging
+to ground. `make energy` runs the access bench's cycles on a copy of the macro netlist in which each block draws from
+its own supply, and integrates each supply over the read of the fourth cycle (CLK rise to CLK rise). The copy is
+written by `python/nitrow/energy.py` from the schematic netlists, so the replica column in it is the schematic one,
+which reads about 0.31 pJ less than the extracted one.
+
+| Block | Energy at tt (pJ) | Before the wordline end (pJ) |
+|---|---|---|
+| Sense amplifiers | 0.956 | 0.960 |
+| Input latches | 0.561 | 0.561 |
+| Replica precharge | 0.423 | 0.427 |
+| SAE driver | 0.422 | 0.491 |
+| Bitline precharge | 0.400 | 0.876 |
+| Row decoder, wordlines and wordline end | 0.355 | 0.207 |
+| Timing control, the rest | 0.324 | 0.309 |
+| Q outputs into 10 fF | 0.299 | 0.336 |
+| Replica wordline | 0.248 | 0.218 |
+| Timing control, PCH_B | 0.203 | 0.291 |
+| Timing control, RPCH_B | 0.193 | 0.194 |
+| Timing control, WLEN and RWLEN | 0.173 | 0.172 |
+| Write drivers | 0.093 | 0.093 |
+| Detector | 0.051 | 0.052 |
+| Total | 4.701 | 5.186 |
+
+Both columns are `make energy` runs of 2026-12-23. The access bench with the extracted column reads 5.013 pJ at tt,
+0.013 pJ over the specification's 5 pJ (5.503 pJ before). A read followed by a read, the first cycle of the same
+energy run, draws 4.548 pJ, because the data latches then stay closed.
 
 ## Drawn replica column
 
@@ -221,6 +244,7 @@ judges every row of the specification at every corner and mismatch sample that t
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt is over the specification's
-5 pJ with the input latches in place, and the latches' outputs settle later than the flow's constraints ask at the
-slow Liberty corner. `doc/failures.rst` records the attempts on both.
+`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 5.013 pJ on the
+access bench, over the specification's 5 pJ by 0.013 pJ and over the design's 4.75 pJ target. `doc/failures.rst`
+records the attempts. The trim search, the crossing runs and the model sweep's document ran on the circuit before the
+read wordline's end and were not repeated. The committed model parameters come from a sweep of the present circuit.
