@@ -21,7 +21,7 @@ TRIM_JOBS ?= 5
 MODEL_JOBS ?= 2
 PLOT_VALUES ?= build/signoff/nitrow/spec/values.csv
 
-COLUMN_CELLS := bitcell replica_cell replica_precharge trim_cap sae_driver
+COLUMN_CELLS := replica_cell replica_precharge trim_cap sae_driver
 COLUMN_LEAVES := $(addprefix build/xschem/,$(addsuffix .spice,$(COLUMN_CELLS)))
 
 .PHONY: all xschem stimulus layout plots sim energy trim model-sweep crossings check test signoff clean

@@ -8,19 +8,20 @@ xref1 RBL RBLB RWL VDD VSS reference_cell
 xref2 RBL RBLB RWL VDD VSS reference_cell
 xref3 RBL RBLB RWL VDD VSS reference_cell
 
-* Dummy cells, wordline off
-xdum0 RBL RBLB VSS VDD VSS bitcell
-xdum1 RBL RBLB VSS VDD VSS bitcell
-xdum2 RBL RBLB VSS VDD VSS bitcell
-xdum3 RBL RBLB VSS VDD VSS bitcell
-xdum4 RBL RBLB VSS VDD VSS bitcell
-xdum5 RBL RBLB VSS VDD VSS bitcell
-xdum6 RBL RBLB VSS VDD VSS bitcell
-xdum7 RBL RBLB VSS VDD VSS bitcell
-xdum8 RBL RBLB VSS VDD VSS bitcell
-xdum9 RBL RBLB VSS VDD VSS bitcell
-xdum10 RBL RBLB VSS VDD VSS bitcell
-xdum11 RBL RBLB VSS VDD VSS bitcell
+* Dummy cells, wordline off, as in the shipped column: replica cells with the
+* wordline on VSS, both storage nodes held low
+xdum0 RBL RBLB VSS VDD VSS replica_cell
+xdum1 RBL RBLB VSS VDD VSS replica_cell
+xdum2 RBL RBLB VSS VDD VSS replica_cell
+xdum3 RBL RBLB VSS VDD VSS replica_cell
+xdum4 RBL RBLB VSS VDD VSS replica_cell
+xdum5 RBL RBLB VSS VDD VSS replica_cell
+xdum6 RBL RBLB VSS VDD VSS replica_cell
+xdum7 RBL RBLB VSS VDD VSS replica_cell
+xdum8 RBL RBLB VSS VDD VSS replica_cell
+xdum9 RBL RBLB VSS VDD VSS replica_cell
+xdum10 RBL RBLB VSS VDD VSS replica_cell
+xdum11 RBL RBLB VSS VDD VSS replica_cell
 
 * Line precharge
 xpch RBL RBLB RPCH_B VDD replica_precharge

@@ -30,7 +30,7 @@
 * Reference fixed load, MIM side in um
 * It makes the reference's mean SAE delay without mismatch equal to the
 * shipped one within 1 % at tt at the trimmed code.
-.param reference_fixed_w=3.3
+.param reference_fixed_w=3.4
 
 * Supplies
 vdd VDD 0 {vdd}
@@ -174,15 +174,37 @@ xsa_ref7 VDD dlb_load_ref SAE_REF q_ref7 VDD VSS sense_amp
 
 * Stored data
 * Column 0 row 0 holds a 1 (Q high), so BLB0 falls and DL - DLB is
-* positive for a right-way split. The rest is a checkerboard, and the
-* dummies alternate, so no cell starts at its metastable point.
+* positive for a right-way split. The rest is a checkerboard, so no cell
+* starts at its metastable point. The dummies of both generators are
+* replica cells, held by construction.
 .ic v(xc0_0.q)={vdd} v(xc0_0.qb)=0 v(xc0_1.q)=0 v(xc0_1.qb)={vdd} v(xc0_2.q)={vdd} v(xc0_2.qb)=0 v(xc0_3.q)=0 v(xc0_3.qb)={vdd} v(xc0_4.q)={vdd} v(xc0_4.qb)=0 v(xc0_5.q)=0 v(xc0_5.qb)={vdd} v(xc0_6.q)={vdd} v(xc0_6.qb)=0 v(xc0_7.q)=0 v(xc0_7.qb)={vdd}
 .ic v(xc0_8.q)={vdd} v(xc0_8.qb)=0 v(xc0_9.q)=0 v(xc0_9.qb)={vdd} v(xc0_10.q)={vdd} v(xc0_10.qb)=0 v(xc0_11.q)=0 v(xc0_11.qb)={vdd} v(xc0_12.q)={vdd} v(xc0_12.qb)=0 v(xc0_13.q)=0 v(xc0_13.qb)={vdd} v(xc0_14.q)={vdd} v(xc0_14.qb)=0 v(xc0_15.q)=0 v(xc0_15.qb)={vdd}
 .ic v(xc1_0.q)=0 v(xc1_0.qb)={vdd} v(xc1_1.q)={vdd} v(xc1_1.qb)=0 v(xc1_2.q)=0 v(xc1_2.qb)={vdd} v(xc1_3.q)={vdd} v(xc1_3.qb)=0 v(xc1_4.q)=0 v(xc1_4.qb)={vdd} v(xc1_5.q)={vdd} v(xc1_5.qb)=0 v(xc1_6.q)=0 v(xc1_6.qb)={vdd} v(xc1_7.q)={vdd} v(xc1_7.qb)=0
 .ic v(xc1_8.q)=0 v(xc1_8.qb)={vdd} v(xc1_9.q)={vdd} v(xc1_9.qb)=0 v(xc1_10.q)=0 v(xc1_10.qb)={vdd} v(xc1_11.q)={vdd} v(xc1_11.qb)=0 v(xc1_12.q)=0 v(xc1_12.qb)={vdd} v(xc1_13.q)={vdd} v(xc1_13.qb)=0 v(xc1_14.q)=0 v(xc1_14.qb)={vdd} v(xc1_15.q)={vdd} v(xc1_15.qb)=0
 .ic v(xwl_extra0.q)={vdd} v(xwl_extra0.qb)=0 v(xwl_extra1.q)=0 v(xwl_extra1.qb)={vdd}
-.ic v(xref.xdum0.q)=0 v(xref.xdum0.qb)={vdd} v(xref.xdum1.q)={vdd} v(xref.xdum1.qb)=0 v(xref.xdum2.q)=0 v(xref.xdum2.qb)={vdd} v(xref.xdum3.q)={vdd} v(xref.xdum3.qb)=0 v(xref.xdum4.q)=0 v(xref.xdum4.qb)={vdd} v(xref.xdum5.q)={vdd} v(xref.xdum5.qb)=0
-.ic v(xref.xdum6.q)=0 v(xref.xdum6.qb)={vdd} v(xref.xdum7.q)={vdd} v(xref.xdum7.qb)=0 v(xref.xdum8.q)=0 v(xref.xdum8.qb)={vdd} v(xref.xdum9.q)={vdd} v(xref.xdum9.qb)=0 v(xref.xdum10.q)=0 v(xref.xdum10.qb)={vdd} v(xref.xdum11.q)={vdd} v(xref.xdum11.qb)=0
+
+* Operating point guess for the amplifiers' inner nodes
+* With SAE low the tail is off and PL, PR and TAIL sit near VDD - Vt, held
+* only by subthreshold current. Without a guess Newton fails from 0 V and
+* ngspice falls back to gmin stepping, which took half of each run. The
+* guess holds no node: at tt the figures moved by less than 0.01 mV and
+* 0.01 ps against the run without it.
+.nodeset v(xsa.pl)={vdd-0.5} v(xsa.pr)={vdd-0.5} v(xsa.tail)={vdd-0.5}
+.nodeset v(xsa_load1.pl)={vdd-0.5} v(xsa_load1.pr)={vdd-0.5} v(xsa_load1.tail)={vdd-0.5}
+.nodeset v(xsa_load2.pl)={vdd-0.5} v(xsa_load2.pr)={vdd-0.5} v(xsa_load2.tail)={vdd-0.5}
+.nodeset v(xsa_load3.pl)={vdd-0.5} v(xsa_load3.pr)={vdd-0.5} v(xsa_load3.tail)={vdd-0.5}
+.nodeset v(xsa_load4.pl)={vdd-0.5} v(xsa_load4.pr)={vdd-0.5} v(xsa_load4.tail)={vdd-0.5}
+.nodeset v(xsa_load5.pl)={vdd-0.5} v(xsa_load5.pr)={vdd-0.5} v(xsa_load5.tail)={vdd-0.5}
+.nodeset v(xsa_load6.pl)={vdd-0.5} v(xsa_load6.pr)={vdd-0.5} v(xsa_load6.tail)={vdd-0.5}
+.nodeset v(xsa_load7.pl)={vdd-0.5} v(xsa_load7.pr)={vdd-0.5} v(xsa_load7.tail)={vdd-0.5}
+.nodeset v(xsa_ref0.pl)={vdd-0.5} v(xsa_ref0.pr)={vdd-0.5} v(xsa_ref0.tail)={vdd-0.5}
+.nodeset v(xsa_ref1.pl)={vdd-0.5} v(xsa_ref1.pr)={vdd-0.5} v(xsa_ref1.tail)={vdd-0.5}
+.nodeset v(xsa_ref2.pl)={vdd-0.5} v(xsa_ref2.pr)={vdd-0.5} v(xsa_ref2.tail)={vdd-0.5}
+.nodeset v(xsa_ref3.pl)={vdd-0.5} v(xsa_ref3.pr)={vdd-0.5} v(xsa_ref3.tail)={vdd-0.5}
+.nodeset v(xsa_ref4.pl)={vdd-0.5} v(xsa_ref4.pr)={vdd-0.5} v(xsa_ref4.tail)={vdd-0.5}
+.nodeset v(xsa_ref5.pl)={vdd-0.5} v(xsa_ref5.pr)={vdd-0.5} v(xsa_ref5.tail)={vdd-0.5}
+.nodeset v(xsa_ref6.pl)={vdd-0.5} v(xsa_ref6.pr)={vdd-0.5} v(xsa_ref6.tail)={vdd-0.5}
+.nodeset v(xsa_ref7.pl)={vdd-0.5} v(xsa_ref7.pr)={vdd-0.5} v(xsa_ref7.tail)={vdd-0.5}
 
 * SAE delays, RWL 50 % rise to SAE 50 % rise
 .meas tran delay trig v(RWL) val='vdd/2' rise=1 targ v(SAE) val='vdd/2' rise=1

@@ -164,11 +164,12 @@ Read energy
 
 The access bench integrates the macro's VDD over a read that changes every
 bit of Q, from its CLK rise to the next CLK rise, with the next access a
-write. At tt it reads 5.013 pJ against the specification's 5 pJ, which this
-design misses by 0.013 pJ (see Limits). It read 5.503 pJ before a read's
-wordline was ended ahead of SAE. ``make energy`` splits the same read by
-block on a netlist copy with one supply per block (schematic replica
-column):
+write. At tt it reads 4.936 pJ against the specification's 5 pJ
+(``signoff sim signoff/nitrow.toml access``, extracted column, 2026-12-23).
+It read 5.503 pJ before a read's wordline was ended ahead of SAE, and
+5.013 pJ before the SAE driver's output stage was halved. ``make energy``
+splits the same read by block on a netlist copy with one supply per block
+(schematic replica column):
 
 .. image:: read_energy.png
    :width: 600
@@ -178,27 +179,28 @@ Block                                     Energy (pJ) Before (pJ)
 ========================================= =========== ===========
 Sense amplifiers                          0.956       0.960
 Input latches (front end)                 0.561       0.561
-Replica precharge                         0.423       0.427
-SAE driver                                0.422       0.491
-Bitline precharge                         0.400       0.876
+Replica precharge                         0.425       0.427
+Bitline precharge                         0.399       0.876
 Row decoder, wordlines and wordline end   0.355       0.207
-Timing control, the rest                  0.324       0.309
-Q outputs into 10 fF                      0.299       0.336
+SAE driver                                0.335       0.491
+Timing control, the rest                  0.323       0.309
+Q outputs into 10 fF                      0.298       0.336
 Replica wordline                          0.248       0.218
 Timing control, PCH_B                     0.203       0.291
 Timing control, RPCH_B                    0.193       0.194
 Timing control, WLEN and RWLEN            0.173       0.172
 Write drivers (data inputs)               0.093       0.093
-Detector                                  0.051       0.052
-Total                                     4.701       5.186
+Detector                                  0.054       0.052
+Total                                     4.616       5.186
 ========================================= =========== ===========
 
 Both splits are of ``make energy`` on 2026-12-23 with the schematic column,
-which reads about 0.31 pJ less than the access bench with the extracted
+which reads about 0.32 pJ less than the access bench with the extracted
 column. About 0.19 pJ of the input latches' share is the data latches taking
 the next cycle's write data inside the read's window. In the same run a read
 that changes Q followed by a read (the first cycle of the bench) draws
-4.548 pJ, because the data latches then stay closed.
+4.467 pJ, and 4.786 pJ on the access bench with the extracted column,
+because the data latches then stay closed.
 
 A read's wordline ends about 80 ps after RWL rises at tt, through a third
 input of its row gate, so the selected bitlines stop at a split of about
@@ -236,11 +238,12 @@ the first write or read defines them, as the power-up rule above says.
 Limits of the design and runs not made
 --------------------------------------
 
-- Read energy is 5.013 pJ at tt against the specification's 5 pJ, and
-  the design's own target of 4.75 pJ is missed by 0.26 pJ. The input
-  latches, which must hold every input through the high phase, take
-  0.56 pJ of it. The attempts are in ``doc/failures.rst``, and
-  ``signoff/pending`` lists both.
+- Read energy is 4.936 pJ at tt, 0.064 pJ under the specification's
+  5 pJ, and the design's own target of 4.75 pJ is missed by 0.19 pJ. The
+  input latches, which must hold every input through the high phase, take
+  0.56 pJ of it, and the replica line, which still discharges to ground in
+  every read, about 0.6 pJ with its precharge drive. The attempts are in
+  ``doc/failures.rst``, and ``signoff/pending`` lists the target.
 - Only the replica column is drawn and extracted. The array, decoder,
   periphery, timing control and latches run as schematics with estimated
   wire loads, and the latches with their routed wire capacitance lumped on

@@ -163,8 +163,8 @@ The pulse is a gate delay and does not track the cell current, so the split
 at its fall moves with the corner. The sense bench, which carries the same
 pulse gate, predecoder, row gate and driver as the decoder, gives these
 figures without mismatch (``signoff sim signoff/nitrow.toml sense --corner C
---samples 0 --at code=N``, schematic column, 2026-12-23). Times are from RWL
-rising through 50 %, and the split is DL - DLB.
+--samples 0 --at code=N``, extracted column, 2026-12-23, on the shipped
+circuit). Times are from RWL rising through 50 %, and the split is DL - DLB.
 
 .. list-table::
    :header-rows: 1
@@ -180,47 +180,47 @@ rising through 50 %, and the split is DL - DLB.
      - 0
      - 81 ps
      - 220 mV
-     - 399 ps
+     - 409 ps
      - 294 mV
-     - 318 ps
+     - 328 ps
    * - tt
      - 7
      - 81 ps
      - 220 mV
-     - 934 ps
+     - 944 ps
      - 294 mV
-     - 853 ps
+     - 862 ps
    * - ss
      - 0
      - 160 ps
      - 276 mV
-     - 621 ps
+     - 635 ps
      - 366 mV
-     - 462 ps
+     - 475 ps
    * - ss
      - 7
      - 160 ps
      - 276 mV
-     - 1647 ps
+     - 1661 ps
      - 366 mV
-     - 1487 ps
+     - 1501 ps
    * - ff
      - 0
      - 66 ps
      - 290 mV
-     - 296 ps
-     - 390 mV
-     - 230 ps
-   * - ff
-     - 7
-     - 66 ps
-     - 290 mV
-     - 639 ps
+     - 304 ps
      - 389 mV
-     - 573 ps
+     - 239 ps
+   * - ff
+     - 7
+     - 66 ps
+     - 290 mV
+     - 648 ps
+     - 388 mV
+     - 582 ps
 
-At the trimmed code the smallest split at SAE without mismatch is 161 mV at
-fs (fall 57 ps after RWL, 116 mV at the fall) and the largest 620 mV at sf.
+At the trimmed code the smallest split at SAE without mismatch is 162 mV at
+fs (fall 57 ps after RWL, 116 mV at the fall) and the largest 621 mV at sf.
 The split keeps growing for a while after the 50 % point of the fall,
 because the cell still conducts on the wordline's tail.
 
@@ -241,11 +241,37 @@ Kickback on floating lines
 
 From the wordline's fall to SAE the lines float, and the amplifier's
 kickback lands on them. The worst case is the smallest split with the
-longest float, fs at code 7: the split is 109 mV at the fall (682 ps into the
-run) and 157 mV when SAE rises 880 ps later. As the amplifier fires, DL
-droops from 2.02 V to 1.41 V and DLB from 1.87 V to 1.31 V, and the split
-falls to 100 mV at its least, but never changes sign. With the output latch
-preset to the opposite value (Q low), Q rises 460 ps after SAE and the read is
-right. (Sense bench at fs, code 7, no mismatch, with DL, DLB, SAE, Q and WL
-saved and the amplifier's latch preset by ``.ic``, run by hand on
-2026-12-23.)
+longest float, fs at code 7: the split is 116 mV at the fall and 161 mV when
+SAE rises 891 ps later. As the amplifier fires, DL droops from 2.02 V to
+1.39 V and DLB from 1.86 V to 1.29 V, and the split falls to 102 mV at its
+least, but never changes sign. With the output latch preset to the opposite
+value (Q low), Q rises 460 ps after SAE and the read is right. (Sense bench
+at fs, code 7, no mismatch, extracted column, its deck taken from
+``signoff sim`` with DL, DLB, SAE, Q and WL written out and the amplifier's
+latch preset by ``.ic``, on the shipped circuit, 2026-12-23.)
+
+Dummy cells of the replica column
+---------------------------------
+
+The twelve dummies on RBLM are replica cells with the wordline tied to VSS:
+both inverter gates are tied to VDD, so both storage nodes are held low by
+construction and each dummy starts every run, and every read, in the same
+state. Each dummy then leaks from RBLM through both of its off access
+devices, against one for a bitcell that stores data. The single replica
+reference of the sense bench uses the same dummies. Against the former
+bitcell dummies the reference's delay did not move at tt (459.37 ps in both
+runs of ``signoff sim signoff/nitrow.toml sense`` on 2026-12-23, made on a
+trial column with a 7.5 um replica precharge that was not kept).
+
+SAE driver output
+-----------------
+
+The SAE output stage drives the eight amplifiers' tails and resets and the
+SAE wire. Its PMOS is 10 um and the SAE_B buffer 2.5/1.0 um, half of the
+former sizes, with the output NMOS kept at 3 um so that its five drawn
+fingers stay above the minimum width. SAE rises 10 % to 90 % in 51 ps at tt
+(31 ps before), SAE comes 10 ps later at tt (476 ps from RWL), and the
+driver's share of the read falls from 0.422 pJ to 0.335 pJ in ``make
+energy``. Over 200 mismatch samples at tt the SAE sigma is 7.64 ps against
+10.41 ps for the reference, a ratio of 0.734 (sense bench, 2026-12-23).
+

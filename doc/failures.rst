@@ -145,10 +145,12 @@ Extracted column: dummy cells without names
 The trim and sense benches set the replica column's twelve dummy cells to
 alternating states with ``.ic`` on their inner nodes. In the extracted column
 those nodes have no schematic names, because netgen cannot tell one dummy
-from another, so ngspice stopped on the ``.ic`` lines. The dummies now start
-from the operating point, where some may sit near their metastable point.
-Their word lines are at VSS, so they only load the lines through off access
-devices. No run compared the two starts on the same column.
+from another, so ngspice stopped on the ``.ic`` lines. The dummies then
+started from the operating point, where some sat near their metastable
+point. The dummies are now replica cells with the wordline on VSS (both
+storage nodes held low by the gates tied to VDD), in the layout, in the
+column's schematic and in the sense bench's reference, so their state is
+set by construction and no bench presets them.
 
 Layout script traps
 -------------------
@@ -315,8 +317,8 @@ with the extracted column unless said otherwise:
    tt). A stronger wordline driver (first stage PMOS 2.0 um, output NMOS
    2.4 um) and a 0.84 um END NMOS in the row gate end the wordline cleanly
    from a shorter pulse, and with the chain at L = 0.22 um, the lighter
-   amplifier tail and output buffer and the smaller precharge the figure is
-   the one of the datasheet. Chains shorter than L = 0.2 um end the wordline
+   amplifier tail and output buffer and the smaller precharge it read
+   5.013 pJ (the replica column's attempts below follow on from it). Chains shorter than L = 0.2 um end the wordline
    before it has risen (a split of 26 mV at L = 0.20 um with the stronger
    driver), so the pulse is kept clear of that edge at every corner.
 
@@ -366,3 +368,52 @@ shorter clock below. The pattern and front-end benches run at 6.5 ns
 (3.5 ns high, 3.0 ns low). A maximum step of 500 ps instead of 200 ps in the
 pattern bench saved about 5 %, within the run-to-run spread on a shared
 machine, and was not kept.
+
+Replica column energy
+---------------------
+
+With the wordline end in place the access bench read 5.013 pJ at tt, and
+the extracted column drew 1.166 pJ of it against 0.896 pJ for the schematic
+column (the energy split run once with the extracted netlist in place of
+the schematic one, outside ``make energy``). RBLM reaches
+ground in every read (0.04 V at tt): its four cells pull it from 1.8 V to
+0.35 V in about 300 ps, the detector trips near there, and DET ends RWL
+about 200 ps later. The attempts, access bench at tt with the extracted
+column:
+
+1. SAE driver output PMOS from 20 um to 10 um and its buffer from 5.0/2.0 um
+   to 2.5/1.0 um, the output NMOS kept at 3 um so that the drawn fingers
+   stay above the minimum width: 4.936 pJ, SAE 10 ps later at tt (476 ps)
+   and rising in about 50 ps, access 2.984 ns and cycle 5.878 ns at ss and
+   -40 C. Kept.
+2. With it, the replica precharge from 15 um to 7.5 um per line and its
+   buffer from ``buf_2`` to ``buf_1``: 4.836 pJ, but the RBLM restore after a
+   code-7 read took 1454 ps at ss against the project's 1000 ps row. Not
+   kept.
+3. The replica precharge at 11 um (four fingers of 2.75 um): 1128 ps at ss,
+   still over the row. Not kept. Narrower fingers shorten the precharge
+   cell, and the top level's RPCH_B pin, drawn at a fixed height, then
+   landed off the gate rail (LVS: a PMOS gate left off RPCH_B, and at 12 um
+   RPCH_B shorted to VDD). The pin now takes its height from the precharge
+   geometry. The 11 um layout also had a device joined to its net only
+   through the well; it was not run down because the width was dropped.
+
+Ending RWL from an earlier trip would save most of the 0.42 pJ of the
+replica precharge, but it moves SAE, the trim table and the reference match
+together, and was not tried.
+
+Simulation time of the sense bench
+----------------------------------
+
+Each sense run spent about half its time in ngspice's dynamic gmin stepping
+for the operating point. With SAE low the amplifier's tail is off, and its
+inner nodes PL, PR and TAIL sit near VDD - Vt, held only by subthreshold
+current, so Newton failed from 0 V. A ``.nodeset`` of VDD - 0.5 V on those
+nodes of the sixteen amplifiers lets Newton converge at every corner
+without mismatch and in 196 of the 201 runs of the 200-sample set at tt
+(the other five still step gmin); a guess of VDD - 0.4 V failed at sf. At
+tt the figures moved by less than 0.01 mV and 0.01 ps. A mismatch sample
+now takes about 12 s of CPU with eight at a time, against about 27 s.
+ngspice's KLU solver was tried once on this deck and moved the split by
+13 mV; it was not kept.
+

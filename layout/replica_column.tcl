@@ -46,7 +46,7 @@ proc fix_bbox {width height} {
     property FIXED_BBOX "0 0 [expr {round($width * 100)}] [expr {round($height * 100)}]"
 }
 
-# Geometry of the 6T footprint, shared by bitcell and replica_cell
+# Geometry of the 6T footprint of the replica and dummy cells
 proc storage_geometry {} {
     global cell_length access_width pulldown_width pullup_width
     set l $cell_length
@@ -338,7 +338,7 @@ proc draw_replica_stack {} {
     # Place rows, every other one mirrored so rails are shared
     for {set row 0} {$row < $stack_rows} {incr row} {
         set y [expr {$row * $H}]
-        set cell [expr {$row in $replica_rows ? "replica_cell" : "bitcell"}]
+        set cell replica_cell
         box values 0 [um $y] 0 [um $y]
         if {$row % 2} {
             getcell $cell v
@@ -422,11 +422,11 @@ set sae_fire_set_p_width 4.0   ;# FIRE PMOS on SET_B
 set sae_fire_hold_p_width 1.0  ;# FIRE PMOS on HOLD_B
 set sae_hold_n_width 0.42      ;# HOLD_B stack NMOS, each
 set sae_hold_p_width 0.42      ;# HOLD_B PMOS, each
-set sae_buffer_n_width 5.0     ;# SAE_B inverter NMOS total
-set sae_buffer_p_width 2.0     ;# SAE_B inverter PMOS total
+set sae_buffer_n_width 2.5     ;# SAE_B inverter NMOS total
+set sae_buffer_p_width 1.0     ;# SAE_B inverter PMOS total
 set sae_buffer_fingers 2       ;# SAE_B inverter fingers
 set sae_out_n_width 3.0        ;# SAE inverter NMOS total
-set sae_out_p_width 20.0       ;# SAE inverter PMOS total
+set sae_out_p_width 10.0       ;# SAE inverter PMOS total
 set sae_out_fingers 5          ;# SAE inverter fingers
 
 
@@ -1058,9 +1058,14 @@ proc draw_replica_column {} {
     }
 
     # Label the ports in schematic order
+    # RPCH_B lands on the precharge's gate rail, whose height follows the
+    # precharge finger width.
+    global stack_rows
+    set rail [expr {$foot + $stack_rows * [dict get [storage_geometry] height] + 0.47
+        + [dict get [precharge_geometry] pc_bottom] + 0.085 - 0.115}]
     set ports [list \
         RWL metal1 [expr {$stack_x - 0.4}] [expr {$foot + 9.375}] [expr {$stack_x - 0.14}] [expr {$foot + 9.675}] \
-        RPCH_B metal1 [expr {$stack_x + 1.9}] [expr {$foot + 28.485}] [expr {$stack_x + 2.45}] [expr {$foot + 28.715}] \
+        RPCH_B metal1 [expr {$stack_x + 1.9}] $rail [expr {$stack_x + 2.45}] [expr {$rail + 0.23}] \
         TRIM0 metal1 0 [expr {[lindex $trim_y 0] - 0.15}] 0.3 [expr {[lindex $trim_y 0] + 0.15}] \
         TRIM1 metal1 0 [expr {[lindex $trim_y 1] - 0.15}] 0.3 [expr {[lindex $trim_y 1] + 0.15}] \
         TRIM2 metal1 0 [expr {[lindex $trim_y 2] - 0.15}] 0.3 [expr {[lindex $trim_y 2] + 0.15}] \
@@ -1093,7 +1098,6 @@ drc off
 foreach old [glob -nocomplain *.mag] {
     file delete $old
 }
-draw_storage_cell bitcell 0
 draw_storage_cell replica_cell 1
 draw_replica_precharge
 draw_replica_stack
@@ -1105,7 +1109,7 @@ foreach {cell script} {trim_cap draw_trim_cap trim_bank_left {draw_trim_bank 0}
 draw_replica_column
 
 # Write the cells and the column
-foreach cell {bitcell replica_cell replica_precharge replica_stack trim_cap
+foreach cell {replica_cell replica_precharge replica_stack trim_cap
         trim_bank_left trim_bank_right sae_driver replica_column} {
     load $cell -silent
     save $cell

@@ -11,18 +11,20 @@ xrep2 RBLM RBLM RWL VDD VSS replica_cell
 xrep3 RBLM RBLM RWL VDD VSS replica_cell
 
 * Dummy cells, wordline off
-xdum0 RBLM RBLM VSS VDD VSS bitcell
-xdum1 RBLM RBLM VSS VDD VSS bitcell
-xdum2 RBLM RBLM VSS VDD VSS bitcell
-xdum3 RBLM RBLM VSS VDD VSS bitcell
-xdum4 RBLM RBLM VSS VDD VSS bitcell
-xdum5 RBLM RBLM VSS VDD VSS bitcell
-xdum6 RBLM RBLM VSS VDD VSS bitcell
-xdum7 RBLM RBLM VSS VDD VSS bitcell
-xdum8 RBLM RBLM VSS VDD VSS bitcell
-xdum9 RBLM RBLM VSS VDD VSS bitcell
-xdum10 RBLM RBLM VSS VDD VSS bitcell
-xdum11 RBLM RBLM VSS VDD VSS bitcell
+* Replica cells with the wordline on VSS: both storage nodes are held low by
+* construction, so no dummy starts from an undefined state.
+xdum0 RBLM RBLM VSS VDD VSS replica_cell
+xdum1 RBLM RBLM VSS VDD VSS replica_cell
+xdum2 RBLM RBLM VSS VDD VSS replica_cell
+xdum3 RBLM RBLM VSS VDD VSS replica_cell
+xdum4 RBLM RBLM VSS VDD VSS replica_cell
+xdum5 RBLM RBLM VSS VDD VSS replica_cell
+xdum6 RBLM RBLM VSS VDD VSS replica_cell
+xdum7 RBLM RBLM VSS VDD VSS replica_cell
+xdum8 RBLM RBLM VSS VDD VSS replica_cell
+xdum9 RBLM RBLM VSS VDD VSS replica_cell
+xdum10 RBLM RBLM VSS VDD VSS replica_cell
+xdum11 RBLM RBLM VSS VDD VSS replica_cell
 
 * Line precharge
 xpch RBLM RBLM RPCH_B VDD replica_precharge

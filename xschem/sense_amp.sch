@@ -483,3 +483,6 @@ spiceprefix=X
 }
 C {devices/lab_wire.sym} 2000 -760 0 0 {name=l1 sig_type=std_logic lab=LATCH}
 C {devices/lab_wire.sym} 2600 -760 0 0 {name=l2 sig_type=std_logic lab=LATCH_B}
+C {devices/lab_wire.sym} 760 -540 0 0 {name=l3 sig_type=std_logic lab=PL}
+C {devices/lab_wire.sym} 1260 -540 0 0 {name=l4 sig_type=std_logic lab=PR}
+C {devices/lab_wire.sym} 1010 -400 0 0 {name=l5 sig_type=std_logic lab=TAIL}

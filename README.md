@@ -82,38 +82,41 @@ A read's wordline ends about 80 ps after it rises at tt, through a third input o
 to ground. `make energy` runs the access bench's cycles on a copy of the macro netlist in which each block draws from
 its own supply, and integrates each supply over the read of the fourth cycle (CLK rise to CLK rise). The copy is
 written by `python/nitrow/energy.py` from the schematic netlists, so the replica column in it is the schematic one,
-which reads about 0.31 pJ less than the extracted one.
+which reads about 0.32 pJ less than the extracted one.
 
 | Block | Energy at tt (pJ) | Before the wordline end (pJ) |
 |---|---|---|
 | Sense amplifiers | 0.956 | 0.960 |
 | Input latches | 0.561 | 0.561 |
-| Replica precharge | 0.423 | 0.427 |
-| SAE driver | 0.422 | 0.491 |
-| Bitline precharge | 0.400 | 0.876 |
+| Replica precharge | 0.425 | 0.427 |
+| Bitline precharge | 0.399 | 0.876 |
 | Row decoder, wordlines and wordline end | 0.355 | 0.207 |
-| Timing control, the rest | 0.324 | 0.309 |
-| Q outputs into 10 fF | 0.299 | 0.336 |
+| SAE driver | 0.335 | 0.491 |
+| Timing control, the rest | 0.323 | 0.309 |
+| Q outputs into 10 fF | 0.298 | 0.336 |
 | Replica wordline | 0.248 | 0.218 |
 | Timing control, PCH_B | 0.203 | 0.291 |
 | Timing control, RPCH_B | 0.193 | 0.194 |
 | Timing control, WLEN and RWLEN | 0.173 | 0.172 |
 | Write drivers | 0.093 | 0.093 |
-| Detector | 0.051 | 0.052 |
-| Total | 4.701 | 5.186 |
+| Detector | 0.054 | 0.052 |
+| Total | 4.616 | 5.186 |
 
-Both columns are `make energy` runs of 2026-12-23. The access bench with the extracted column reads 5.013 pJ at tt,
-0.013 pJ over the specification's 5 pJ (5.503 pJ before). A read followed by a read, the first cycle of the same
-energy run, draws 4.548 pJ, because the data latches then stay closed.
+Both columns are `make energy` runs of 2026-12-23, the first on the shipped circuit with the SAE driver's output
+stage at 10 um and its buffer at 2.5/1.0 um. The access bench with the extracted column reads 4.936 pJ at tt
+(`signoff sim signoff/nitrow.toml access`, 2026-12-23), 0.064 pJ under the specification's 5 pJ (5.503 pJ before the
+wordline end, 5.013 pJ before the SAE driver change). A read followed by a read, the first cycle of the same runs,
+draws 4.786 pJ on the access bench and 4.467 pJ in the split, because the data latches then stay closed.
 
 ## Drawn replica column
 
 ![Drawn replica column](doc/replica_column.png)
 
-`layout/replica_column.tcl` draws the column in one Magic script (`make layout`). The bitcell and the replica cell
-share one footprint of 4.35 um by 1.46 um (6.35 um2) under the kit's ordinary logic rules, and the array's wire
-estimates use that pitch. Sixteen rows stand at that pitch, with the four replica cells in rows 6 to 9 and dummies
-above and below. RBL and RBLB run on metal 2 as mirror images of each other and join at the detector input on a bar
+`layout/replica_column.tcl` draws the column in one Magic script (`make layout`). The replica cell keeps the
+bitcell's footprint of 4.35 um by 1.46 um (6.35 um2) under the kit's ordinary logic rules, and the array's wire
+estimates use that pitch. Sixteen rows stand at that pitch, with the four replica cells in rows 6 to 9 and twelve
+dummies above and below. The dummies are the same replica cell with its wordline tied to VSS, so both of their
+storage nodes are held low by construction and none starts from an undefined state. RBL and RBLB run on metal 2 as mirror images of each other and join at the detector input on a bar
 that is symmetric about the column. The replica precharge sits on top, the detector and SAE driver at the foot, and
 the two trim banks of seven units each stand left and right of the pair as mirror images. The column's bounding box
 is 23.8 um by 46.8 um (1112 um2 in signoff's figure). The picture is made from the GDS by
@@ -244,7 +247,7 @@ judges every row of the specification at every corner and mismatch sample that t
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 5.013 pJ on the
-access bench, over the specification's 5 pJ by 0.013 pJ and over the design's 4.75 pJ target. `doc/failures.rst`
+`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 4.936 pJ on the
+access bench, under the specification's 5 pJ and over the design's 4.75 pJ target by 0.19 pJ. `doc/failures.rst`
 records the attempts. The trim search, the crossing runs and the model sweep's document ran on the circuit before the
-read wordline's end and were not repeated. The committed model parameters come from a sweep of the present circuit.
+read wordline's end and the SAE driver change and were not repeated. The committed model parameters come from a sweep of the present circuit.
