@@ -5,8 +5,8 @@ K {}
 V {}
 S {}
 E {}
-T {delay chain, L 0.22 sets the wordline pulse} 220 -760 0 0 0.2 0.2 {}
-T {for a split of about 220 mV at its fall at tt} 220 -730 0 0 0.2 0.2 {}
+T {delay chain, 0.42/0.42 at L 0.21 sets the wordline pulse} 220 -760 0 0 0.2 0.2 {}
+T {long enough that a newly selected row's wordline rises before END cuts it} 220 -730 0 0 0.2 0.2 {}
 T {small input on RWLEN} 180 -280 0 0 0.2 0.2 {}
 T {ARM holds END from RWL until CLK falls} 1100 -800 0 0 0.2 0.2 {}
 T {END_B, held low from the chain's edge until CLK falls} 1100 -280 0 0 0.2 0.2 {}
@@ -212,8 +212,8 @@ N 40 -180 3600 -180 {}
 N 900 -180 900 -140 {}
 C {devices/ipin.sym} 40 -490 0 0 {name=p1 lab=RWLEN}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -620 0 0 {name=MP1
-L=0.22
-W=0.84
+L=0.21
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -226,7 +226,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 -360 0 0 {name=MN1
-L=0.22
+L=0.21
 W=0.42
 nf=1
 mult=1
@@ -240,8 +240,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 440 -620 0 0 {name=MP2
-L=0.22
-W=0.84
+L=0.21
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -254,7 +254,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 440 -360 0 0 {name=MN2
-L=0.22
+L=0.21
 W=0.42
 nf=1
 mult=1
@@ -268,8 +268,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 640 -620 0 0 {name=MP3
-L=0.22
-W=0.84
+L=0.21
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -282,7 +282,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 640 -360 0 0 {name=MN3
-L=0.22
+L=0.21
 W=0.42
 nf=1
 mult=1
@@ -296,8 +296,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 840 -620 0 0 {name=MP4
-L=0.22
-W=0.84
+L=0.21
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -310,7 +310,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 840 -360 0 0 {name=MN4
-L=0.22
+L=0.21
 W=0.42
 nf=1
 mult=1
