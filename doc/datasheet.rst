@@ -202,10 +202,10 @@ that changes Q followed by a read (the first cycle of the bench) draws
 4.467 pJ, and 4.786 pJ on the access bench with the extracted column,
 because the data latches then stay closed.
 
-A read's wordline ends about 80 ps after RWL rises at tt, through a third
+A read's wordline ends about 128 ps after RWL rises at tt, through a third
 input of its row gate, so the selected bitlines stop at a split of about
-220 mV and the unselected ones, which carry no data line, at about three
-times that. The lines then float until SAE. The sense amplifiers cost more
+425 mV (sense bench, no mismatch) and the unselected ones, which carry no
+data line, further. The lines then float until SAE. The sense amplifiers cost more
 at such a split than at a full swing, because both inputs conduct, and the
 wordline end costs about 0.15 pJ in the row decoder.
 

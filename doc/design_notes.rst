@@ -145,14 +145,16 @@ Read wordline end
 A read's wordline ends well before SAE, so the bitlines stop at a split of a
 few hundred millivolts instead of swinging to ground. The cell
 ``wordline_end`` in the row decoder starts a chain of four inverters
-(0.84/0.42 um at L = 0.22 um) with RWLEN, which rises only in reads and at
+(0.42/0.42 um at L = 0.21 um) with RWLEN, which rises only in reads and at
 the same time as WLEN. The chain's output and ARM, the timing control's latch
 that RWL sets and CLK's fall clears, drive a NOR that gives END_B. One NOR per
 high predecoded line turns END_B into END0 to END3, and the row gate is a NOR3
 of its two predecoded lines and its group's END. The selected row's gate pulls
 its driver's input low through a 0.84 um NMOS, and the wordline driver, whose
 first-stage PMOS is 2.0 um and output NMOS 2.4 um, drops the far wordline
-about 80 ps after RWL rises at tt. ARM holds END until CLK falls, by which time
+about 128 ps after RWL rises at tt. The pulse is set so that a newly
+selected row's wordline, which rises 10 to 20 ps later than a repeated
+row's, still rises before END cuts it (see the design failures). ARM holds END until CLK falls, by which time
 SAE has ended WLEN and the predecoders, so no wordline rises again. A write
 raises neither RWLEN nor ARM, so its wordline stays on until CLK falls. The
 replica wordline uses the same row gate with END tied to VSS, so RWL still

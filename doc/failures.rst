@@ -417,3 +417,41 @@ now takes about 12 s of CPU with eight at a time, against about 27 s.
 ngspice's KLU solver was tried once on this deck and moved the split by
 13 mV; it was not kept.
 
+Read wordline cut before a new row had risen
+--------------------------------------------
+
+The first whole sign-off with the read wordline's end found 40 bit errors in
+each pattern at tt and 120 in a pattern at sf, and a bitline split of
+73 mV at fs in one of the 20 mismatch samples (limit 90 mV). A run of commit
+0b05877, the circuit as the wordline end was first built, gave 16 bit
+errors at tt (pattern 0), so the fault came with it; the sense bench, whose predecoder
+has fixed inputs, and the access bench did not show it. Every failing read
+is the first read of a row whose word differs from the word before: Q kept
+its old value. With the chain of four 0.84/0.42 um inverters at L = 0.22 um
+the wordline peaked at about 1.5 V at tt even in the sense bench, so the
+pulse ended while the wordline was still rising. A newly selected row's
+wordline rose about 10 to 20 ps later than a repeated row's, reached only
+0.5 V before END cut it, and the bitlines did not split (a waveform run of
+the pattern deck at tt with the row decoder's nodes saved). Attempts,
+pattern 0 at tt and sf unless said otherwise:
+
+1. The chain at L = 0.23 um: 16 errors at tt and 96 at sf. Not kept.
+2. The chain at L = 0.24 um: no error at either corner, but the energy split
+   rose by 0.067 pJ, about the margin left to the 5 pJ row. Not kept.
+3. The row gate's PMOS stack with END at the VDD end, so that every row of
+   the selected group starts with its inner nodes at VDD: the wordline rose
+   fully and the pattern passed at tt, but END then has to discharge the
+   stack through Y: at tt the wordline fell 75 to 165 ps later (chain at
+   L = 0.15 to 0.22 um), and the split at SAE was 0.5 to 1.5 V over the
+   corners.
+   Not kept.
+4. Chain stages with long-channel PMOS pull-ups (L = 0.3 to 0.5 um), so that
+   the pulse follows the PMOS corner: the split grew at every corner and
+   the ratio between fs and sf hardly moved. Not kept.
+5. The chain at 0.42/0.42 um and L = 0.21 um: no error at tt or sf, the
+   wordline peaks at 1.73 V at tt and fs, the split at SAE without mismatch
+   is 294 mV at fs and 544 mV at tt, and the least of 20 mismatch samples at
+   fs is 212 mV. The smaller chain PMOS pays for the longer pulse: the
+   access bench reads 4.944 pJ at tt. Kept. The chain at L = 0.20 um also
+   passed both corners, with 214 mV at fs without mismatch.
+

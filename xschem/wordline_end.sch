@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {delay chain, 0.42/0.42 at L 0.21 sets the wordline pulse} 220 -760 0 0 0.2 0.2 {}
+T {delay chain, 0.42/0.42 at L 0.20 sets the wordline pulse} 220 -760 0 0 0.2 0.2 {}
 T {long enough that a newly selected row's wordline rises before END cuts it} 220 -730 0 0 0.2 0.2 {}
 T {small input on RWLEN} 180 -280 0 0 0.2 0.2 {}
 T {ARM holds END from RWL until CLK falls} 1100 -800 0 0 0.2 0.2 {}
@@ -212,7 +212,7 @@ N 40 -180 3600 -180 {}
 N 900 -180 900 -140 {}
 C {devices/ipin.sym} 40 -490 0 0 {name=p1 lab=RWLEN}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -620 0 0 {name=MP1
-L=0.21
+L=0.20
 W=0.42
 nf=1
 mult=1
@@ -226,7 +226,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 240 -360 0 0 {name=MN1
-L=0.21
+L=0.20
 W=0.42
 nf=1
 mult=1
@@ -240,7 +240,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 440 -620 0 0 {name=MP2
-L=0.21
+L=0.20
 W=0.42
 nf=1
 mult=1
@@ -254,7 +254,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 440 -360 0 0 {name=MN2
-L=0.21
+L=0.20
 W=0.42
 nf=1
 mult=1
@@ -268,7 +268,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 640 -620 0 0 {name=MP3
-L=0.21
+L=0.20
 W=0.42
 nf=1
 mult=1
@@ -282,7 +282,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 640 -360 0 0 {name=MN3
-L=0.21
+L=0.20
 W=0.42
 nf=1
 mult=1
@@ -296,7 +296,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 840 -620 0 0 {name=MP4
-L=0.21
+L=0.20
 W=0.42
 nf=1
 mult=1
@@ -310,7 +310,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 840 -360 0 0 {name=MN4
-L=0.21
+L=0.20
 W=0.42
 nf=1
 mult=1

@@ -77,7 +77,7 @@ its planted fault fails LVS.
 
 ## Read energy by block
 
-A read's wordline ends about 80 ps after it rises at tt, through a third input of its row gate (`xschem/row_gate.sch`,
+A read's wordline ends about 130 ps after it rises at tt, through a third input of its row gate (`xschem/row_gate.sch`,
 `xschem/wordline_end.sch`), so the bitlines float at a split of a few hundred millivolts until SAE instead of swinging
 to ground. `make energy` runs the access bench's cycles on a copy of the macro netlist in which each block draws from
 its own supply, and integrates each supply over the read of the fourth cycle (CLK rise to CLK rise). The copy is
