@@ -51,8 +51,8 @@ Setup time of EN, WE, A, D          2.8 ns     Static timing of the routed latch
                                                slow Liberty corner with a 5 % derate,
                                                plus margin
 Hold time of EN, WE, A, D           0.6 ns     Same, at the slow and fast corners
-Read access, CLK rise to Q          2.703 ns   Schematic macro with the extracted column
-Cycle time                          5.602 ns    Same
+Read access, CLK rise to Q          2.968 ns   Schematic macro with the extracted column
+Cycle time                          5.863 ns   Same
 Clock, access and sense benches     7.5 ns     4.5 ns high, 3.0 ns low
 Clock, macro and front-end benches  6.5 ns     3.5 ns high, 3.0 ns low
 =================================== ========== =========================================
@@ -89,7 +89,7 @@ Specification figures
 ---------------------
 
 Every figure below comes from one ``signoff run signoff/nitrow.toml`` in
-``.ci/run`` on a clean clone on 2026-12-23 (commit 1385beb, 34 minutes on 8 cores), unless the Run column
+``.ci/run`` on a clean clone on 2026-12-24 (commit 0837e71), unless the Run column
 names another. Source says whether the figure comes from the schematic macro
 with the extracted replica column (the macro benches), the extracted column
 alone, the schematic of one block, or the model. Every macro figure was
@@ -99,22 +99,21 @@ taken after trim, at the shipped code of its corner.
 Row                             Limit        Result      Worst at   Source
 =============================== ============ =========== ========== =====================
 Pattern bit errors, 2 patterns  0            0           all five   schematic macro
-Read access, CLK to Q           4.5 ns       2.703 ns    ss -40 C   schematic macro
-Read energy per access          5 pJ         5.503 pJ    tt         schematic macro,
-                                                                    missed
-Cycle time (stretch)            6 ns         5.602 ns    ss -40 C   schematic macro
-Bitline split at SAE, 20        90 mV        1576.8 mV   ss         schematic, mismatch
+Read access, CLK to Q           4.5 ns       2.968 ns    ss -40 C   schematic macro
+Read energy per access          5 pJ         4.912 pJ    tt         schematic macro
+Cycle time (stretch)            6 ns         5.863 ns    ss -40 C   schematic macro
+Bitline split at SAE, 20        90 mV        130.2 mV    fs         schematic, mismatch
 samples a corner
-SAE sigma, dual replica                      7.847 ps    tt         schematic, 200
+SAE sigma, dual replica                      7.645 ps    tt         schematic, 200
                                                                     samples
-SAE sigma, reference                         10.461 ps   tt         schematic, 200
+SAE sigma, reference                         10.412 ps   tt         schematic, 200
                                                                     samples
-SAE sigma ratio                 0.85 (0.75   0.7502      tt         schematic
+SAE sigma ratio                 0.85 (0.75   0.7342      tt         schematic
                                 stretch)
-Offset sigma, 50 samples        10 mV        8.460 mV    fs         schematic, untrimmed
-Smallest trim step              60 ps        67.9 ps     tt         extracted column
-Largest trim step               150 ps       79.3 ps     tt         extracted column
-Model against transistors       10 %         1.425 %     tt         model and schematic
+Offset sigma, 50 samples        10 mV        8.412 mV    ff         schematic, untrimmed
+Smallest trim step              60 ps        69.1 ps     tt         extracted column
+Largest trim step               150 ps       79.4 ps     tt         extracted column
+Model against transistors       10 %         1.406 %     tt         model and schematic
 Logic bench failures            0            0           Icarus     model and RTL
 Unknown outputs at power-up     0            0           Icarus     model and RTL
 Slack, slow corner, 5 % derate  0 ns         +0.042 ns   ss Liberty routed latches
@@ -122,11 +121,10 @@ Slack, fast corner, 5 % derate  0 ns         0.000 ns    ff Liberty routed latch
 Routing violations              0            0                      routed latches
 =============================== ============ =========== ========== =====================
 
-The stretch bound of 0.75 on the SAE sigma ratio is missed by 0.0002 in
-this run (0.7497 in the run before the input latches). The project's own
-rows of the same run: inputs changing while CLK is high, a new row every
+The stretch bound of 0.75 on the SAE sigma ratio is met with 0.016 to
+spare in this run. The project's own rows of the same run: inputs changing while CLK is high, a new row every
 cycle and the setup and hold window gave no bit error at ss (and at ff for
-the window), the previous row's wordline stayed below 0.6 mV, and the
+the window), the previous row's wordline stayed below 0.7 mV, and the
 replica restore, history and reference rows held (README).
 
 Trim
@@ -164,8 +162,8 @@ Read energy
 
 The access bench integrates the macro's VDD over a read that changes every
 bit of Q, from its CLK rise to the next CLK rise, with the next access a
-write. At tt it reads 4.936 pJ against the specification's 5 pJ
-(``signoff sim signoff/nitrow.toml access``, extracted column, 2026-12-23).
+write. At tt it reads 4.912 pJ against the specification's 5 pJ
+(sign-off of commit 0837e71, extracted column, 2026-12-24).
 It read 5.503 pJ before a read's wordline was ended ahead of SAE, and
 5.013 pJ before the SAE driver's output stage was halved. ``make energy``
 splits the same read by block on a netlist copy with one supply per block
@@ -177,34 +175,35 @@ splits the same read by block on a netlist copy with one supply per block
 ========================================= =========== ===========
 Block                                     Energy (pJ) Before (pJ)
 ========================================= =========== ===========
-Sense amplifiers                          0.956       0.960
-Input latches (front end)                 0.561       0.561
-Replica precharge                         0.425       0.427
-Bitline precharge                         0.399       0.876
-Row decoder, wordlines and wordline end   0.355       0.207
-SAE driver                                0.335       0.491
-Timing control, the rest                  0.323       0.309
+Sense amplifiers                          0.961       0.960
+Input latches (front end)                 0.560       0.561
+Replica precharge                         0.424       0.427
+Bitline precharge                         0.388       0.876
+Row decoder, wordlines and wordline end   0.342       0.207
+SAE driver                                0.332       0.491
+Timing control, the rest                  0.322       0.309
 Q outputs into 10 fF                      0.298       0.336
 Replica wordline                          0.248       0.218
 Timing control, PCH_B                     0.203       0.291
-Timing control, RPCH_B                    0.193       0.194
-Timing control, WLEN and RWLEN            0.173       0.172
+Timing control, RPCH_B                    0.194       0.194
+Timing control, WLEN and RWLEN            0.171       0.172
 Write drivers (data inputs)               0.093       0.093
-Detector                                  0.054       0.052
-Total                                     4.616       5.186
+Detector                                  0.050       0.052
+Total                                     4.586       5.186
 ========================================= =========== ===========
 
-Both splits are of ``make energy`` on 2026-12-23 with the schematic column,
+Both splits are of ``make energy`` (the first on 2026-12-24, on the shipped
+circuit) with the schematic column,
 which reads about 0.32 pJ less than the access bench with the extracted
 column. About 0.19 pJ of the input latches' share is the data latches taking
 the next cycle's write data inside the read's window. In the same run a read
 that changes Q followed by a read (the first cycle of the bench) draws
-4.467 pJ, and 4.786 pJ on the access bench with the extracted column,
+4.434 pJ, and 4.763 pJ on the access bench with the extracted column,
 because the data latches then stay closed.
 
-A read's wordline ends about 128 ps after RWL rises at tt, through a third
+A read's wordline ends about 111 ps after RWL rises at tt, through a third
 input of its row gate, so the selected bitlines stop at a split of about
-425 mV (sense bench, no mismatch) and the unselected ones, which carry no
+352 mV (sense bench, no mismatch) and the unselected ones, which carry no
 data line, further. The lines then float until SAE. The sense amplifiers cost more
 at such a split than at a full swing, because both inputs conduct, and the
 wordline end costs about 0.15 pJ in the row decoder.
@@ -238,8 +237,8 @@ the first write or read defines them, as the power-up rule above says.
 Limits of the design and runs not made
 --------------------------------------
 
-- Read energy is 4.936 pJ at tt, 0.064 pJ under the specification's
-  5 pJ, and the design's own target of 4.75 pJ is missed by 0.19 pJ. The
+- Read energy is 4.912 pJ at tt, 0.088 pJ under the specification's
+  5 pJ, and the design's own target of 4.75 pJ is missed by 0.16 pJ. The
   input latches, which must hold every input through the high phase, take
   0.56 pJ of it, and the replica line, which still discharges to ground in
   every read, about 0.6 pJ with its precharge drive. The attempts are in

@@ -145,14 +145,14 @@ Read wordline end
 A read's wordline ends well before SAE, so the bitlines stop at a split of a
 few hundred millivolts instead of swinging to ground. The cell
 ``wordline_end`` in the row decoder starts a chain of four inverters
-(0.42/0.42 um at L = 0.21 um) with RWLEN, which rises only in reads and at
+(0.42/0.42 um at L = 0.20 um) with RWLEN, which rises only in reads and at
 the same time as WLEN. The chain's output and ARM, the timing control's latch
 that RWL sets and CLK's fall clears, drive a NOR that gives END_B. One NOR per
 high predecoded line turns END_B into END0 to END3, and the row gate is a NOR3
 of its two predecoded lines and its group's END. The selected row's gate pulls
 its driver's input low through a 0.84 um NMOS, and the wordline driver, whose
 first-stage PMOS is 2.0 um and output NMOS 2.4 um, drops the far wordline
-about 128 ps after RWL rises at tt. The pulse is set so that a newly
+about 111 ps after RWL rises at tt. The pulse is set so that a newly
 selected row's wordline, which rises 10 to 20 ps later than a repeated
 row's, still rises before END cuts it (see the design failures). ARM holds END until CLK falls, by which time
 SAE has ended WLEN and the predecoders, so no wordline rises again. A write
@@ -165,7 +165,7 @@ The pulse is a gate delay and does not track the cell current, so the split
 at its fall moves with the corner. The sense bench, which carries the same
 pulse gate, predecoder, row gate and driver as the decoder, gives these
 figures without mismatch (``signoff sim signoff/nitrow.toml sense --corner C
---samples 0 --at code=N``, extracted column, 2026-12-23, on the shipped
+--samples 0 --at code=N``, extracted column, 2026-12-24, on the shipped
 circuit). Times are from RWL rising through 50 %, and the split is DL - DLB.
 
 .. list-table::
@@ -180,49 +180,49 @@ circuit). Times are from RWL rising through 50 %, and the split is DL - DLB.
      - Fall ahead of SAE
    * - tt
      - 0
-     - 81 ps
-     - 220 mV
+     - 111 ps
+     - 352 mV
      - 409 ps
-     - 294 mV
-     - 328 ps
+     - 452 mV
+     - 299 ps
    * - tt
      - 7
-     - 81 ps
-     - 220 mV
+     - 111 ps
+     - 352 mV
      - 944 ps
-     - 294 mV
-     - 862 ps
+     - 452 mV
+     - 833 ps
    * - ss
      - 0
-     - 160 ps
-     - 276 mV
+     - 218 ps
+     - 395 mV
      - 635 ps
-     - 366 mV
-     - 475 ps
+     - 554 mV
+     - 417 ps
    * - ss
      - 7
-     - 160 ps
-     - 276 mV
+     - 218 ps
+     - 395 mV
      - 1661 ps
-     - 366 mV
-     - 1501 ps
+     - 584 mV
+     - 1443 ps
    * - ff
      - 0
-     - 66 ps
-     - 290 mV
+     - 72 ps
+     - 327 mV
      - 304 ps
-     - 389 mV
-     - 239 ps
+     - 431 mV
+     - 233 ps
    * - ff
      - 7
-     - 66 ps
-     - 290 mV
+     - 72 ps
+     - 327 mV
      - 648 ps
-     - 388 mV
-     - 582 ps
+     - 430 mV
+     - 576 ps
 
-At the trimmed code the smallest split at SAE without mismatch is 162 mV at
-fs (fall 57 ps after RWL, 116 mV at the fall) and the largest 621 mV at sf.
+At the trimmed code the smallest split at SAE without mismatch is 214 mV at
+fs (fall 68 ps after RWL, 162 mV at the fall) and the largest 1142 mV at sf.
 The split keeps growing for a while after the 50 % point of the fall,
 because the cell still conducts on the wordline's tail.
 
@@ -243,14 +243,14 @@ Kickback on floating lines
 
 From the wordline's fall to SAE the lines float, and the amplifier's
 kickback lands on them. The worst case is the smallest split with the
-longest float, fs at code 7: the split is 116 mV at the fall and 161 mV when
-SAE rises 891 ps later. As the amplifier fires, DL droops from 2.02 V to
-1.39 V and DLB from 1.86 V to 1.29 V, and the split falls to 102 mV at its
+longest float, fs at code 7: the split is 162 mV at the fall and 212 mV when
+SAE rises 880 ps later. As the amplifier fires, DL droops from 2.02 V to
+1.39 V and DLB from 1.81 V to 1.26 V, and the split falls to 135 mV at its
 least, but never changes sign. With the output latch preset to the opposite
-value (Q low), Q rises 460 ps after SAE and the read is right. (Sense bench
+value (Q low), Q rises 450 ps after SAE and the read is right. (Sense bench
 at fs, code 7, no mismatch, extracted column, its deck taken from
 ``signoff sim`` with DL, DLB, SAE, Q and WL written out and the amplifier's
-latch preset by ``.ic``, on the shipped circuit, 2026-12-23.)
+latch preset by ``.ic``, on the shipped circuit, 2026-12-24.)
 
 Dummy cells of the replica column
 ---------------------------------
@@ -273,7 +273,7 @@ SAE wire. Its PMOS is 10 um and the SAE_B buffer 2.5/1.0 um, half of the
 former sizes, with the output NMOS kept at 3 um so that its five drawn
 fingers stay above the minimum width. SAE rises 10 % to 90 % in 51 ps at tt
 (31 ps before), SAE comes 10 ps later at tt (476 ps from RWL), and the
-driver's share of the read falls from 0.422 pJ to 0.335 pJ in ``make
+driver's share of the read falls from 0.422 pJ to 0.332 pJ in ``make
 energy``. Over 200 mismatch samples at tt the SAE sigma is 7.64 ps against
-10.41 ps for the reference, a ratio of 0.734 (sense bench, 2026-12-23).
+10.41 ps for the reference, a ratio of 0.734 (sign-off of 2026-12-24).
 

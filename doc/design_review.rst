@@ -232,10 +232,12 @@ Review of the read energy plan
        high predecoded line.
      - Sense bench with the decoder's pulse gate, row gate and driver, no
        mismatch, codes 0 and 7 at tt, ss and ff (design notes, Read
-       wordline end): the far wordline falls 66 to 160 ps after RWL with a
-       split of 220 to 290 mV, and 239 to 1501 ps ahead of SAE at every
+       wordline end): the far wordline falls 72 to 218 ps after RWL with a
+       split of 327 to 395 mV, and 233 to 1443 ps ahead of SAE at every
        corner and code. Run, schematic macro parts with the extracted
-       column, 2026-12-23.
+       column, 2026-12-24. The pattern rows at every corner cover the first
+       read of a new row, which the first chain cut too early (design
+       failures).
    * - E2
      - An inverter on RBLM can't trip near 1.3 V, because a PMOS there has
        less gate drive than its threshold.
@@ -243,18 +245,18 @@ Review of the read energy plan
      - The trigger is a gate delay from RWLEN, not a detector on RBLM.
      - Row bitline_split at every corner, 20 mismatch samples each, with the
        same end in the sense bench. Without mismatch the split at SAE is
-       162 mV at fs and 294 mV at tt at the trimmed code (design notes).
-       Over 200 mismatch samples at tt the least is 115 mV (sense bench,
-       2026-12-23). The 20 samples of each corner run in ``signoff run``.
+       214 mV at fs and 452 mV at tt at the trimmed code (design notes).
+       In the sign-off of 2026-12-24 the least of the 20 samples of each
+       corner is 130 mV, at fs.
    * - E3
      - A second detector on RBLM moves SAE by 13 to 34 ps and the reference
        match by -3 % to -7 %.
      - medium
      - Nothing new loads RBLM. The chain takes RWLEN and ARM only.
      - Rows reference_match, sae_sigma and sae_sigma_reference in
-       ``signoff run``. Without mismatch the reference reads -0.15 % at tt
-       at the trimmed code, and over 200 samples the sigma ratio is 0.734
-       (sense bench, 2026-12-23).
+       ``signoff run``. In the sign-off of 2026-12-24 the reference reads
+       -0.15 % at tt at the trimmed code without mismatch, and over 200
+       samples the sigma ratio is 0.734.
    * - E4
      - At a floating split both amplifier inputs conduct, and the latch
        pair that the offset row needs sets most of the amplifier's energy.
@@ -262,7 +264,7 @@ Review of the read energy plan
      - The amplifier keeps its offset sizes. Its tail (0.84 um), resets and
        output buffer shrink and its inner resets go, and its line is
        measured at the chosen split.
-     - ``make energy`` at tt on the shipped circuit: amplifiers 0.956 pJ
+     - ``make energy`` at tt on the shipped circuit: amplifiers 0.961 pJ
        (budget 0.95 pJ), against 0.960 pJ at a full swing before. Offset
        sigma over 50 samples 8.41 mV at ff and 7.76 mV at fs with the
        final amplifier (``signoff sim ... offset``, 2026-12-23).
@@ -274,8 +276,9 @@ Review of the read energy plan
        stage halved. The replica precharge keeps 15 um, which the
        project's 1 ns restore row at ss needs. Whole macro 4.75 pJ or less
        at tt as the target, 5 pJ as the row.
-     - ``make energy`` at tt, schematic column: 4.616 pJ (5.186 pJ before).
-       Access bench at tt, extracted column: 4.936 pJ, under the row by
-       0.064 pJ and over the 4.75 pJ target by 0.19 pJ (2026-12-23).
+     - ``make energy`` at tt, schematic column: 4.586 pJ (5.186 pJ before).
+       Access bench at tt, extracted column: 4.912 pJ, under the row by
+       0.088 pJ and over the 4.75 pJ target by 0.16 pJ (sign-off of
+       2026-12-24).
        Attempts in the design failures. The target is listed in
        ``signoff/pending``.

@@ -410,8 +410,9 @@ for the operating point. With SAE low the amplifier's tail is off, and its
 inner nodes PL, PR and TAIL sit near VDD - Vt, held only by subthreshold
 current, so Newton failed from 0 V. A ``.nodeset`` of VDD - 0.5 V on those
 nodes of the sixteen amplifiers lets Newton converge at every corner
-without mismatch and in 196 of the 201 runs of the 200-sample set at tt
-(the other five still step gmin); a guess of VDD - 0.4 V failed at sf. At
+without mismatch; in the sign-off of 2026-12-24, 252 of the 281 sense runs
+converged without gmin stepping and 29 mismatch samples still used it. A
+guess of VDD - 0.4 V failed at sf without mismatch. At
 tt the figures moved by less than 0.01 mV and 0.01 ps. A mismatch sample
 now takes about 12 s of CPU with eight at a time, against about 27 s.
 ngspice's KLU solver was tried once on this deck and moved the split by
@@ -450,8 +451,18 @@ pattern 0 at tt and sf unless said otherwise:
    the ratio between fs and sf hardly moved. Not kept.
 5. The chain at 0.42/0.42 um and L = 0.21 um: no error at tt or sf, the
    wordline peaks at 1.73 V at tt and fs, the split at SAE without mismatch
-   is 294 mV at fs and 544 mV at tt, and the least of 20 mismatch samples at
-   fs is 212 mV. The smaller chain PMOS pays for the longer pulse: the
-   access bench reads 4.944 pJ at tt. Kept. The chain at L = 0.20 um also
-   passed both corners, with 214 mV at fs without mismatch.
-
+   is 294 mV at fs and 544 mV at tt, the least of 20 mismatch samples at fs
+   is 212 mV, and the access bench reads 4.944 pJ at tt. But the whole
+   sign-off then failed the recovery row: at ss and code 1 the SAE delay
+   alternated between 767 ps and 783 ps from one address to the other
+   (2.21 % against 2 %). With the SAE driver's output at 14 um and its
+   buffer at 3.5/1.4 um it read 2.42 %, so the driver is not its cause; the
+   cause was not run down. Not kept.
+6. The chain at 0.42/0.42 um and L = 0.20 um: no error at tt or sf, the
+   recovery spread at ss is 0.13 % (code 1) and 0.11 % (code 7), the split
+   at SAE without mismatch is 214 mV at fs and 452 mV at tt, the least of 20
+   mismatch samples at any corner is 130 mV (fs), and the access bench reads
+   4.912 pJ at tt. The smaller chain PMOS pays for the longer pulse. Kept.
+   Its wordline falls 111 ps after RWL at tt, 12 ps after the 0.84/0.42 um
+   chain at L = 0.23 um that failed, so the margin to the failing pulse is
+   small; the pattern rows at every corner are its test.

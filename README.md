@@ -24,7 +24,7 @@ column, with its trim units, detector and SAE driver, is drawn in Magic and runs
 ## Results
 
 Every figure below comes from the `signoff run signoff/nitrow.toml` of one `.ci/run` on a clean clone of commit
-1385beb on 2026-12-23, with the routed input latches in front of the core, the replica column as drawn and extracted by
+0837e71 on 2026-12-24, with the routed input latches in front of the core, the replica column as drawn and extracted by
 Magic (capacitance only) and every other block on its schematic netlist, at the trimmed codes of `trim/codes.spice`.
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, -40 C) and fs (1.98 V, 105 C).
 `doc/datasheet.rst` gives each figure with its source.
@@ -33,27 +33,26 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.
 |---|---|---|---|
 | Function at typical, both patterns, bit errors | 0 | 0 | tt |
 | Pattern write and read, bit errors | 0 | 0 at every corner | all five |
-| Read access, CLK to Q | at most 4.5 ns | 2.703 ns | ss, -40 C |
-| Read energy per access | at most 5 pJ | 5.503 pJ, missed | tt |
-| Cycle time (stretch) | at most 6 ns | 5.602 ns | ss, -40 C |
-| Bitline split at SAE, 20 mismatch samples | at least 90 mV | 1576.8 mV | ss |
-| SAE delay sigma, dual replica, 200 samples | | 7.847 ps | tt |
-| SAE delay sigma, single replica reference, 200 samples | | 10.461 ps | tt |
-| SAE sigma ratio (goal) | at most 0.85, stretch 0.75 | 0.7502 | tt |
-| Sense amplifier offset sigma, 50 samples | at most 10 mV | 8.46 mV | fs |
-| Smallest trim step | at least 60 ps | 67.9 ps | tt |
-| Largest trim step | at most 150 ps | 79.3 ps | tt |
-| Model against transistors, read access | at most 10 % | 1.425 % | tt |
+| Read access, CLK to Q | at most 4.5 ns | 2.968 ns | ss, -40 C |
+| Read energy per access | at most 5 pJ | 4.912 pJ | tt |
+| Cycle time (stretch) | at most 6 ns | 5.863 ns | ss, -40 C |
+| Bitline split at SAE, 20 mismatch samples | at least 90 mV | 130.2 mV | fs |
+| SAE delay sigma, dual replica, 200 samples | | 7.645 ps | tt |
+| SAE delay sigma, single replica reference, 200 samples | | 10.412 ps | tt |
+| SAE sigma ratio (goal) | at most 0.85, stretch 0.75 | 0.7342 | tt |
+| Sense amplifier offset sigma, 50 samples | at most 10 mV | 8.41 mV | ff |
+| Smallest trim step | at least 60 ps | 69.1 ps | tt |
+| Largest trim step | at most 150 ps | 79.4 ps | tt |
+| Model against transistors, read access | at most 10 % | 1.406 % | tt |
 | Logic bench failures | 0 | 0 | Icarus |
 | Unknown outputs after power-up | 0 | 0 | Icarus |
 | Slack of the routed latches, slow corner, 5 % derate | at least 0 | +0.042 ns | slow Liberty |
 | Slack, fast corner, 5 % derate | at least 0 | 0.000 ns | fast Liberty |
 | Routing violations | 0 | 0 | |
 
-The stretch ratio of 0.75 is missed by 0.0002 (it was 0.7497 before the input latches). Read energy is over its
-limit with the input latches in place and is listed in `signoff/pending`. The three planted faults of this
-configuration (minimum amplifier input pair, TRIM bus reversed, latches that open on CLK low alone) each failed their
-row.
+Every row is met, the stretch ratio of 0.75 with 0.016 to spare. The design's own read energy target of 4.75 pJ is
+missed and is listed in `signoff/pending`. The three planted faults of this configuration (minimum amplifier input
+pair, TRIM bus reversed, latches that open on CLK low alone) each failed their row.
 
 The project's own rows, from the same run:
 
@@ -61,23 +60,23 @@ The project's own rows, from the same run:
 |---|---|---|---|
 | Bit errors with every input changing twice while CLK is high | 0 | 0 | ss |
 | Bit errors with the row changing every cycle | 0 | 0 | ss |
-| Previous row's wordline while CLK is high | at most 100 mV | 0.6 mV | ss |
+| Previous row's wordline while CLK is high | at most 100 mV | 0.63 mV | ss |
 | Bit errors with inputs valid only from setup to hold | 0 | 0 | ss, ff |
-| RBLM shortfall at each CLK rise, reads at 6 ns, codes 1 and 7 | at most 20 mV | 0.0009 mV | ss |
+| RBLM shortfall at each CLK rise, reads at 6 ns, codes 1 and 7 | at most 20 mV | 0.0025 mV | ss |
 | Read errors in those reads | 0 | 0 | ss |
-| SAE delay range over those reads | at most 2 % | 0.48 % | ss, code 1 |
-| SAE delay change, first read to eleventh, worst code | at most 2 % | 0.23 % | tt |
-| Replica discharge at code 1, RWL to detector trip | at least 150 ps | 326 ps | tt |
-| RBLM restore after a code-7 read | at most 1 ns | 895 ps | ss |
-| Reference generator's mean SAE delay against the shipped one | within 1 % | +0.09 % | tt |
+| SAE delay range over those reads | at most 2 % | 0.13 % | ss, code 1 |
+| SAE delay change, first read to eleventh, worst code | at most 2 % | 0.30 % | tt |
+| Replica discharge at code 1, RWL to detector trip | at least 150 ps | 330 ps | tt |
+| RBLM restore after a code-7 read | at most 1 ns | 894 ps | ss |
+| Reference generator's mean SAE delay against the shipped one | within 1 % | -0.15 % | tt |
 
 `signoff run signoff/replica_column.toml` judges the drawn column alone: zero DRC errors in KLayout's and Magic's
-rules, an LVS match, and trim steps of 67.9 ps to 79.3 ps at tt on its extracted netlist. It ends in SIGNOFF PASS, and
+rules, an LVS match, and trim steps of 69.1 ps to 79.4 ps at tt on its extracted netlist. It ends in SIGNOFF PASS, and
 its planted fault fails LVS.
 
 ## Read energy by block
 
-A read's wordline ends about 130 ps after it rises at tt, through a third input of its row gate (`xschem/row_gate.sch`,
+A read's wordline ends about 110 ps after RWL rises at tt, through a third input of its row gate (`xschem/row_gate.sch`,
 `xschem/wordline_end.sch`), so the bitlines float at a split of a few hundred millivolts until SAE instead of swinging
 to ground. `make energy` runs the access bench's cycles on a copy of the macro netlist in which each block draws from
 its own supply, and integrates each supply over the read of the fourth cycle (CLK rise to CLK rise). The copy is
@@ -86,27 +85,28 @@ which reads about 0.32 pJ less than the extracted one.
 
 | Block | Energy at tt (pJ) | Before the wordline end (pJ) |
 |---|---|---|
-| Sense amplifiers | 0.956 | 0.960 |
-| Input latches | 0.561 | 0.561 |
-| Replica precharge | 0.425 | 0.427 |
-| Bitline precharge | 0.399 | 0.876 |
-| Row decoder, wordlines and wordline end | 0.355 | 0.207 |
-| SAE driver | 0.335 | 0.491 |
-| Timing control, the rest | 0.323 | 0.309 |
+| Sense amplifiers | 0.961 | 0.960 |
+| Input latches | 0.560 | 0.561 |
+| Replica precharge | 0.424 | 0.427 |
+| Bitline precharge | 0.388 | 0.876 |
+| Row decoder, wordlines and wordline end | 0.342 | 0.207 |
+| SAE driver | 0.332 | 0.491 |
+| Timing control, the rest | 0.322 | 0.309 |
 | Q outputs into 10 fF | 0.298 | 0.336 |
 | Replica wordline | 0.248 | 0.218 |
 | Timing control, PCH_B | 0.203 | 0.291 |
-| Timing control, RPCH_B | 0.193 | 0.194 |
-| Timing control, WLEN and RWLEN | 0.173 | 0.172 |
+| Timing control, RPCH_B | 0.194 | 0.194 |
+| Timing control, WLEN and RWLEN | 0.171 | 0.172 |
 | Write drivers | 0.093 | 0.093 |
-| Detector | 0.054 | 0.052 |
-| Total | 4.616 | 5.186 |
+| Detector | 0.050 | 0.052 |
+| Total | 4.586 | 5.186 |
 
-Both columns are `make energy` runs of 2026-12-23, the first on the shipped circuit with the SAE driver's output
-stage at 10 um and its buffer at 2.5/1.0 um. The access bench with the extracted column reads 4.936 pJ at tt
-(`signoff sim signoff/nitrow.toml access`, 2026-12-23), 0.064 pJ under the specification's 5 pJ (5.503 pJ before the
-wordline end, 5.013 pJ before the SAE driver change). A read followed by a read, the first cycle of the same runs,
-draws 4.786 pJ on the access bench and 4.467 pJ in the split, because the data latches then stay closed.
+Both columns are `make energy` runs, the first of 2026-12-24 on the shipped circuit (commit 0837e71), with the SAE
+driver's output stage at 10 um and its buffer at 2.5/1.0 um and the wordline end's chain at 0.42/0.42 um, L = 0.20 um.
+The access bench with the extracted column reads 4.912 pJ at tt in the sign-off of the same commit, 0.088 pJ under the
+specification's 5 pJ (5.503 pJ before the wordline end, 5.013 pJ before the SAE driver change). A read followed by a
+read, the first cycle of the same runs, draws 4.763 pJ on the access bench and 4.434 pJ in the split, because the data
+latches then stay closed.
 
 ## Drawn replica column
 
@@ -156,18 +156,38 @@ again alone (48 minutes), and `--resume` then wrote the table from the record.
 
 ## Simulation time
 
-The whole `.ci/run` of the results above, on a clean clone with an empty HOME, took 221 CPU minutes (12949 s user,
-321 s system) and 34 minutes of wall time on 8 cores. Its `signoff run signoff/nitrow.toml` spent 27 minutes on the
-specification's rows and 5 minutes on the three planted faults. Each macro ngspice holds about 2 GB, so the eight that
-`signoff run` starts at once fit in the machine's 24 GB, but not with other large runs beside them. The sense bench,
-280 samples over the corners, is the largest part after the pattern runs.
+The whole `.ci/run` of the results above, on a clean clone with an empty HOME, took 27 minutes 42 s of wall time on 8
+cores and 169 CPU minutes (9813 s user, 302 s system). Its `signoff run signoff/nitrow.toml` spent 20.7 minutes on the
+specification's rows and 4.7 minutes on the three planted faults. The CPU minutes of each bench's ngspice runs, read
+from `/proc` once a second during that run by a script outside the project:
+
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| Pattern (macro) | 10 | 61.4 |
+| Sense | 281 | 57.2 |
+| Offset | 250 | 8.0 |
+| Offset, planted fault | 250 | 7.0 |
+| Access | 3 | 4.2 |
+| Input window | 2 | 3.8 |
+| Model | 4 | 3.7 |
+| Trim | 3 | 3.6 |
+| Model, planted fault | 4 | 3.6 |
+| Recovery | 2 | 2.7 |
+| Row change | 1 | 1.9 |
+| Inputs high | 1 | 1.9 |
+| OpenROAD flow of the front end | | 0.7 |
+
+Each macro ngspice holds about 2 GB, so the eight that `signoff run` starts at once fit in the machine's 24 GB, but not
+with other large runs beside them. A sense sample now takes about 12 s of CPU with eight at a time, against about 27 s
+before: ngspice spent half of each run in gmin stepping for the operating point until the amplifiers' inner nodes got a
+`.nodeset` guess (`doc/failures.rst`, Simulation time of the sense bench).
 
 The whole-macro benches (pattern, front-end and recovery) solve with ngspice's KLU (`.options klu`). It factors the
 macro's 15,500 equations in about a quarter of the time of the default Sparse solver and steps through the same time
 points, so the recovery figures are unchanged. The pattern and front-end benches also run at a 6.5 ns clock (3.5 ns
-high) in place of 7.5 ns (4.5 ns high). The access bench at ss and -40 C reads Q 2.70 ns after CLK rises, writes in
-1.63 ns and restores the bitlines 2.90 ns after CLK falls (2.37 ns, 1.47 ns and 2.69 ns at sf), so the high phase
-keeps 0.8 ns over the slowest read and the 3.0 ns low phase is kept as it was. With two runs at a time beside other
+high) in place of 7.5 ns (4.5 ns high). When that clock was chosen the access bench at ss and -40 C read Q 2.70 ns
+after CLK rose, wrote in 1.63 ns and restored the bitlines 2.90 ns after CLK fell; in the sign-off above it reads Q
+2.97 ns after CLK rises, 0.53 ns inside the 3.5 ns high phase. With two runs at a time beside other
 work, a pattern run at tt or ss took 312 s to 392 s of CPU in place of 572 s to 687 s, with no bit error and Q at
 the rails at every strobe. A front-end run took 81 s to 123 s in place of 121 s to 212 s, and a recovery run 64 s to
 72 s in place of 114 s to 125 s.
@@ -247,7 +267,9 @@ judges every row of the specification at every corner and mismatch sample that t
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 4.936 pJ on the
-access bench, under the specification's 5 pJ and over the design's 4.75 pJ target by 0.19 pJ. `doc/failures.rst`
+`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 4.912 pJ on the
+access bench, under the specification's 5 pJ and over the design's 4.75 pJ target by 0.16 pJ. `doc/failures.rst`
 records the attempts. The trim search, the crossing runs and the model sweep's document ran on the circuit before the
-read wordline's end and the SAE driver change and were not repeated. The committed model parameters come from a sweep of the present circuit.
+read wordline's end and the SAE driver change and were not repeated. The committed model parameters come from a sweep
+made after the SAE driver change and before the read wordline's pulse was lengthened, so their `wordline_end_ns`
+(0.105 ns at tt) is shorter than the shipped pulse; the sweep was not repeated.
