@@ -8,7 +8,8 @@ PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 FRONTEND_STIMULI := build/stimulus/inputs_high.spice build/stimulus/row_change.spice build/stimulus/input_window.spice
-STIMULI := build/stimulus/macro.spice build/stimulus/access.spice build/stimulus/recovery.spice build/stimulus/model.spice $(FRONTEND_STIMULI)
+STIMULI := build/stimulus/macro.spice build/stimulus/access.spice build/stimulus/recovery.spice build/stimulus/model.spice \
+  build/stimulus/read_change.spice build/stimulus/standby.spice $(FRONTEND_STIMULI)
 SPLIT := build/energy/nitrow_split.spice
 FRONTEND := build/frontend/nitrow_frontend.spice
 FRONTEND_SOURCES := rtl/nitrow_frontend.sv flow/config.mk flow/latch_map.v flow/constraints.sdc flow/post_cts.tcl python/nitrow/flow.py python/nitrow/frontend_netlist.py
@@ -18,13 +19,14 @@ CONFIGS := $(wildcard signoff/*.toml)
 CROSSING_BENCHES ?= offset trim sense access
 CROSSING_JOBS ?= 4
 TRIM_JOBS ?= 5
+STANDBY_JOBS ?= 3
 MODEL_JOBS ?= 2
 PLOT_VALUES ?= build/signoff/nitrow/spec/values.csv
 
 COLUMN_CELLS := replica_cell replica_precharge trim_cap sae_driver
 COLUMN_LEAVES := $(addprefix build/xschem/,$(addsuffix .spice,$(COLUMN_CELLS)))
 
-.PHONY: all xschem stimulus layout plots sim energy trim model-sweep crossings check test signoff clean
+.PHONY: all xschem stimulus layout plots sim energy standby trim model-sweep crossings check test signoff clean
 
 all: xschem stimulus layout $(FRONTEND) $(SPLIT)
 
@@ -49,6 +51,15 @@ energy: all
 	signoff sim signoff/nitrow.toml energy --corner tt --samples 0 -j 1 > build/energy/figures.part 2>&1 || status=$$?; \
 	cat build/energy/figures.part; \
 	if [ $$status = 0 ]; then mv build/energy/figures.part build/energy/figures.txt; fi; \
+	exit $$status
+
+# Run the standby bench at the five corners and print the supply currents
+standby: all
+	@echo "== standby bench at tt, ss, ff, sf and fs, $(STANDBY_JOBS) at a time"
+	@status=0; \
+	signoff sim signoff/nitrow.toml standby --corner tt,ss,ff,sf,fs --samples 0 -j $(STANDBY_JOBS) --out build/standby || status=$$?; \
+	echo "== supply current at each corner (build/standby/spec/values.csv)"; \
+	cat build/standby/spec/values.csv; \
 	exit $$status
 
 # Search the trim code of every corner with a march read at 1.62 V
