@@ -58,8 +58,8 @@ standby: all
 	@echo "== standby bench at tt, ss, ff, sf and fs, $(STANDBY_JOBS) at a time"
 	@status=0; \
 	signoff sim signoff/nitrow.toml standby --corner tt,ss,ff,sf,fs --samples 0 -j $(STANDBY_JOBS) --out build/standby || status=$$?; \
-	echo "== supply current at each corner (build/standby/spec/values.csv)"; \
-	cat build/standby/spec/values.csv; \
+	echo "== supply current at each corner (build/standby/spec/standby/CORNER/post.log)"; \
+	PYTHONPATH=python $(PYTHON) -m nitrow.standby table build/standby/spec/standby || status=1; \
 	exit $$status
 
 # Search the trim code of every corner with a march read at 1.62 V

@@ -139,3 +139,28 @@ def test_split_deck_saves_every_supply():
         deck = handle.read()
     for name in standby.split_probes():
         assert name in deck
+
+
+def write_logs(folder, idle):
+    for corner, value in zip(standby.CORNERS, idle):
+        (folder / corner).mkdir()
+        (folder / corner / "post.log").write_text(
+            f"idle_ua = {value}\nclocked_ua = 18.1763\nclocked_pj = 0.2127\n")
+
+
+def test_table_lists_every_corner_in_order(tmp_path):
+    write_logs(tmp_path, [0.03, 0.009, 11.5, 0.008, 7.4])
+    lines = standby.table(str(tmp_path))
+    assert [line.split("|")[1].strip() for line in lines[2:]] == list(standby.CORNERS)
+    assert "| ff | 11.5000 | 18.176 | 0.2127 |" in lines
+
+
+def test_table_fails_on_a_missing_corner_or_figure(tmp_path):
+    write_logs(tmp_path, [0.03, 0.009, 11.5, 0.008, 7.4])
+    (tmp_path / "fs" / "post.log").write_text("idle_ua = 7.4\nclocked_ua = 28.5\n")
+    with pytest.raises(ValueError):
+        standby.table(str(tmp_path))
+    (tmp_path / "fs" / "post.log").unlink()
+    with pytest.raises(OSError):
+        standby.table(str(tmp_path))
+    assert standby.main(["standby.py", "table", str(tmp_path)]) == 1

@@ -13,6 +13,8 @@ from nitrow import waveform
 # The first CLK rise waits for the trim units' plates to charge (see the deck)
 TIMING = dataclasses.replace(macro.TIMING, start=4e-9)
 DATA_FILE = "standby.txt"
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+FIGURES = ("idle_ua", "clocked_ua", "clocked_pj")
 SPLIT_FILE = "standby_split.txt"
 
 # Writes that flip preset cells, then a read that defines Q
@@ -162,7 +164,39 @@ def measure_split(folder):
     return figures
 
 
+def corner_figures(text):
+    """Figures printed by a post script, as a dictionary."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name in FIGURES:
+            figures[name] = float(value)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} in the post log")
+    return figures
+
+
+def table(folder, corners=CORNERS):
+    """Markdown table of every corner's figures from the runs' post logs."""
+    lines = ["| Corner | Idle (uA) | Clocked (uA) | Clocked (pJ/cycle) |", "|---|---|---|---|"]
+    for corner in corners:
+        path = os.path.join(folder, corner, "post.log")
+        with open(path) as handle:
+            figures = corner_figures(handle.read())
+        lines.append(f"| {corner} | {figures['idle_ua']:.4f} | {figures['clocked_ua']:.3f} "
+                     f"| {figures['clocked_pj']:.4f} |")
+    return lines
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "table":
+        try:
+            print("\n".join(table(argv[2])))
+        except (OSError, ValueError) as error:
+            print(f"standby table: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) >= 2 and argv[1] == "split":
         return bench.run([argv[0]] + argv[2:], "standby_split", lambda: [], measure_split,
                          split_probes)
