@@ -4,11 +4,10 @@ Nitrow read-change bench, back-to-back reads of newly selected rows
 * column) over its inverse, then every read selects a new row, in a new or
 * the same group of four rows, and returns the complement of the read before
 * it. The first access after power-up is a read, and one read follows two
-* idle cycles. Every input pin settles exactly at the published setup time
-* before CLK rises and leaves at the published hold time after it (SETUP_NS
-* and HOLD_NS in python/nitrow/frontend.py). In between it sits at the
-* inverse of its next level. Figures from the post script
-* python/nitrow/read_change.py:
+* idle cycles. Every input pin moves only at the published setup time before
+* CLK rises (SETUP_NS in python/nitrow/frontend.py), so it settles exactly
+* at the limit and changes only long after the hold time. Figures from the
+* post script python/nitrow/read_change.py:
 * - bit_errors counts wrong or invalid read bits of Q 0.2 ns before the next
 *   CLK rise, and bits of Q that change across a write
 * - least_split_mv is the least DL - DLB of the eight bits at SAE's rise

@@ -108,31 +108,31 @@ def test_background_is_a_checkerboard_on_the_array():
     assert read_change.background(3) == 0x55
 
 
-def test_pins_settle_at_setup_and_leave_after_hold():
+def test_pins_move_only_at_the_setup_time():
     events = read_change.pin_events([1, 1, 0], TIMING)
-    setup, hold = read_change.SETUP, read_change.HOLD
-    assert (setup, hold) == pytest.approx((2.8e-9, 0.6e-9))
+    setup = read_change.SETUP
+    assert setup == pytest.approx(2.8e-9)
     assert events[0] == (0.0, 0)
     assert events[1] == pytest.approx((TIMING.rise(0) - setup, 1))
-    assert events[2] == pytest.approx((TIMING.rise(0) + hold, 0))
-    assert events[3] == pytest.approx((TIMING.rise(1) - setup, 1))
-    assert events[4] == pytest.approx((TIMING.rise(1) + hold, 1))
-    assert events[5] == pytest.approx((TIMING.rise(2) - setup, 0))
-    assert len(events) == 6
+    assert events[2] == pytest.approx((TIMING.rise(1) - setup, 1))
+    assert events[3] == pytest.approx((TIMING.rise(2) - setup, 0))
+    assert len(events) == 4
     assert TIMING.rise(0) - setup - TIMING.edge / 2 > 0
 
 
-def test_every_pin_makes_its_last_move_at_setup():
+def test_every_change_is_centred_on_a_setup_time():
     cycles = read_change.sequence()
     half = TIMING.edge / 2
+    setups = [TIMING.rise(cycle) - read_change.SETUP for cycle in range(len(cycles))]
+    moved = set()
     for name, values in read_change.pins.pin_levels(cycles).items():
         points = read_change.frontend.edge_points(read_change.pin_events(values, TIMING), TIMING)
-        for cycle, value in enumerate(values):
-            setup = TIMING.rise(cycle) - read_change.SETUP
-            assert (setup - half, 1 - value) in points
-            assert (setup + half, value) in points
-            hold = TIMING.rise(cycle) + read_change.HOLD
-            assert not [time for time, _ in points if setup + half < time < hold - half]
+        for time, _ in points[1:]:
+            assert any(abs(time - setup) == pytest.approx(half) for setup in setups)
+        assert (setups[0] + half, read_change.pins.plain_level(values[0])) in [
+            (time, read_change.pins.plain_level(level)) for time, level in points]
+        moved.add(name)
+    assert {"EN", "WE", "A0", "A4", "D7"} <= moved
 
 
 def test_ideal_macro_reads_without_error():

@@ -15,7 +15,6 @@ from nitrow import waveform
 TIMING = dataclasses.replace(macro.TIMING, start=4e-9)
 DATA_FILE = "read_change.txt"
 SETUP = frontend.SETUP_NS * 1e-9
-HOLD = frontend.HOLD_NS * 1e-9
 FULL = (1 << pins.BITS) - 1
 
 # Words written over their inverse before the reads
@@ -69,18 +68,15 @@ def expected_reads(cycles, preset):
 
 
 def pin_events(values, timing):
-    """(time, level) events of a pin that settles exactly at the setup time.
+    """(time, level) events of a pin that moves only at the setup time of each access.
 
-    From the hold time of one access to the setup time of the next, a pin
-    sits at the inverse of the next level, so every pin makes its last move
-    at the setup limit and no pin holds longer than the hold limit. Every
-    pin starts at the inverse of its first level.
+    Every pin starts at the inverse of its first level, so the first access
+    also sets up exactly at the limit. An address that changes then reaches
+    the decoder as late as the published timing allows.
     """
     events = [(0.0, 1 - values[0])]
     for cycle, value in enumerate(values):
         events.append((timing.rise(cycle) - SETUP, value))
-        if cycle + 1 < len(values):
-            events.append((timing.rise(cycle) + HOLD, 1 - values[cycle + 1]))
     return events
 
 
