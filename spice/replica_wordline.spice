@@ -6,8 +6,10 @@
 xpre VDD VDD RP0_B RP1_B RP2_B RP_B VDD VSS RWLEN predecoder
 
 * Load RP_B like a predecoded line, four row gates and the same wire
-* END stays low, because DET alone ends RWL.
-xgate RP_B DET VSS YR VDD VSS row_gate
+* DET enters on the END input, whose NMOS is twice the address NMOS and
+* whose PMOS sits next to YR, so RWL ends sooner after the trip and RBLM
+* stops nearer the threshold.
+xgate RP_B VSS DET YR VDD VSS row_gate
 xdummy0 RP_B VDD VSS YD0 VDD VSS row_gate
 xdummy1 RP_B VDD VSS YD1 VDD VSS row_gate
 xdummy2 RP_B VDD VSS YD2 VDD VSS row_gate
