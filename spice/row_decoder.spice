@@ -11,13 +11,14 @@ xlow A1 A2 PL0_B PL1_B PL2_B PL3_B VDD VSS WLEN predecoder
 xhigh A3 A4 PH0_B PH1_B PH2_B PH3_B VDD VSS VDD predecoder
 
 * End of a read's wordline
-* END rises a fixed delay after RWLEN and ends the row through its gate, well
-* before SAE, so the bitlines stop at a split of a few hundred millivolts.
-* Each high predecoded line has its own END, so one END line of four row
-* gates toggles in a read.
-* ARM holds END after RWLEN falls, until CLK falls. Both stay low in a
-* write, which keeps its wordline until CLK falls.
-xend RWLEN ARM PH0_B END0 PH1_B END1 PH2_B END2 PH3_B END3 VDD VSS wordline_end
+* Each group of four rows ends its own read: END rises once one of its
+* wordlines has nearly risen, cuts the row through its gate well before SAE
+* and is held by ARM until CLK falls. RWLEN or ARM enables it, so a write
+* keeps its wordline until CLK falls.
+xend0 WL0 WL1 WL2 WL3 RWLEN ARM END0 VDD VSS wordline_end
+xend1 WL4 WL5 WL6 WL7 RWLEN ARM END1 VDD VSS wordline_end
+xend2 WL8 WL9 WL10 WL11 RWLEN ARM END2 VDD VSS wordline_end
+xend3 WL12 WL13 WL14 WL15 RWLEN ARM END3 VDD VSS wordline_end
 
 * Row gates, row r = 4 * {A4,A3} + {A2,A1}
 xg0 PL0_B PH0_B END0 Y0 VDD VSS row_gate

@@ -5,256 +5,223 @@ K {}
 V {}
 S {}
 E {}
-T {delay chain, 0.42/0.42 at L 0.20 sets the wordline pulse} 220 -760 0 0 0.2 0.2 {}
-T {long enough that a newly selected row's wordline rises before END cuts it} 220 -730 0 0 0.2 0.2 {}
-T {small input on RWLEN} 180 -280 0 0 0.2 0.2 {}
-T {ARM holds END from RWL until CLK falls} 1100 -800 0 0 0.2 0.2 {}
-T {END_B, held low from the chain's edge until CLK falls} 1100 -280 0 0 0.2 0.2 {}
-T {one gate per high predecoded line, so only the selected four row gates toggle} 1620 -1060 0 0 0.2 0.2 {}
-T {series PMOS 1.5 raise END on four row gates in about 30 ps at tt} 1620 -1030 0 0 0.2 0.2 {}
-T {NMOS 0.42, END falls after CLK and is not timed} 1620 -120 0 0 0.2 0.2 {}
-N 260 -650 260 -860 {}
-N 260 -620 300 -620 {}
-N 300 -620 300 -860 {}
-N 260 -330 260 -180 {}
-N 260 -360 300 -360 {}
-N 300 -360 300 -180 {}
-N 260 -590 260 -490 {}
-N 260 -490 260 -390 {}
-N 220 -620 200 -620 {}
-N 200 -620 200 -490 {}
-N 200 -490 200 -360 {}
-N 200 -360 220 -360 {}
-N 40 -490 200 -490 {}
-N 460 -650 460 -860 {}
-N 460 -620 500 -620 {}
-N 500 -620 500 -860 {}
-N 460 -330 460 -180 {}
-N 460 -360 500 -360 {}
-N 500 -360 500 -180 {}
-N 460 -590 460 -490 {}
-N 460 -490 460 -390 {}
-N 420 -620 400 -620 {}
-N 400 -620 400 -490 {}
-N 400 -490 400 -360 {}
-N 400 -360 420 -360 {}
-N 260 -490 400 -490 {}
-N 660 -650 660 -860 {}
-N 660 -620 700 -620 {}
-N 700 -620 700 -860 {}
-N 660 -330 660 -180 {}
-N 660 -360 700 -360 {}
-N 700 -360 700 -180 {}
-N 660 -590 660 -490 {}
-N 660 -490 660 -390 {}
-N 620 -620 600 -620 {}
-N 600 -620 600 -490 {}
-N 600 -490 600 -360 {}
-N 600 -360 620 -360 {}
-N 460 -490 600 -490 {}
-N 860 -650 860 -860 {}
-N 860 -620 900 -620 {}
-N 900 -620 900 -860 {}
-N 860 -330 860 -180 {}
-N 860 -360 900 -360 {}
-N 900 -360 900 -180 {}
-N 860 -590 860 -490 {}
-N 860 -490 860 -390 {}
-N 820 -620 800 -620 {}
-N 800 -620 800 -490 {}
-N 800 -490 800 -360 {}
-N 800 -360 820 -360 {}
-N 660 -490 800 -490 {}
-N 1160 -730 1160 -860 {}
-N 1160 -670 1160 -590 {}
-N 1160 -700 1200 -700 {}
-N 1160 -560 1200 -560 {}
-N 1200 -560 1200 -700 {}
-N 1200 -700 1200 -860 {}
-N 1160 -530 1160 -460 {}
-N 1160 -460 1160 -390 {}
-N 1160 -460 1380 -460 {}
-N 1380 -460 1380 -390 {}
-N 1160 -330 1160 -180 {}
-N 1160 -360 1200 -360 {}
-N 1200 -360 1200 -180 {}
-N 1380 -330 1380 -180 {}
-N 1380 -360 1420 -360 {}
-N 1420 -360 1420 -180 {}
-N 860 -490 1060 -490 {}
-N 1060 -490 1060 -700 {}
-N 1060 -700 1120 -700 {}
-N 1060 -490 1060 -360 {}
-N 1060 -360 1120 -360 {}
-N 40 -230 1000 -230 {}
-N 1000 -230 1000 -560 {}
-N 1000 -560 1120 -560 {}
-N 1000 -230 1320 -230 {}
-N 1320 -230 1320 -360 {}
-N 1320 -360 1340 -360 {}
-N 1380 -460 1480 -460 {}
-N 1480 -460 1480 -620 {}
-N 1660 -730 1660 -860 {}
-N 1660 -670 1660 -590 {}
-N 1660 -700 1700 -700 {}
-N 1660 -560 1700 -560 {}
-N 1700 -560 1700 -700 {}
-N 1700 -700 1700 -860 {}
-N 1660 -530 1660 -460 {}
-N 1660 -460 1660 -390 {}
-N 1660 -460 1880 -460 {}
-N 1880 -460 1880 -390 {}
-N 1660 -330 1660 -180 {}
-N 1660 -360 1700 -360 {}
-N 1700 -360 1700 -180 {}
-N 1880 -330 1880 -180 {}
-N 1880 -360 1920 -360 {}
-N 1920 -360 1920 -180 {}
-N 1480 -620 1600 -620 {}
-N 1600 -700 1600 -620 {}
-N 1600 -620 1600 -360 {}
-N 1600 -700 1620 -700 {}
-N 1600 -360 1620 -360 {}
-N 1570 -60 1570 -260 {}
-N 1570 -260 1570 -560 {}
-N 1570 -560 1620 -560 {}
-N 1570 -260 1840 -260 {}
-N 1840 -260 1840 -360 {}
-N 1880 -460 1970 -460 {}
-N 1970 -460 1970 -980 {}
-N 2180 -730 2180 -860 {}
-N 2180 -670 2180 -590 {}
-N 2180 -700 2220 -700 {}
-N 2180 -560 2220 -560 {}
-N 2220 -560 2220 -700 {}
-N 2220 -700 2220 -860 {}
-N 2180 -530 2180 -460 {}
-N 2180 -460 2180 -390 {}
-N 2180 -460 2400 -460 {}
-N 2400 -460 2400 -390 {}
-N 2180 -330 2180 -180 {}
-N 2180 -360 2220 -360 {}
-N 2220 -360 2220 -180 {}
-N 2400 -330 2400 -180 {}
-N 2400 -360 2440 -360 {}
-N 2440 -360 2440 -180 {}
-N 1600 -620 2120 -620 {}
-N 2120 -700 2120 -620 {}
-N 2120 -620 2120 -360 {}
-N 2120 -700 2140 -700 {}
-N 2120 -360 2140 -360 {}
-N 2090 -60 2090 -260 {}
-N 2090 -260 2090 -560 {}
-N 2090 -560 2140 -560 {}
-N 2090 -260 2360 -260 {}
-N 2360 -260 2360 -360 {}
-N 2400 -460 2490 -460 {}
-N 2490 -460 2490 -980 {}
-N 2700 -730 2700 -860 {}
-N 2700 -670 2700 -590 {}
-N 2700 -700 2740 -700 {}
-N 2700 -560 2740 -560 {}
-N 2740 -560 2740 -700 {}
-N 2740 -700 2740 -860 {}
-N 2700 -530 2700 -460 {}
-N 2700 -460 2700 -390 {}
-N 2700 -460 2920 -460 {}
-N 2920 -460 2920 -390 {}
-N 2700 -330 2700 -180 {}
-N 2700 -360 2740 -360 {}
-N 2740 -360 2740 -180 {}
-N 2920 -330 2920 -180 {}
-N 2920 -360 2960 -360 {}
-N 2960 -360 2960 -180 {}
-N 2120 -620 2640 -620 {}
-N 2640 -700 2640 -620 {}
-N 2640 -620 2640 -360 {}
-N 2640 -700 2660 -700 {}
-N 2640 -360 2660 -360 {}
-N 2610 -60 2610 -260 {}
-N 2610 -260 2610 -560 {}
-N 2610 -560 2660 -560 {}
-N 2610 -260 2880 -260 {}
-N 2880 -260 2880 -360 {}
-N 2920 -460 3010 -460 {}
-N 3010 -460 3010 -980 {}
-N 3220 -730 3220 -860 {}
-N 3220 -670 3220 -590 {}
-N 3220 -700 3260 -700 {}
-N 3220 -560 3260 -560 {}
-N 3260 -560 3260 -700 {}
-N 3260 -700 3260 -860 {}
-N 3220 -530 3220 -460 {}
-N 3220 -460 3220 -390 {}
-N 3220 -460 3440 -460 {}
-N 3440 -460 3440 -390 {}
-N 3220 -330 3220 -180 {}
-N 3220 -360 3260 -360 {}
-N 3260 -360 3260 -180 {}
-N 3440 -330 3440 -180 {}
-N 3440 -360 3480 -360 {}
-N 3480 -360 3480 -180 {}
-N 2640 -620 3160 -620 {}
-N 3160 -700 3160 -620 {}
-N 3160 -620 3160 -360 {}
-N 3160 -700 3180 -700 {}
-N 3160 -360 3180 -360 {}
-N 3130 -60 3130 -260 {}
-N 3130 -260 3130 -560 {}
-N 3130 -560 3180 -560 {}
-N 3130 -260 3400 -260 {}
-N 3400 -260 3400 -360 {}
-N 3440 -460 3530 -460 {}
-N 3530 -460 3530 -980 {}
-N 40 -860 3600 -860 {}
-N 900 -860 900 -900 {}
-N 40 -180 3600 -180 {}
-N 900 -180 900 -140 {}
-C {devices/ipin.sym} 40 -490 0 0 {name=p1 lab=RWLEN}
-C {sky130_fd_pr/pfet_01v8.sym} 240 -620 0 0 {name=MP1
-L=0.20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -360 0 0 {name=MN1
-L=0.20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -620 0 0 {name=MP2
-L=0.20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 440 -360 0 0 {name=MN2
-L=0.20
+T {MQN1 0.42/0.15: minimum, RWLEN drives four of these} 240 480 0 0 0.15 0.15 {}
+T {MQP1 0.42/0.15: minimum on RWLEN} 440 510 0 0 0.15 0.15 {}
+T {MQP2 0.42/0.15: IDLE rises after CLK falls, untimed} 640 540 0 0 0.15 0.15 {}
+T {MQN2 0.42/0.15: minimum on ARM} 840 570 0 0 0.15 0.15 {}
+T {MEP 1.0/0.15: EN is up before any wordline rises} 1040 480 0 0 0.15 0.15 {}
+T {MEN 0.42/0.15: EN falls after CLK, untimed} 1240 510 0 0 0.15 0.15 {}
+T {MPEN 0.42/0.15: clears END_B once the read ends} 1440 540 0 0 0.15 0.15 {}
+T {MNEN 3.0/0.15: wide foot, so the wordline device sets the trip} 1640 570 0 0 0.15 0.15 {}
+T {MNWL0 2.0/0.15: trips at about 0.75 VDD, 3 fF on the row} 1840 480 0 0 0.15 0.15 {}
+T {MNWL1 2.0/0.15: as MNWL0} 2040 510 0 0 0.15 0.15 {}
+T {MNWL2 2.0/0.15: as MNWL0} 2240 540 0 0 0.15 0.15 {}
+T {MNWL3 2.0/0.15: as MNWL0} 2440 570 0 0 0.15 0.15 {}
+T {MNH 0.42/0.15: holds END_B low after the row falls} 2640 480 0 0 0.15 0.15 {}
+T {MP0 0.42/0.15: weak stack holds END_B high} 2840 510 0 0 0.15 0.15 {}
+T {MP1 0.42/0.15: as MP0, light on the rows} 3040 540 0 0 0.15 0.15 {}
+T {MP2 0.42/0.15: as MP0} 3240 570 0 0 0.15 0.15 {}
+T {MP3 0.42/0.15: as MP0} 3440 480 0 0 0.15 0.15 {}
+T {MPH 0.42/0.15: opens the stack once END is up} 3640 510 0 0 0.15 0.15 {}
+T {MPE 6.0/0.15: raises END on four row gates, the PMOS edge} 3840 540 0 0 0.15 0.15 {}
+T {MNE 1.0/0.15: END falls after CLK, untimed} 4040 570 0 0 0.15 0.15 {}
+T {END = (RWLEN or ARM) and (a wordline of the group up, or END)} 100 -740 0 0 0.25 0.25 {}
+T {set in a read once the row has nearly risen, held by ARM until CLK falls} 100 -710 0 0 0.25 0.25 {}
+N 280 0 280 -100 {}
+N 480 0 480 -100 {}
+N 100 -100 280 -100 {}
+N 280 -100 480 -100 {}
+N 320 -30 320 -130 {}
+N 720 30 720 100 {}
+N 920 -30 920 -130 {}
+N 1080 0 1080 -130 {}
+N 1280 0 1280 -130 {}
+N 4340 -130 4340 100 {}
+N 320 -130 920 -130 {}
+N 920 -130 1080 -130 {}
+N 1080 -130 1280 -130 {}
+N 1280 -130 4340 -130 {}
+N 720 100 4340 100 {}
+N 320 30 320 440 {}
+N 920 30 920 440 {}
+N 1320 30 1320 440 {}
+N 1720 30 1720 440 {}
+N 4120 30 4120 440 {}
+N 520 -30 520 -620 {}
+N 1120 -30 1120 -620 {}
+N 1520 -30 1520 -620 {}
+N 2920 -30 2920 -620 {}
+N 3920 -30 3920 -620 {}
+N 520 30 520 130 {}
+N 720 -30 720 -160 {}
+N 4380 -160 4380 130 {}
+N 720 -160 4380 -160 {}
+N 520 130 4380 130 {}
+N 680 0 680 -190 {}
+N 880 0 880 -190 {}
+N 100 -190 680 -190 {}
+N 680 -190 880 -190 {}
+N 1120 30 1120 160 {}
+N 1320 -30 1320 -220 {}
+N 1480 0 1480 -220 {}
+N 1680 0 1680 -220 {}
+N 4420 -220 4420 160 {}
+N 1320 -220 1480 -220 {}
+N 1480 -220 1680 -220 {}
+N 1680 -220 4420 -220 {}
+N 1120 160 4420 160 {}
+N 1520 30 1520 190 {}
+N 1920 -30 1920 -250 {}
+N 2120 -30 2120 -250 {}
+N 2320 -30 2320 -250 {}
+N 2520 -30 2520 -250 {}
+N 2720 -30 2720 -250 {}
+N 3720 30 3720 190 {}
+N 3880 0 3880 -250 {}
+N 4080 0 4080 -250 {}
+N 4460 -250 4460 190 {}
+N 1920 -250 2120 -250 {}
+N 2120 -250 2320 -250 {}
+N 2320 -250 2520 -250 {}
+N 2520 -250 2720 -250 {}
+N 2720 -250 3880 -250 {}
+N 3880 -250 4080 -250 {}
+N 4080 -250 4460 -250 {}
+N 1520 190 3720 190 {}
+N 3720 190 4460 190 {}
+N 1720 -30 1720 -280 {}
+N 1920 30 1920 220 {}
+N 2120 30 2120 220 {}
+N 2320 30 2320 220 {}
+N 2520 30 2520 220 {}
+N 2720 30 2720 220 {}
+N 4500 -280 4500 220 {}
+N 1720 -280 4500 -280 {}
+N 1920 220 2120 220 {}
+N 2120 220 2320 220 {}
+N 2320 220 2520 220 {}
+N 2520 220 2720 220 {}
+N 2720 220 4500 220 {}
+N 1880 0 1880 -310 {}
+N 2880 0 2880 -310 {}
+N 100 -310 1880 -310 {}
+N 1880 -310 2880 -310 {}
+N 2080 0 2080 -340 {}
+N 3080 0 3080 -340 {}
+N 100 -340 2080 -340 {}
+N 2080 -340 3080 -340 {}
+N 2280 0 2280 -370 {}
+N 3280 0 3280 -370 {}
+N 100 -370 2280 -370 {}
+N 2280 -370 3280 -370 {}
+N 2480 0 2480 -400 {}
+N 3480 0 3480 -400 {}
+N 100 -400 2480 -400 {}
+N 2480 -400 3480 -400 {}
+N 2680 0 2680 -430 {}
+N 3680 0 3680 -430 {}
+N 3920 30 3920 250 {}
+N 4120 -30 4120 -430 {}
+N 4540 -430 4540 250 {}
+N 2680 -430 3680 -430 {}
+N 3680 -430 4120 -430 {}
+N 4120 -430 4540 -430 {}
+N 4540 -430 4900 -430 {}
+N 3920 250 4540 250 {}
+N 2920 30 2920 280 {}
+N 3120 -30 3120 -460 {}
+N 4580 -460 4580 280 {}
+N 3120 -460 4580 -460 {}
+N 2920 280 4580 280 {}
+N 3120 30 3120 310 {}
+N 3320 -30 3320 -490 {}
+N 4620 -490 4620 310 {}
+N 3320 -490 4620 -490 {}
+N 3120 310 4620 310 {}
+N 3320 30 3320 340 {}
+N 3520 -30 3520 -520 {}
+N 4660 -520 4660 340 {}
+N 3520 -520 4660 -520 {}
+N 3320 340 4660 340 {}
+N 3520 30 3520 370 {}
+N 3720 -30 3720 -550 {}
+N 4700 -550 4700 370 {}
+N 3720 -550 4700 -550 {}
+N 3520 370 4700 370 {}
+N 320 0 360 0 {}
+N 360 0 360 440 {}
+N 520 0 560 0 {}
+N 560 0 560 -620 {}
+N 720 0 760 0 {}
+N 760 0 760 -620 {}
+N 920 0 960 0 {}
+N 960 0 960 440 {}
+N 1120 0 1160 0 {}
+N 1160 0 1160 -620 {}
+N 1320 0 1360 0 {}
+N 1360 0 1360 440 {}
+N 1520 0 1560 0 {}
+N 1560 0 1560 -620 {}
+N 1720 0 1760 0 {}
+N 1760 0 1760 440 {}
+N 1920 0 1960 0 {}
+N 1960 0 1960 440 {}
+N 2120 0 2160 0 {}
+N 2160 0 2160 440 {}
+N 2320 0 2360 0 {}
+N 2360 0 2360 440 {}
+N 2520 0 2560 0 {}
+N 2560 0 2560 440 {}
+N 2720 0 2760 0 {}
+N 2760 0 2760 440 {}
+N 2920 0 2960 0 {}
+N 2960 0 2960 -620 {}
+N 3120 0 3160 0 {}
+N 3160 0 3160 -620 {}
+N 3320 0 3360 0 {}
+N 3360 0 3360 -620 {}
+N 3520 0 3560 0 {}
+N 3560 0 3560 -620 {}
+N 3720 0 3760 0 {}
+N 3760 0 3760 -620 {}
+N 3920 0 3960 0 {}
+N 3960 0 3960 -620 {}
+N 4120 0 4160 0 {}
+N 4160 0 4160 440 {}
+N 60 -620 520 -620 {}
+N 520 -620 560 -620 {}
+N 560 -620 760 -620 {}
+N 760 -620 1120 -620 {}
+N 1120 -620 1160 -620 {}
+N 1160 -620 1520 -620 {}
+N 1520 -620 1560 -620 {}
+N 1560 -620 2920 -620 {}
+N 2920 -620 2960 -620 {}
+N 2960 -620 3160 -620 {}
+N 3160 -620 3360 -620 {}
+N 3360 -620 3560 -620 {}
+N 3560 -620 3760 -620 {}
+N 3760 -620 3920 -620 {}
+N 3920 -620 3960 -620 {}
+N 3960 -620 4800 -620 {}
+N 60 440 320 440 {}
+N 320 440 360 440 {}
+N 360 440 920 440 {}
+N 920 440 960 440 {}
+N 960 440 1320 440 {}
+N 1320 440 1360 440 {}
+N 1360 440 1720 440 {}
+N 1720 440 1760 440 {}
+N 1760 440 1960 440 {}
+N 1960 440 2160 440 {}
+N 2160 440 2360 440 {}
+N 2360 440 2560 440 {}
+N 2560 440 2760 440 {}
+N 2760 440 4120 440 {}
+N 4120 440 4160 440 {}
+N 4160 440 4800 440 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MQN1
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -267,8 +234,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 640 -620 0 0 {name=MP3
-L=0.20
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MQP1
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -281,22 +248,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 640 -360 0 0 {name=MN3
-L=0.20
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 840 -620 0 0 {name=MP4
-L=0.20
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MQP2
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -309,8 +262,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 840 -360 0 0 {name=MN4
-L=0.20
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MQN2
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -323,7 +276,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1140 -700 0 0 {name=MPA
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=MEP
 L=0.15
 W=1.0
 nf=1
@@ -337,7 +290,203 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1140 -560 0 0 {name=MPB
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MEN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPEN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MNEN
+L=0.15
+W=3.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MNWL0
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MNWL1
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=MNWL2
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MNWL3
+L=0.15
+W=2.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MNH
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 0 0 0 {name=MP0
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 0 0 0 {name=MP1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=MP2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MP3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 0 0 0 {name=MPH
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 0 0 0 {name=MPE
+L=0.15
+W=6.0
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 0 0 0 {name=MNE
 L=0.15
 W=1.0
 nf=1
@@ -348,269 +497,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -360 0 0 {name=MNA
-L=0.15
-W=1.26
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1360 -360 0 0 {name=MNB
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/ipin.sym} 40 -230 0 0 {name=p2 lab=ARM}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 -700 0 0 {name=MPE0
-L=0.15
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 1640 -560 0 0 {name=MPH0
-L=0.15
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 -360 0 0 {name=MNE0
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 -360 0 0 {name=MNH0
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/ipin.sym} 1570 -60 0 0 {name=ph0 lab=PH0_B}
-C {devices/opin.sym} 1970 -980 0 0 {name=end0 lab=END0}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 -700 0 0 {name=MPE1
-L=0.15
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 -560 0 0 {name=MPH1
-L=0.15
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 -360 0 0 {name=MNE1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 -360 0 0 {name=MNH1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/ipin.sym} 2090 -60 0 0 {name=ph1 lab=PH1_B}
-C {devices/opin.sym} 2490 -980 0 0 {name=end1 lab=END1}
-C {sky130_fd_pr/pfet_01v8.sym} 2680 -700 0 0 {name=MPE2
-L=0.15
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 2680 -560 0 0 {name=MPH2
-L=0.15
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2680 -360 0 0 {name=MNE2
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -360 0 0 {name=MNH2
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/ipin.sym} 2610 -60 0 0 {name=ph2 lab=PH2_B}
-C {devices/opin.sym} 3010 -980 0 0 {name=end2 lab=END2}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -700 0 0 {name=MPE3
-L=0.15
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -560 0 0 {name=MPH3
-L=0.15
-W=1.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 -360 0 0 {name=MNE3
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 3420 -360 0 0 {name=MNH3
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/ipin.sym} 3130 -60 0 0 {name=ph3 lab=PH3_B}
-C {devices/opin.sym} 3530 -980 0 0 {name=end3 lab=END3}
-C {devices/iopin.sym} 900 -900 3 0 {name=p4 lab=VDD}
-C {devices/iopin.sym} 900 -140 1 0 {name=p5 lab=VSS}
+C {devices/ipin.sym} 100 -310 0 0 {name=p0 lab=WL0}
+C {devices/ipin.sym} 100 -340 0 0 {name=p1 lab=WL1}
+C {devices/ipin.sym} 100 -370 0 0 {name=p2 lab=WL2}
+C {devices/ipin.sym} 100 -400 0 0 {name=p3 lab=WL3}
+C {devices/ipin.sym} 100 -100 0 0 {name=p4 lab=RWLEN}
+C {devices/ipin.sym} 100 -190 0 0 {name=p5 lab=ARM}
+C {devices/opin.sym} 4900 -430 0 0 {name=p9 lab=END}
+C {devices/iopin.sym} 60 -620 0 0 {name=p10 lab=VDD}
+C {devices/iopin.sym} 60 440 0 0 {name=p11 lab=VSS}
