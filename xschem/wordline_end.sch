@@ -12,19 +12,19 @@ T {MQN2 0.42/0.15: minimum on ARM} 840 570 0 0 0.15 0.15 {}
 T {MEP 1.0/0.15: EN is up before any wordline rises} 1040 480 0 0 0.15 0.15 {}
 T {MEN 0.42/0.15: EN falls after CLK, untimed} 1240 510 0 0 0.15 0.15 {}
 T {MPEN 0.42/0.15: clears END_B once the read ends} 1440 540 0 0 0.15 0.15 {}
-T {MNEN 3.0/0.15: wide foot, so the wordline device sets the trip} 1640 570 0 0 0.15 0.15 {}
-T {MNWL0 2.0/0.15: trips at about 0.75 VDD, 3 fF on the row} 1840 480 0 0 0.15 0.15 {}
-T {MNWL1 2.0/0.15: as MNWL0} 2040 510 0 0 0.15 0.15 {}
-T {MNWL2 2.0/0.15: as MNWL0} 2240 540 0 0 0.15 0.15 {}
-T {MNWL3 2.0/0.15: as MNWL0} 2440 570 0 0 0.15 0.15 {}
+T {MNEN 6.0/0.15: wide foot, so the wordline device sets the trip} 1640 570 0 0 0.15 0.15 {}
+T {MNWL0 3.0/0.15: wide, to trip early on the rising row, 4.5 fF on it} 1840 480 0 0 0.15 0.15 {}
+T {MNWL1 3.0/0.15: as MNWL0} 2040 510 0 0 0.15 0.15 {}
+T {MNWL2 3.0/0.15: as MNWL0} 2240 540 0 0 0.15 0.15 {}
+T {MNWL3 3.0/0.15: as MNWL0} 2440 570 0 0 0.15 0.15 {}
 T {MNH 0.42/0.15: holds END_B low after the row falls} 2640 480 0 0 0.15 0.15 {}
 T {MP0 0.42/0.15: weak stack holds END_B high} 2840 510 0 0 0.15 0.15 {}
 T {MP1 0.42/0.15: as MP0, light on the rows} 3040 540 0 0 0.15 0.15 {}
 T {MP2 0.42/0.15: as MP0} 3240 570 0 0 0.15 0.15 {}
 T {MP3 0.42/0.15: as MP0} 3440 480 0 0 0.15 0.15 {}
 T {MPH 0.42/0.15: opens the stack once END is up} 3640 510 0 0 0.15 0.15 {}
-T {MPE 6.0/0.15: raises END on four row gates, the PMOS edge} 3840 540 0 0 0.15 0.15 {}
-T {MNE 1.0/0.15: END falls after CLK, untimed} 4040 570 0 0 0.15 0.15 {}
+T {MPE 5.0/0.15: raises END on four row gates, the PMOS edge} 3840 540 0 0 0.15 0.15 {}
+T {MNE 0.84/0.15: END falls after CLK, untimed} 4040 570 0 0 0.15 0.15 {}
 T {END = (RWLEN or ARM) and (a wordline of the group up, or END)} 100 -740 0 0 0.25 0.25 {}
 T {set in a read once the row has nearly risen, held by ARM until CLK falls} 100 -710 0 0 0.25 0.25 {}
 N 280 0 280 -100 {}
@@ -320,7 +320,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MNEN
 L=0.15
-W=3.0
+W=6.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -334,7 +334,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MNWL0
 L=0.15
-W=2.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -348,7 +348,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MNWL1
 L=0.15
-W=2.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -362,7 +362,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=MNWL2
 L=0.15
-W=2.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -376,7 +376,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MNWL3
 L=0.15
-W=2.0
+W=3.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -474,7 +474,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 3900 0 0 0 {name=MPE
 L=0.15
-W=6.0
+W=5.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -488,7 +488,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 4100 0 0 0 {name=MNE
 L=0.15
-W=1.0
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
