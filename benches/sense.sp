@@ -46,13 +46,13 @@ vss VSS 0 0
 * phase. WLEN and RWLEN fall at SAE as in the timing control, and PCH_B
 * falls when CLK would. The reference generator reads in the first read
 * only, where both SAE delays are taken.
-vpch PCH_SRC 0 pwl 0 0 0.10n 0 0.20n {vdd} 1.00n {vdd} 1.10n 0 2.70n 0 2.80n {vdd} 4.50n {vdd} 4.60n 0 6.20n 0 6.30n {vdd} 8.00n {vdd} 8.10n 0 9.70n 0 9.80n {vdd}
-vwreq WREQ_SRC 0 pwl 0 {vdd} 0.20n {vdd} 0.30n 0 0.90n 0 1.00n {vdd} 2.80n {vdd} 2.90n 0 4.40n 0 4.50n {vdd} 6.30n {vdd} 6.40n 0 7.90n 0 8.00n {vdd} 9.80n {vdd} 9.90n 0 11.40n 0 11.50n {vdd}
-vrreq RREQ_SRC 0 pwl 0 {vdd} 2.80n {vdd} 2.90n 0 4.40n 0 4.50n {vdd} 6.30n {vdd} 6.40n 0 7.90n 0 8.00n {vdd} 9.80n {vdd} 9.90n 0 11.40n 0 11.50n {vdd}
-vrefreq REFREQ_SRC 0 pwl 0 {vdd} 2.80n {vdd} 2.90n 0 4.40n 0 4.50n {vdd}
-vread READ_SRC 0 pwl 0 0 2.80n 0 2.90n {vdd} 4.50n {vdd} 4.60n 0 6.30n 0 6.40n {vdd} 8.00n {vdd} 8.10n 0 9.80n 0 9.90n {vdd}
+vpch PCH_SRC 0 pwl 0 0 0.10n 0 0.20n {vdd} 1.00n {vdd} 1.10n 0 2.70n 0 2.80n {vdd} 5.10n {vdd} 5.20n 0 6.90n 0 7.00n {vdd} 9.30n {vdd} 9.40n 0 11.10n 0 11.20n {vdd}
+vwreq WREQ_SRC 0 pwl 0 {vdd} 0.20n {vdd} 0.30n 0 0.90n 0 1.00n {vdd} 2.80n {vdd} 2.90n 0 5.00n 0 5.10n {vdd} 7.00n {vdd} 7.10n 0 9.20n 0 9.30n {vdd} 11.20n {vdd} 11.30n 0 13.40n 0 13.50n {vdd}
+vrreq RREQ_SRC 0 pwl 0 {vdd} 2.80n {vdd} 2.90n 0 5.00n 0 5.10n {vdd} 7.00n {vdd} 7.10n 0 9.20n 0 9.30n {vdd} 11.20n {vdd} 11.30n 0 13.40n 0 13.50n {vdd}
+vrefreq REFREQ_SRC 0 pwl 0 {vdd} 2.80n {vdd} 2.90n 0 5.00n 0 5.10n {vdd}
+vread READ_SRC 0 pwl 0 0 2.80n 0 2.90n {vdd} 5.10n {vdd} 5.20n 0 7.00n 0 7.10n {vdd} 9.30n {vdd} 9.40n 0 11.20n 0 11.30n {vdd}
 vwden WDEN_SRC 0 pwl 0 0 0.20n 0 0.30n {vdd} 0.90n {vdd} 1.00n 0
-va3 A3_SRC 0 pwl 0 0 2.60n 0 2.70n {vdd} 6.10n {vdd} 6.20n 0
+va3 A3_SRC 0 pwl 0 0 2.60n 0 2.70n {vdd} 6.80n {vdd} 6.90n 0
 va0 A0_SRC 0 0
 vdata DATA_SRC 0 {vdd}
 vtrim0 TRIM0_SRC 0 {vdd*code_bit0}
@@ -253,9 +253,9 @@ xsa_ref7 SAE_REF VDD VSS sae_load
 .meas tran split_mv param='min(split_after_write_mv, min(split_new_mv, split_repeat_mv))'
 
 * Wordline peaks, in percent of VDD
-.meas tran peak_after_write max v(WLB) from=2.6n to=6.1n
-.meas tran peak_new max v(WLA) from=6.1n to=9.6n
-.meas tran peak_repeat max v(WLA) from=9.6n
+.meas tran peak_after_write max v(WLB) from=2.6n to=6.8n
+.meas tran peak_new max v(WLA) from=6.8n to=11n
+.meas tran peak_repeat max v(WLA) from=11n
 .meas tran wl_peak_after_write_pct param='100*peak_after_write/vdd'
 .meas tran wl_peak_new_pct param='100*peak_new/vdd'
 .meas tran wl_peak_repeat_pct param='100*peak_repeat/vdd'
@@ -282,7 +282,7 @@ xsa_ref7 SAE_REF VDD VSS sae_load
 .meas tran write_wordline_ps param='1e12*write_wordline'
 
 * Run to the last read's SAE, longer at the slower codes
-.tran 10p {11.2n + 0.15n*code}
+.tran 10p {13.05n + 0.15n*code}
 .save v(RWL) v(WLA) v(WLB) v(SAE) v(RWL_REF) v(SAE_REF) v(DL) v(DLB)
 
 .control
