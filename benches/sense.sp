@@ -100,8 +100,8 @@ xgate_3 WP_B PH3_B VSS Y3 VDD VSS row_gate
 
 * Wordline end of the two groups
 * The other three wordlines of each group stay low.
-xend0 WLA VSS VSS VSS rwlen arm END0 VDD VSS wordline_end
-xend1 WLB VSS VSS VSS rwlen arm END1 VDD VSS wordline_end
+xend0 WLA VSS VSS VSS PH0_B rwlen arm END0 VDD VSS wordline_end
+xend1 WLB VSS VSS VSS PH1_B rwlen arm END1 VDD VSS wordline_end
 cwire_end0 END0 VSS 2.4f
 cwire_end1 END1 VSS 2.4f
 
