@@ -42,10 +42,12 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * Access timing
-* Each access starts with PCH_B, then the enable requests and the read
-* phase. WLEN and RWLEN fall at SAE as in the timing control, and PCH_B
-* falls when CLK would. The reference generator reads in the first read
-* only, where both SAE delays are taken.
+* The write starts at 0 and the reads at 2.6, 6.8 and 11.0 ns. Each access
+* starts with PCH_B, then the enable requests and the read phase. WLEN and
+* RWLEN fall at SAE as in the timing control, and PCH_B falls when CLK
+* would. A read holds its requests 2.2 ns, past SAE at ss, and 1.6 ns of
+* precharge follows. The reference generator reads in the first read only,
+* where both SAE delays are taken.
 vpch PCH_SRC 0 pwl 0 0 0.10n 0 0.20n {vdd} 1.00n {vdd} 1.10n 0 2.70n 0 2.80n {vdd} 5.10n {vdd} 5.20n 0 6.90n 0 7.00n {vdd} 9.30n {vdd} 9.40n 0 11.10n 0 11.20n {vdd}
 vwreq WREQ_SRC 0 pwl 0 {vdd} 0.20n {vdd} 0.30n 0 0.90n 0 1.00n {vdd} 2.80n {vdd} 2.90n 0 5.00n 0 5.10n {vdd} 7.00n {vdd} 7.10n 0 9.20n 0 9.30n {vdd} 11.20n {vdd} 11.30n 0 13.40n 0 13.50n {vdd}
 vrreq RREQ_SRC 0 pwl 0 {vdd} 2.80n {vdd} 2.90n 0 5.00n 0 5.10n {vdd} 7.00n {vdd} 7.10n 0 9.20n 0 9.30n {vdd} 11.20n {vdd} 11.30n 0 13.40n 0 13.50n {vdd}
@@ -173,6 +175,7 @@ cq Q VSS 10f
 * Shipped generator
 xrwl_path rwlen DET RWL VDD VSS replica_wordline
 cwire_rwl RWL VSS 10.4f
+* The replica precharge is off through the read phase, as RPCH_B
 rrpch READ_SRC rpch_b 500
 rtrim0 TRIM0_SRC trim0 500
 rtrim1 TRIM1_SRC trim1 500
