@@ -175,7 +175,8 @@ cq Q VSS 10f
 * Shipped generator
 xrwl_path rwlen DET RWL VDD VSS replica_wordline
 cwire_rwl RWL VSS 10.4f
-* The replica precharge is off through the read phase, as RPCH_B
+* The replica precharge is off through the read phase; the timing control
+* turns it on at SAE, earlier than here.
 rrpch READ_SRC rpch_b 500
 rtrim0 TRIM0_SRC trim0 500
 rtrim1 TRIM1_SRC trim1 500
