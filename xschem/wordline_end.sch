@@ -26,7 +26,7 @@ T {MP2 0.42/0.15: as MP0} 3640 540 0 0 0.15 0.15 {}
 T {MP3 0.42/0.15: as MP0} 3840 570 0 0 0.15 0.15 {}
 T {MPH 0.42/0.15: opens the stack once END is up} 4040 600 0 0 0.15 0.15 {}
 T {MPE 7.0/0.15: raises END on four row gates, the PMOS edge} 4240 510 0 0 0.15 0.15 {}
-T {MNE 1.0/0.15: END falls after CLK, untimed} 4440 540 0 0 0.15 0.15 {}
+T {MNE 0.42/0.15: END falls after CLK, untimed; small, no crowbar as END_B falls} 4440 540 0 0 0.15 0.15 {}
 T {END = (RWLEN or ARM) and not PH_B and (a wordline of the group up, or END)} 100 -800 0 0 0.25 0.25 {}
 T {set in a read once the row has nearly risen, held by ARM until CLK falls} 100 -770 0 0 0.25 0.25 {}
 N 280 0 280 -100 {}
@@ -537,7 +537,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 4500 0 0 0 {name=MNE
 L=0.15
-W=1.0
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
