@@ -101,11 +101,16 @@ xgate_2 WP_B PH2_B VSS Y2 VDD VSS row_gate
 xgate_3 WP_B PH3_B VSS Y3 VDD VSS row_gate
 
 * Wordline end of the two groups
-* The other three wordlines of each group stay low.
-xend0 WLA VSS VSS VSS PH0_B rwlen arm END0 VDD VSS wordline_end
-xend1 WLB VSS VSS VSS PH1_B rwlen arm END1 VDD VSS wordline_end
+* The other three wordlines of each group stay low. The end cells of the
+* two other groups load IDLE as in the decoder.
+xenable rwlen arm IDLE VDD VSS wordline_end_enable
+xend0 WLA VSS VSS VSS PH0_B IDLE END0 VDD VSS wordline_end
+xend1 WLB VSS VSS VSS PH1_B IDLE END1 VDD VSS wordline_end
+xend2 VSS VSS VSS VSS PH2_B IDLE END2 VDD VSS wordline_end
+xend3 VSS VSS VSS VSS PH3_B IDLE END3 VDD VSS wordline_end
 cwire_end0 END0 VSS 2.4f
 cwire_end1 END1 VSS 2.4f
+cwire_idle IDLE VSS 2.4f
 
 * Wordlines A and B, one row of load each
 xdriver_a YA WLA VDD VSS wordline_driver

@@ -13,13 +13,14 @@ xhigh A3 A4 PH0_B PH1_B PH2_B PH3_B VDD VSS VDD predecoder
 * End of a read's wordline
 * Each group of four rows ends its own read: END rises once one of its
 * wordlines has risen past about 0.6 VDD, cuts the row through its gate
-* before SAE and is held by ARM until CLK falls. RWLEN or ARM enables it,
-* so a write keeps its wordline until CLK falls. The high predecoded line
-* enables only the selected group, so the three others do not toggle.
-xend0 WL0 WL1 WL2 WL3 PH0_B RWLEN ARM END0 VDD VSS wordline_end
-xend1 WL4 WL5 WL6 WL7 PH1_B RWLEN ARM END1 VDD VSS wordline_end
-xend2 WL8 WL9 WL10 WL11 PH2_B RWLEN ARM END2 VDD VSS wordline_end
-xend3 WL12 WL13 WL14 WL15 PH3_B RWLEN ARM END3 VDD VSS wordline_end
+* before SAE and is held until CLK falls. IDLE is low from RWLEN until ARM
+* falls, so a write keeps its wordline until CLK falls. The high predecoded
+* line enables only the selected group, so the three others do not toggle.
+xenable RWLEN ARM IDLE VDD VSS wordline_end_enable
+xend0 WL0 WL1 WL2 WL3 PH0_B IDLE END0 VDD VSS wordline_end
+xend1 WL4 WL5 WL6 WL7 PH1_B IDLE END1 VDD VSS wordline_end
+xend2 WL8 WL9 WL10 WL11 PH2_B IDLE END2 VDD VSS wordline_end
+xend3 WL12 WL13 WL14 WL15 PH3_B IDLE END3 VDD VSS wordline_end
 
 * Row gates, row r = 4 * {A4,A3} + {A2,A1}
 xg0 PL0_B PH0_B END0 Y0 VDD VSS row_gate
@@ -79,4 +80,6 @@ cwire_end0 END0 VSS 2.4f
 cwire_end1 END1 VSS 2.4f
 cwire_end2 END2 VSS 2.4f
 cwire_end3 END3 VSS 2.4f
+* IDLE runs past the four end cells beside the predecoders.
+cwire_idle IDLE VSS 2.4f
 .ends row_decoder
