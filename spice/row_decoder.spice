@@ -12,7 +12,7 @@ xhigh A3 A4 PH0_B PH1_B PH2_B PH3_B VDD VSS VDD predecoder
 
 * End of a read's wordline
 * Each group of four rows ends its own read: END rises once one of its
-* wordlines has risen past about 0.6 VDD, cuts the row through its gate
+* wordlines has risen past about 0.75 VDD, cuts the row through its gate
 * before SAE and is held until CLK falls. IDLE is low from RWLEN until ARM
 * falls, so a write keeps its wordline until CLK falls. The high predecoded
 * line enables only the selected group, so the three others do not toggle.
