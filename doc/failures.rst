@@ -466,3 +466,158 @@ pattern 0 at tt and sf unless said otherwise:
    Its wordline falls 111 ps after RWL at tt, 12 ps after the 0.84/0.42 um
    chain at L = 0.23 um that failed, so the margin to the failing pulse is
    small; the pattern rows at every corner are its test.
+
+Read wordline ended before its own row had risen, with mismatch
+---------------------------------------------------------------
+
+The chain kept above passed every pattern row, but its pulse started from
+RWLEN and raced the selected row's own rise. A March C- over all 32 words
+with a checkerboard data background and inputs settling exactly at the
+published setup time read wrong bits in 4 of 9 mismatch draws (tt, ss, sf
+and ff). In a traced tt draw no read's wordline rose past 0.78 VDD before END
+cut it. At sf the wordline rises about 640 ps after WLEN through the
+predecoder's NMOS stack and the driver's first stage, while END's last edge
+is a PMOS pull-up, so sf lost the race although it has the slowest rise of
+all. The pattern rows run without mismatch, and the sense bench read a
+repeated row with static predecoder inputs, so no row saw it.
+
+The ``read_change`` bench now reads twelve words back to back, each from a
+newly selected row and the complement of the one before, with the first read
+after power-up and a read after idle cycles, and with every input settling
+exactly at the setup time. Its rows ``read_change_errors`` and
+``read_change_split`` run three mismatch samples at tt, sf, ss and ff. On
+the shipped chain (``signoff sim signoff/nitrow.toml read_change --corner
+tt,sf,ss,ff --samples 3``, schematic macro with the extracted column, circuit
+of commit ddb948e) both rows failed:
+
+====== ====== ========== ============
+Corner Sample Bit errors Least split
+====== ====== ========== ============
+tt     1      0          74.0 mV
+tt     2      0          254.4 mV
+tt     3      29         -1.1 mV
+sf     1..3   0          334 to 499 mV
+ss     1..3   0          192 to 383 mV
+ff     1      0          468.5 mV
+ff     2      0          130.3 mV
+ff     3      0          6.6 mV
+====== ====== ========== ============
+
+In the tt draw that failed, seven of twelve reads split by less than 1.2 mV
+at SAE, among them the first access after power-up. A stimulus that held
+every input at the inverse of its next level from the hold time to the setup
+time failed fewer draws (3 bit errors at tt) although its latched inputs
+crossed at the same time, so the draws sit on a zero margin and the bench
+keeps the stimulus that failed more of them.
+
+The fix starts each read's end from the selected wordline itself (design
+notes, Read wordline end). With it the same command read no bit error in the
+twelve draws, with a least split of 225.8 mV (ss, sample 1). Attempts on the
+way, each run on the sense bench at tt unless said otherwise:
+
+1. ARM alone as the latch's enable. ARM comes from RWL through two NAND2
+   gates onto 13.5 fF and rose 250 ps after the wordline, so END came only
+   at SAE and the wordline stayed up 530 ps. The enable is now the NOR of
+   RWLEN and ARM: RWLEN is up long before the row, and ARM takes over before
+   SAE drops RWLEN.
+2. A trip NOR2 with L = 0.5 um NMOS for a trip near 0.85 VDD, then a NAND2,
+   an OAI22 and the END inverter. Four gate delays of 40 to 50 ps put the
+   wordline's fall 330 ps after its rise. The set path is now two stages.
+3. The enable NMOS wired straight to RWLEN, 3 um in each of four groups. RWL
+   rose 70 ps later, so the wordline looked shorter when measured from RWL,
+   and the split looked better than it was. The foot now has a local
+   enable gate.
+4. An AOI latch that raised END through the enable and trip PMOS in series.
+   END took 150 ps to rise on four row gates. It is now one inverter with a
+   single wide PMOS.
+5. A NOR latch whose trip node was restored only by the weak PMOS stack.
+   After a read the node sat at 1.2 to 1.5 V when the next read of the same
+   group began, and END rose with RWLEN and cut the repeated row before it
+   rose (peak 0.1 % of VDD). END_B is now restored by a PMOS whenever the
+   read is off.
+6. A tapered four-stage set path. Each stage still took 25 to 30 ps, so the
+   wordline fell 20 ps later than with two heavier stages.
+7. The enable in every group. The foot and its gate toggled in all four
+   groups: the access bench read 5.242 pJ at tt against 5.157 pJ with the
+   enable gated by the group's high predecoded line.
+8. A 1 um NMOS in the END inverter. Current crosses the inverter while
+   END_B falls on the ramping wordline, and ``make energy`` put 0.475 pJ in
+   the row decoder. That NMOS only holds END low, and it is now 0.42 um.
+9. A NOR of RWLEN and ARM in each of the four end cells. RWLEN carried three
+   times the shipped chain's gate, and at ss and -40 C RWL rose 50 ps later:
+   access 3.029 ns and cycle 5.923 ns against 2.968 ns and 5.863 ns. One
+   shared NOR (``wordline_end_enable``) now drives the four cells.
+
+Energy of the wordline's own end
+--------------------------------
+
+Started from the wordline, the end cannot fire as early as the chain did.
+The chain fired END about 30 ps after the wordline crossed half VDD, which
+only an earlier reference can do, and that reference was the race. From the
+wordline two gate delays of 30 to 41 ps come first, so the first working end
+kept the wordline 35 to 45 ps longer at tt. The access bench then read
+5.136 pJ at tt, over the 5 pJ row, with 0.121 pJ more in the bitline
+precharge and 0.122 pJ more in the row decoder (``make energy``). The
+energy of the replica path and the amplifier, below, pays for it.
+
+Sizing runs of the final structure on the sense bench at tt gave the
+repeated row's wordline fall after RWL and the split at that fall: foot
+3 um, trip 2 um, END inverter 6/1 um: 175 ps, 520 mV; trip 3 um, foot 6 um,
+END 5/0.84 um: 166 ps, 472 mV; trip 4 um, foot 8 um: 163 ps, 447 mV with
+5.5 fF on every wordline; trip 3 um, foot 8 um, END 7/0.42 um: 160 ps,
+452 mV, which was kept.
+
+Replica and amplifier energy
+----------------------------
+
+Each means was estimated as C x V x VDD before it was run. Figures are the
+access bench at tt (extracted column), on the circuit before the wordline's
+own end, unless said otherwise.
+
+1. DET now ends RWL through the replica row gate's END input (0.84 um NMOS,
+   its PMOS next to the output) in place of an address input (0.42 um NMOS,
+   PMOS in the middle of the stack). The gate load on DET and RWL's rise are
+   unchanged, and the reference generator uses the same subcircuit. RWL
+   falls about 55 ps sooner after the trip and RBLM bottoms at 0.10 V in
+   place of 0.04 V (estimate 0.06 V x 134 fF x 1.8 V = 15 fJ on the
+   schematic column). 4.912 to 4.891 pJ, trim steps 69.2 to 79.5 ps. Kept.
+2. The amplifier's latch pair from 3.5/3.5 um to NMOS 3.0 um and PMOS
+   1.0 um, both at L = 0.3 um. Each output node carries the opposite pair's
+   gates, and a smaller PMOS lowers the offset because the NMOS pair then
+   decides the latch with less of the PMOS pair's mismatch: 7.85 mV at ff
+   (worst corner) over 50 samples against 8.41 mV. ``make energy`` puts the
+   amplifiers at 0.791 pJ against 0.961 pJ, and Q rises 31 ps sooner.
+   4.891 to 4.722 pJ. Kept. NMOS 2.5 um with PMOS 3.5 um read 10.05 mV at ff
+   and NMOS 2.5 um with PMOS 1.0 um 8.88 mV, too close to the row for 50
+   samples.
+3. The SAE driver's output PMOS from 10 to 6 um and its buffer NMOS from 2.5
+   to 1.5 um, drawn and passing the column's DRC and LVS (about 11 fF of
+   gate, 36 fJ). 4.690 pJ, but reference_match read -1.58 %, because the
+   shipped driver is extracted with its wiring and the reference's is the
+   schematic, so the weaker stage slowed the shipped SAE by 22 ps and the
+   reference's by 15 ps. Not kept in this form.
+
+The input latches' enables and the timing control's kit cells were
+estimated and not run. A ``clkinv_2`` on the latch enable saves about 29 fJ
+but its weaker edge costs more than the slow corner's 42 ps of slack, and
+the smaller ``nor3``, ``and4`` and ``buf`` cells on IDLE, WDEN and RPCH_B
+save 5 to 30 fJ each against the slow slack, the cycle at ss (5.835 ns
+against 6 ns) and the code-7 restore (885 ps against 1000 ps).
+
+Simulation time of the four-access sense bench
+----------------------------------------------
+
+The sense bench now writes a row, reads another row, reads the first row
+and reads it again, so its split row sees a newly selected row after a write
+and after a read and a repeated row. With every amplifier of the eight-bit
+SAE load and the reference's SAE load a whole StrongARM, one run of the
+four accesses took 33 CPU seconds at a 10 ps step. The fifteen load
+amplifiers are now their three SAE-gated devices (``benches/sae_load.spice``),
+which moved the SAE delays by 0.16 ps on the one-read bench and cut its
+analysis time from 9.0 to 6.1 s, and the step limit is 15 ps, within 1 ps and
+4 mV of 10 ps (20 ps put the SAE delay 2.3 ps off). One run takes about 21
+CPU seconds at tt, against 13.6 s for the one-read bench. A 0.7 ns precharge
+between accesses was too short: after a read each amplifier's inner nodes
+recharge through subthreshold current when SAE falls, and the input pair
+couples that rise into DL and through the mux into the floating bitline,
+which rose to 2.09 V. The bench gives 1.6 ns.
