@@ -135,10 +135,27 @@ def test_missing_wordline_and_file_fail(tmp_path):
 
 
 def test_benches_share_the_macro_clock():
-    assert frontend.TIMING == macro.TIMING
+    assert frontend.TIMING.period == macro.TIMING.period
+    assert frontend.TIMING.high == macro.TIMING.high
+    assert frontend.TIMING.rise(0) - frontend.SETUP_NS * 1e-9 > 0
     lines = frontend.deck_lines("row_change")
     assert f"{TIMING.stop(16):.6e}" in lines[2]
 
 
 def test_command_line_names_a_bench():
     assert frontend.main(["frontend.py", "nokit", "measure"]) == 2
+
+
+def test_every_pin_event_of_every_bench_runs_forward_from_zero():
+    levels = pins.pin_levels(frontend.sequence())
+    for bench_name in frontend.BENCHES:
+        for name in levels:
+            times = [time for time, _ in frontend.pin_events(name, levels, TIMING, bench_name)]
+            assert times[0] == 0.0
+            assert times == sorted(times)
+
+
+def test_events_before_time_zero_fail():
+    early = pins.Timing(start=1e-9)
+    with pytest.raises(ValueError, match="backwards"):
+        frontend.pin_events("WE", {"WE": [1, 0]}, early, "input_window")

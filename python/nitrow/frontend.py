@@ -1,5 +1,6 @@
 """Front-end benches: inputs during CLK high, a new row every cycle, the setup and hold window."""
 
+import dataclasses
 import os
 import sys
 
@@ -10,7 +11,9 @@ from nitrow import macro
 from nitrow import stimulus as pins
 from nitrow import waveform
 
-TIMING = macro.TIMING
+# The first CLK rise comes late enough for the first access's inputs to
+# settle at the published setup time after power-up.
+TIMING = dataclasses.replace(macro.TIMING, start=4e-9)
 
 # Published pin timing against CLK rise
 SETUP_NS = 2.8
@@ -87,6 +90,9 @@ def pin_events(name, levels, timing, bench_name):
             events += [(rise - SETUP_NS * 1e-9, present), (rise + HOLD_NS * 1e-9, 1 - present)]
         else:
             raise ValueError(f"unknown front-end bench {bench_name}")
+    times = [time for time, _ in events]
+    if min(times) < 0 or times != sorted(times):
+        raise ValueError(f"{name} events of {bench_name} run backwards in time: {times[:4]}")
     return events
 
 

@@ -1,6 +1,5 @@
 """Read-change bench: back-to-back reads of newly selected rows."""
 
-import dataclasses
 import os
 import sys
 
@@ -10,9 +9,7 @@ from nitrow import macro
 from nitrow import stimulus as pins
 from nitrow import waveform
 
-# The first CLK rise comes late enough for the first access's inputs to
-# settle at the published setup time after power-up.
-TIMING = dataclasses.replace(macro.TIMING, start=4e-9)
+TIMING = frontend.TIMING
 DATA_FILE = "read_change.txt"
 SETUP = frontend.SETUP_NS * 1e-9
 FULL = (1 << pins.BITS) - 1
