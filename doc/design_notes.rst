@@ -143,100 +143,236 @@ Read wordline end
 -----------------
 
 A read's wordline ends well before SAE, so the bitlines stop at a split of a
-few hundred millivolts instead of swinging to ground. The cell
-``wordline_end`` in the row decoder starts a chain of four inverters
-(0.42/0.42 um at L = 0.20 um) with RWLEN, which rises only in reads and at
-the same time as WLEN. The chain's output and ARM, the timing control's latch
-that RWL sets and CLK's fall clears, drive a NOR that gives END_B. One NOR per
-high predecoded line turns END_B into END0 to END3, and the row gate is a NOR3
-of its two predecoded lines and its group's END. The selected row's gate pulls
-its driver's input low through a 0.84 um NMOS, and the wordline driver, whose
-first-stage PMOS is 2.0 um and output NMOS 2.4 um, drops the far wordline
-about 111 ps after RWL rises at tt. The pulse is set so that a newly
-selected row's wordline, which rises 10 to 20 ps later than a repeated
-row's, still rises before END cuts it (see the design failures). ARM holds END until CLK falls, by which time
-SAE has ended WLEN and the predecoders, so no wordline rises again. A write
-raises neither RWLEN nor ARM, so its wordline stays on until CLK falls. The
-replica wordline uses the same row gate with END tied to VSS, so RWL still
-rises with the array's wordline and DET alone ends it. Nothing new hangs on
-RBLM, and SAE still comes from the dual replica alone.
+few hundred millivolts instead of swinging to ground. Each group of four
+rows (one high predecoded line) has its own ``wordline_end`` cell, which
+watches the group's four wordlines and raises the group's END, the third
+input of its four row gates (``row_gate``, a NOR3 of the two predecoded
+lines and END):
 
-The pulse is a gate delay and does not track the cell current, so the split
-at its fall moves with the corner. The sense bench, which carries the same
-pulse gate, predecoder, row gate and driver as the decoder, gives these
-figures without mismatch (``signoff sim signoff/nitrow.toml sense --corner C
---samples 0 --at code=N``, extracted column, 2026-12-24, on the shipped
-circuit). Times are from RWL rising through 50 %, and the split is DL - DLB.
+    END_k = not IDLE and not PHk_B and (a wordline of group k past its trip, or END_k)
+
+IDLE is the NOR of RWLEN and ARM, from one ``wordline_end_enable`` gate for
+the four cells. It falls with RWLEN, long before any wordline rises, stays
+low through ARM after SAE has dropped RWLEN, and rises as a level when CLK
+falls. A write raises neither, so its wordline is never cut. While IDLE is
+high a PMOS restores each cell's trip node, so END is low at the start of
+every access whatever state the latch powered up in, and a trip node left
+low by the last read can't fire the next one. The three groups that are not
+selected are held off by their high predecoded line, so one foot and one
+END toggle in a read.
+
+The set path has two stages. A 3 um NMOS on each wordline pulls END_B down
+through a wide foot that conducts only in the selected group of a read, and
+a weak stack of 0.42 um PMOS holds END_B high while the rows are low. An
+inverter with a 7 um PMOS raises END on the group's four row gates. END
+feeds back to an NMOS beside the wordline devices and opens the PMOS stack,
+so END_B stays low after the row has fallen, until IDLE rises. The reason
+for each size is written beside the device in the schematic.
+
+The end was first a fixed chain of four inverters started by RWLEN. That
+pulse raced the selected row's own rise, and with mismatch it won: reads cut
+the wordline below 0.8 VDD and read wrong bits (design failures, Read
+wordline ended before its own row had risen). A pulse that starts from the
+wordline can't rise before the wordline has itself risen past the trip, and
+a newly selected row that rises later is cut later too. At tt END_B crosses
+half VDD when the wordline is at about 0.76 VDD. The cut then takes about
+120 ps more (the row gate's END NMOS, the driver's first-stage PMOS, the
+driver's NMOS), during which the wordline keeps rising, and END's rise and
+the driver's first stage are PMOS edges, so the cut slows where the
+wordline's own PMOS slows. A static CMOS trip near 0.8 VDD, which would
+stop the rise earlier, needs more gate delays after the trip (design
+failures), and each of them lengthens every read's wordline.
+
+The sense bench reads with the decoder's end cell, predecoder, row gates and
+driver, in four accesses: a write of row A, a read of row B (a newly
+selected row after a write), a read of row A (a newly selected row after a
+read, with the opposite data) and a read of row A again. Rows A and B sit in
+different groups, so the high predecoded lines switch between them. The
+table gives the far wordline's peak, its 50 % fall after RWL's 50 % rise,
+and the split DL - DLB at that fall and when SAE rises, without mismatch,
+for the chain that shipped before (commit ddb948e's end cell in the same
+bench) and for the end from the wordline (commit 211d6fd)
+(``signoff sim signoff/nitrow.toml sense --corner C --samples 0``,
+schematic with the extracted column, at the trimmed code).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code
-     - Wordline fall
-     - Split at the fall
-     - SAE
-     - Split at SAE
-     - Fall ahead of SAE
+     - Read
+     - Peak, chain
+     - Peak, own end
+     - Fall, chain
+     - Fall, own end
+     - Split at fall, chain
+     - Split at fall, own end
+     - Split at SAE, chain
+     - Split at SAE, own end
    * - tt
-     - 0
-     - 111 ps
-     - 352 mV
-     - 409 ps
-     - 452 mV
-     - 299 ps
+     - new row after a write
+     - 98.1 %
+     - 98.4 %
+     - 115 ps
+     - 144 ps
+     - 498 mV
+     - 596 mV
+     - 643 mV
+     - 766 mV
    * - tt
-     - 7
-     - 111 ps
-     - 352 mV
-     - 944 ps
-     - 452 mV
-     - 833 ps
+     - new row after a read
+     - 97.3 %
+     - 98.5 %
+     - 123 ps
+     - 159 ps
+     - 367 mV
+     - 490 mV
+     - 476 mV
+     - 635 mV
+   * - tt
+     - repeated row
+     - 96.7 %
+     - 98.3 %
+     - 123 ps
+     - 162 ps
+     - 324 mV
+     - 460 mV
+     - 418 mV
+     - 596 mV
    * - ss
-     - 0
-     - 218 ps
-     - 395 mV
-     - 635 ps
+     - new row after a write
+     - 102.6 %
+     - 100.6 %
+     - 215 ps
+     - 190 ps
+     - 499 mV
+     - 405 mV
+     - 676 mV
+     - 557 mV
+   * - ss
+     - new row after a read
+     - 102.3 %
+     - 100.6 %
+     - 236 ps
+     - 219 ps
+     - 429 mV
+     - 385 mV
+     - 570 mV
+     - 485 mV
+   * - ss
+     - repeated row
+     - 102.1 %
+     - 100.2 %
+     - 236 ps
+     - 215 ps
+     - 449 mV
+     - 407 mV
      - 554 mV
-     - 417 ps
-   * - ss
-     - 7
+     - 491 mV
+   * - ff
+     - new row after a write
+     - 91.6 %
+     - 96.7 %
+     - 79 ps
+     - 125 ps
+     - 476 mV
+     - 766 mV
+     - 600 mV
+     - 882 mV
+   * - ff
+     - new row after a read
+     - 89.6 %
+     - 96.6 %
+     - 79 ps
+     - 130 ps
+     - 337 mV
+     - 612 mV
+     - 445 mV
+     - 769 mV
+   * - ff
+     - repeated row
+     - 88.9 %
+     - 96.9 %
+     - 80 ps
+     - 132 ps
+     - 303 mV
+     - 586 mV
+     - 406 mV
+     - 745 mV
+   * - sf
+     - new row after a write
+     - 102.1 %
+     - 97.8 %
      - 218 ps
-     - 395 mV
-     - 1661 ps
-     - 584 mV
-     - 1443 ps
-   * - ff
-     - 0
-     - 72 ps
-     - 327 mV
-     - 304 ps
-     - 431 mV
-     - 233 ps
-   * - ff
-     - 7
-     - 72 ps
-     - 327 mV
-     - 648 ps
-     - 430 mV
-     - 576 ps
+     - 150 ps
+     - 1236 mV
+     - 788 mV
+     - 1249 mV
+     - 919 mV
+   * - sf
+     - new row after a read
+     - 102.0 %
+     - 97.8 %
+     - 235 ps
+     - 177 ps
+     - 830 mV
+     - 440 mV
+     - 1054 mV
+     - 686 mV
+   * - sf
+     - repeated row
+     - 101.9 %
+     - 97.7 %
+     - 236 ps
+     - 177 ps
+     - 829 mV
+     - 496 mV
+     - 1025 mV
+     - 725 mV
+   * - fs
+     - new row after a write
+     - 92.7 %
+     - 98.3 %
+     - 87 ps
+     - 147 ps
+     - 333 mV
+     - 585 mV
+     - 402 mV
+     - 674 mV
+   * - fs
+     - new row after a read
+     - 90.9 %
+     - 98.4 %
+     - 89 ps
+     - 154 ps
+     - 233 mV
+     - 463 mV
+     - 286 mV
+     - 553 mV
+   * - fs
+     - repeated row
+     - 89.6 %
+     - 98.2 %
+     - 89 ps
+     - 158 ps
+     - 196 mV
+     - 436 mV
+     - 245 mV
+     - 524 mV
 
-At the trimmed code the smallest split at SAE without mismatch is 214 mV at
-fs (fall 68 ps after RWL, 162 mV at the fall) and the largest 1142 mV at sf.
-The split keeps growing for a while after the 50 % point of the fall,
-because the cell still conducts on the wordline's tail.
+Peaks above 100 % are the bitlines' and wordline's lift above VDD during the
+access (see Line levels above VDD). With the chain the wordline peaked under
+0.9 VDD at ff and fs, and its split at SAE fell to 245 mV at fs. With the
+end from the wordline every peak is at least 96.6 % of VDD, and the split at
+SAE no longer follows the corner of the chain against the row: it spans 485
+to 919 mV. Over 20 mismatch samples the least split at SAE is 454.4 mV at sf
+and 361.5 mV at fs, and every peak is at least 96.7 % of VDD (``--samples
+20``, commit 211d6fd).
 
-Two other ends were run and not kept (see the design failures). Ending the
-enable at the low predecoder sends both edges through the same predecoder,
-row gate and driver, but the predecoded line rises through a 0.84 um enable
-PMOS and the row gate pulls down through a 0.42 um NMOS, so the wordline fell
-320 ps after RWL (split 1.41 V at tt). END taken from ARM alone fell after
-SAE. The light third replica line with its own detector was not built: its
-detector trips only after a line of its own has discharged from RWL's rise
-and then needs the same row gate and driver, so its end comes later than
-RWL's own gates, which already ended the wordline 250 ps after RWL with a
-split of 1.1 V, and it adds a line to discharge and restore in every read.
-No run gives its split over the corners.
+The end from the wordline keeps the wordline 35 to 45 ps longer at tt,
+because two gate delays now come after the trip, and the read energy rose by
+0.224 pJ on the access bench. Its cost and the savings that pay for it are
+in the design failures (Energy of the wordline's own end, Replica and
+amplifier energy).
 
 Kickback on floating lines
 --------------------------
