@@ -35,7 +35,7 @@
 * Reference fixed load, MIM side in um
 * It makes the reference's mean SAE delay without mismatch equal to the
 * shipped one within 1 % at tt at the trimmed code.
-.param reference_fixed_w=3.4
+.param reference_fixed_w=3.7
 
 * Supplies
 vdd VDD 0 {vdd}

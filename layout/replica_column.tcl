@@ -422,11 +422,11 @@ set sae_fire_set_p_width 4.0   ;# FIRE PMOS on SET_B
 set sae_fire_hold_p_width 1.0  ;# FIRE PMOS on HOLD_B
 set sae_hold_n_width 0.42      ;# HOLD_B stack NMOS, each
 set sae_hold_p_width 0.42      ;# HOLD_B PMOS, each
-set sae_buffer_n_width 2.5     ;# SAE_B inverter NMOS total
+set sae_buffer_n_width 1.5     ;# SAE_B inverter NMOS total
 set sae_buffer_p_width 1.0     ;# SAE_B inverter PMOS total
 set sae_buffer_fingers 2       ;# SAE_B inverter fingers
 set sae_out_n_width 3.0        ;# SAE inverter NMOS total
-set sae_out_p_width 10.0       ;# SAE inverter PMOS total
+set sae_out_p_width 6.0        ;# SAE inverter PMOS total
 set sae_out_fingers 5          ;# SAE inverter fingers
 
 

@@ -19,10 +19,10 @@ T {feedback NAND, ARM low clears the latch} 3235 -450 0 0 0.2 0.2 {}
 T {feedback NAND, ARM low clears the latch} 3235 -290 0 0 0.2 0.2 {}
 T {feedback NAND, ARM low clears the latch} 2691 -640 0 0 0.2 0.2 {}
 T {feedback NAND, ARM low clears the latch} 3091 -640 0 0 0.2 0.2 {}
-T {buffer stage 2.5, skewed for a fast SAE_B fall into the output's 11 um of gate} 3785 -450 0 0 0.2 0.2 {}
+T {buffer stage 1.5, skewed for a fast SAE_B fall into the output's 7 um of gate} 3785 -450 0 0 0.2 0.2 {}
 T {buffer stage pull-up, reset only} 3651 -640 0 0 0.2 0.2 {}
 T {output pull-down, reset only} 4265 -450 0 0 0.2 0.2 {}
-T {output pull-up 10, SAE rises 10-90 % in 51 ps at tt into the amplifiers and wire} 4131 -640 0 0 0.2 0.2 {}
+T {output pull-up 6, lighter SAE_B; SAE about 20 ps later at tt, which the access budget holds} 4131 -640 0 0 0.2 0.2 {}
 N 0 -560 140 -560 {}
 N 180 -680 140 -680 {}
 N 140 -680 140 -560 {}
@@ -384,7 +384,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3620 -440 0 0 {name=MBN
 L=0.15
-W=2.5
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -426,7 +426,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 4100 -680 0 0 {name=MOP
 L=0.15
-W=10
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -5,23 +5,23 @@ K {}
 V {}
 S {}
 E {}
-T {MEP1 1.0/0.15: EN is up before any wordline rises} 240 450 0 0 0.15 0.15 {}
-T {MEP2 1.0/0.15: as MEP1} 440 480 0 0 0.15 0.15 {}
+T {MEP1 0.6/0.15: EN is up before any wordline rises, light on IDLE and PH_B} 240 450 0 0 0.15 0.15 {}
+T {MEP2 0.6/0.15: as MEP1} 440 480 0 0 0.15 0.15 {}
 T {MEN1 0.42/0.15: EN falls after CLK, untimed} 640 510 0 0 0.15 0.15 {}
 T {MEN2 0.42/0.15: keeps EN low in the three idle groups} 840 540 0 0 0.15 0.15 {}
 T {MPEN 0.42/0.15: clears END_B once the read ends} 1040 450 0 0 0.15 0.15 {}
-T {MNEN 8.0/0.15: wide foot, so the wordline device sets the trip} 1240 480 0 0 0.15 0.15 {}
-T {MNWL0 3.0/0.15: wide, to trip early on the rising row, 4.5 fF on it} 1440 510 0 0 0.15 0.15 {}
-T {MNWL1 3.0/0.15: as MNWL0} 1640 540 0 0 0.15 0.15 {}
-T {MNWL2 3.0/0.15: as MNWL0} 1840 450 0 0 0.15 0.15 {}
-T {MNWL3 3.0/0.15: as MNWL0} 2040 480 0 0 0.15 0.15 {}
+T {MNEN 4.0/0.15: foot twice the trip device; EN toggles with every read} 1240 480 0 0 0.15 0.15 {}
+T {MNWL0 2.0/0.15: trip on the rising row, 3 fF on it; 3.0 cost more than it saved} 1440 510 0 0 0.15 0.15 {}
+T {MNWL1 2.0/0.15: as MNWL0} 1640 540 0 0 0.15 0.15 {}
+T {MNWL2 2.0/0.15: as MNWL0} 1840 450 0 0 0.15 0.15 {}
+T {MNWL3 2.0/0.15: as MNWL0} 2040 480 0 0 0.15 0.15 {}
 T {MNH 0.42/0.15: holds END_B low after the row falls} 2240 510 0 0 0.15 0.15 {}
 T {MP0 0.42/0.15: weak stack holds END_B high} 2440 540 0 0 0.15 0.15 {}
 T {MP1 0.42/0.15: as MP0, light on the rows} 2640 450 0 0 0.15 0.15 {}
 T {MP2 0.42/0.15: as MP0} 2840 480 0 0 0.15 0.15 {}
 T {MP3 0.42/0.15: as MP0} 3040 510 0 0 0.15 0.15 {}
 T {MPH 0.42/0.15: opens the stack once END is up} 3240 540 0 0 0.15 0.15 {}
-T {MPE 7.0/0.15: raises END on four row gates, the PMOS edge} 3440 450 0 0 0.15 0.15 {}
+T {MPE 4.0/0.15: raises END on four row gates; wider costs more in END_B than it saves in the wordline} 3440 450 0 0 0.15 0.15 {}
 T {MNE 0.42/0.15: END falls after CLK, untimed; small, no crowbar as END_B falls} 3640 480 0 0 0.15 0.15 {}
 T {END = not IDLE and not PH_B and (a wordline of the group up, or END)} 100 -710 0 0 0.25 0.25 {}
 T {IDLE = NOR(RWLEN, ARM): set in a read once the row is well up, held until CLK falls} 100 -680 0 0 0.25 0.25 {}
@@ -201,7 +201,7 @@ N 3720 410 3760 410 {}
 N 3760 410 4400 410 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MEP1
 L=0.15
-W=1.0
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -215,7 +215,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MEP2
 L=0.15
-W=1.0
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -271,7 +271,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MNEN
 L=0.15
-W=8.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -285,7 +285,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MNWL0
 L=0.15
-W=3.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -299,7 +299,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MNWL1
 L=0.15
-W=3.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -313,7 +313,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MNWL2
 L=0.15
-W=3.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -327,7 +327,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MNWL3
 L=0.15
-W=3.0
+W=2.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -425,7 +425,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MPE
 L=0.15
-W=7.0
+W=4.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
