@@ -161,10 +161,10 @@ low by the last read can't fire the next one. The three groups that are not
 selected are held off by their high predecoded line, so one foot and one
 END toggle in a read.
 
-The set path has two stages. A 3 um NMOS on each wordline pulls END_B down
-through a wide foot that conducts only in the selected group of a read, and
+The set path has two stages. A 2 um NMOS on each wordline pulls END_B down
+through a 4 um foot that conducts only in the selected group of a read, and
 a weak stack of 0.42 um PMOS holds END_B high while the rows are low. An
-inverter with a 7 um PMOS raises END on the group's four row gates. END
+inverter with a 4 um PMOS raises END on the group's four row gates. END
 feeds back to an NMOS beside the wordline devices and opens the PMOS stack,
 so END_B stays low after the row has fallen, until IDLE rises. The reason
 for each size is written beside the device in the schematic.
@@ -174,9 +174,10 @@ pulse raced the selected row's own rise, and with mismatch it won: reads cut
 the wordline below 0.8 VDD and read wrong bits (design failures, Read
 wordline ended before its own row had risen). A pulse that starts from the
 wordline can't rise before the wordline has itself risen past the trip, and
-a newly selected row that rises later is cut later too. At tt END_B crosses
-half VDD when the wordline is at about 0.76 VDD. The cut then takes about
-120 ps more (the row gate's END NMOS, the driver's first-stage PMOS, the
+a newly selected row that rises later is cut later too. With 3 um trip
+devices END_B crossed half VDD at tt when the wordline stood at 0.76 VDD,
+and the 2 um devices that were kept trip later still. The cut then takes
+more than 120 ps (the row gate's END NMOS, the driver's first-stage PMOS, the
 driver's NMOS), during which the wordline keeps rising, and END's rise and
 the driver's first stage are PMOS edges, so the cut slows where the
 wordline's own PMOS slows. A static CMOS trip near 0.8 VDD, which would
@@ -191,7 +192,7 @@ different groups, so the high predecoded lines switch between them. The
 table gives the far wordline's peak, its 50 % fall after RWL's 50 % rise,
 and the split DL - DLB at that fall and when SAE rises, without mismatch,
 for the chain that shipped before (commit ddb948e's end cell in the same
-bench) and for the end from the wordline (commit 211d6fd)
+bench) and for the end from the wordline (commit 1a2e874)
 (``signoff sim signoff/nitrow.toml sense --corner C --samples 0``,
 schematic with the extracted column, at the trimmed code).
 
@@ -211,166 +212,165 @@ schematic with the extracted column, at the trimmed code).
    * - tt
      - new row after a write
      - 98.1 %
-     - 98.4 %
+     - 100.2 %
      - 115 ps
-     - 144 ps
+     - 164 ps
      - 498 mV
-     - 596 mV
+     - 685 mV
      - 643 mV
-     - 766 mV
+     - 859 mV
    * - tt
      - new row after a read
      - 97.3 %
-     - 98.5 %
+     - 100.2 %
      - 123 ps
-     - 159 ps
+     - 179 ps
      - 367 mV
-     - 490 mV
+     - 551 mV
      - 476 mV
-     - 635 mV
+     - 744 mV
    * - tt
      - repeated row
      - 96.7 %
-     - 98.3 %
+     - 99.8 %
      - 123 ps
-     - 162 ps
+     - 182 ps
      - 324 mV
-     - 460 mV
+     - 529 mV
      - 418 mV
-     - 596 mV
+     - 718 mV
    * - ss
      - new row after a write
      - 102.6 %
-     - 100.6 %
+     - 101.9 %
      - 215 ps
-     - 190 ps
+     - 226 ps
      - 499 mV
-     - 405 mV
+     - 498 mV
      - 676 mV
-     - 557 mV
+     - 672 mV
    * - ss
      - new row after a read
      - 102.3 %
-     - 100.6 %
+     - 101.9 %
      - 236 ps
-     - 219 ps
+     - 257 ps
      - 429 mV
-     - 385 mV
+     - 448 mV
      - 570 mV
-     - 485 mV
+     - 623 mV
    * - ss
      - repeated row
      - 102.1 %
-     - 100.2 %
+     - 102.0 %
      - 236 ps
-     - 215 ps
+     - 258 ps
      - 449 mV
-     - 407 mV
+     - 453 mV
      - 554 mV
-     - 491 mV
+     - 603 mV
    * - ff
      - new row after a write
      - 91.6 %
-     - 96.7 %
+     - 98.5 %
      - 79 ps
-     - 125 ps
+     - 137 ps
      - 476 mV
-     - 766 mV
+     - 861 mV
      - 600 mV
-     - 882 mV
+     - 958 mV
    * - ff
      - new row after a read
      - 89.6 %
-     - 96.6 %
+     - 98.5 %
      - 79 ps
-     - 130 ps
+     - 142 ps
      - 337 mV
-     - 612 mV
+     - 686 mV
      - 445 mV
-     - 769 mV
+     - 843 mV
    * - ff
      - repeated row
      - 88.9 %
-     - 96.9 %
+     - 97.9 %
      - 80 ps
-     - 132 ps
+     - 145 ps
      - 303 mV
-     - 586 mV
+     - 677 mV
      - 406 mV
-     - 745 mV
+     - 835 mV
    * - sf
      - new row after a write
      - 102.1 %
-     - 97.8 %
+     - 99.6 %
      - 218 ps
-     - 150 ps
+     - 182 ps
      - 1236 mV
-     - 788 mV
+     - 1002 mV
      - 1249 mV
-     - 919 mV
+     - 1045 mV
    * - sf
      - new row after a read
      - 102.0 %
-     - 97.8 %
+     - 99.7 %
      - 235 ps
-     - 177 ps
+     - 213 ps
      - 830 mV
-     - 440 mV
+     - 598 mV
      - 1054 mV
-     - 686 mV
+     - 827 mV
    * - sf
      - repeated row
      - 101.9 %
-     - 97.7 %
+     - 99.9 %
      - 236 ps
-     - 177 ps
+     - 215 ps
      - 829 mV
-     - 496 mV
+     - 584 mV
      - 1025 mV
-     - 725 mV
+     - 789 mV
    * - fs
      - new row after a write
      - 92.7 %
-     - 98.3 %
+     - 100.2 %
      - 87 ps
-     - 147 ps
+     - 163 ps
      - 333 mV
-     - 585 mV
+     - 655 mV
      - 402 mV
-     - 674 mV
+     - 754 mV
    * - fs
      - new row after a read
      - 90.9 %
-     - 98.4 %
+     - 100.2 %
      - 89 ps
-     - 154 ps
+     - 170 ps
      - 233 mV
-     - 463 mV
+     - 526 mV
      - 286 mV
-     - 553 mV
+     - 631 mV
    * - fs
      - repeated row
      - 89.6 %
-     - 98.2 %
+     - 99.8 %
      - 89 ps
-     - 158 ps
+     - 173 ps
      - 196 mV
-     - 436 mV
+     - 508 mV
      - 245 mV
-     - 524 mV
+     - 614 mV
 
 Peaks above 100 % are the bitlines' and wordline's lift above VDD during the
 access (see Line levels above VDD). With the chain the wordline peaked under
 0.9 VDD at ff and fs, and its split at SAE fell to 245 mV at fs. With the
-end from the wordline every peak is at least 96.6 % of VDD, and the split at
-SAE no longer follows the corner of the chain against the row: it spans 485
-to 919 mV. Over 20 mismatch samples the least split at SAE is 454.4 mV at sf
-and 361.5 mV at fs, and every peak is at least 96.7 % of VDD (``--samples
-20``, commit 211d6fd).
+end from the wordline every peak is at least 97.9 % of VDD, and the least
+split at SAE is 603 mV, at ss. Over 20 mismatch samples the least split at
+SAE is 590.8 mV at sf and 438.2 mV at fs, and every peak is at least 99.4 %
+of VDD (``--samples 20``, commit b03a2ad, the circuit of 1a2e874).
 
-The end from the wordline keeps the wordline 35 to 45 ps longer at tt,
-because two gate delays now come after the trip, and the read energy rose by
-0.224 pJ on the access bench. Its cost and the savings that pay for it are
+The end from the wordline keeps the wordline about 60 ps longer at tt,
+because two gate delays now come after the trip, and the first cell that
+worked raised the read energy by 0.224 pJ on the access bench. Its cost and the savings that pay for it are
 in the design failures (Energy of the wordline's own end, Replica and
 amplifier energy).
 
