@@ -76,37 +76,37 @@ its planted fault fails LVS.
 
 ## Read energy by block
 
-A read's wordline ends about 110 ps after RWL rises at tt, through a third input of its row gate (`xschem/row_gate.sch`,
-`xschem/wordline_end.sch`), so the bitlines float at a split of a few hundred millivolts until SAE instead of swinging
-to ground. `make energy` runs the access bench's cycles on a copy of the macro netlist in which each block draws from
-its own supply, and integrates each supply over the read of the fourth cycle (CLK rise to CLK rise). The copy is
-written by `python/nitrow/energy.py` from the schematic netlists, so the replica column in it is the schematic one,
-which reads about 0.32 pJ less than the extracted one.
+A read's wordline ends before SAE through a third input of its row gate (`xschem/row_gate.sch`). Each group of four
+rows has its own end cell (`xschem/wordline_end.sch`), which raises its group's END once one of its own wordlines has
+risen and holds it until CLK falls, so the bitlines float at a split of a few hundred millivolts until SAE instead of
+swinging to ground. `make energy` runs the access bench's cycles on a copy of the macro netlist in which each block
+draws from its own supply, and integrates each supply over the read of the fourth cycle (CLK rise to CLK rise). The
+copy is written by `python/nitrow/energy.py` from the schematic netlists, so the replica column in it is the
+schematic one, which reads about 0.31 pJ less than the extracted one.
 
-| Block | Energy at tt (pJ) | Before the wordline end (pJ) |
+| Block | Energy at tt (pJ) | With the former end (pJ) |
 |---|---|---|
-| Sense amplifiers | 0.961 | 0.960 |
-| Input latches | 0.560 | 0.561 |
-| Replica precharge | 0.424 | 0.427 |
-| Bitline precharge | 0.388 | 0.876 |
-| Row decoder, wordlines and wordline end | 0.342 | 0.207 |
-| SAE driver | 0.332 | 0.491 |
-| Timing control, the rest | 0.322 | 0.309 |
-| Q outputs into 10 fF | 0.298 | 0.336 |
-| Replica wordline | 0.248 | 0.218 |
-| Timing control, PCH_B | 0.203 | 0.291 |
-| Timing control, RPCH_B | 0.194 | 0.194 |
-| Timing control, WLEN and RWLEN | 0.171 | 0.172 |
+| Sense amplifiers | 0.752 | 0.961 |
+| Input latches | 0.561 | 0.560 |
+| Bitline precharge | 0.558 | 0.388 |
+| Replica precharge | 0.409 | 0.424 |
+| Row decoder, wordlines and wordline end | 0.400 | 0.342 |
+| Timing control, the rest | 0.323 | 0.322 |
+| SAE driver | 0.304 | 0.332 |
+| Q outputs into 10 fF | 0.299 | 0.298 |
+| Replica wordline | 0.249 | 0.248 |
+| Timing control, PCH_B | 0.204 | 0.203 |
+| Timing control, RPCH_B | 0.193 | 0.194 |
+| Timing control, WLEN and RWLEN | 0.171 | 0.171 |
 | Write drivers | 0.093 | 0.093 |
-| Detector | 0.050 | 0.052 |
-| Total | 4.586 | 5.186 |
+| Detector | 0.053 | 0.050 |
+| Total | 4.569 | 4.586 |
 
-Both columns are `make energy` runs, the first of 2026-12-24 on the shipped circuit (commit 0837e71), with the SAE
-driver's output stage at 10 um and its buffer at 2.5/1.0 um and the wordline end's chain at 0.42/0.42 um, L = 0.20 um.
-The access bench with the extracted column reads 4.912 pJ at tt in the sign-off of the same commit, 0.088 pJ under the
-specification's 5 pJ (5.503 pJ before the wordline end, 5.013 pJ before the SAE driver change). A read followed by a
-read, the first cycle of the same runs, draws 4.763 pJ on the access bench and 4.434 pJ in the split, because the data
-latches then stay closed.
+Both columns are `make energy` runs of 2026-12-24, the first on commit 1a2e874, the second on commit 0837e71, whose
+wordline end was a fixed chain of four inverters started by RWLEN. The end from the wordline itself costs about
+0.17 pJ of bitline precharge and 0.06 pJ in the row decoder. A narrower latch pair in the amplifiers (NMOS 3.0 um,
+PMOS 1.0 um), the replica wordline ended through its row gate's END input, and a lighter SAE driver output stage pay
+for it.
 
 ## Drawn replica column
 
