@@ -71,9 +71,10 @@ Operation
 A read (EN high, WE low) raises the addressed wordline and the replica
 wordline at CLK rise. When the replica line pair has discharged to the
 detector's threshold, SAE fires the eight StrongARM amplifiers, and Q takes
-the word about 0.45 ns later. The read's wordline has already ended by then,
-a fixed gate delay after it rose, so the bitlines float at a split of a few
-hundred millivolts. A write (EN high, WE high)
+the word about 0.45 ns later. The read's wordline has already ended by then:
+once it has nearly risen, its group's end cell cuts it and holds it off
+until CLK falls, so the bitlines float at a split of a few hundred
+millivolts. A write (EN high, WE high)
 raises the wordline and drives the selected bitlines from the data latches
 until CLK falls. Q keeps the last read word on a write. With EN low nothing
 in the array moves.
@@ -162,51 +163,47 @@ Read energy
 
 The access bench integrates the macro's VDD over a read that changes every
 bit of Q, from its CLK rise to the next CLK rise, with the next access a
-write. At tt it reads 4.912 pJ against the specification's 5 pJ
-(sign-off of commit 0837e71, extracted column, 2026-12-24).
-It read 5.503 pJ before a read's wordline was ended ahead of SAE, and
-5.013 pJ before the SAE driver's output stage was halved. ``make energy``
-splits the same read by block on a netlist copy with one supply per block
-(schematic replica column):
+write. At tt it reads READ_ENERGY pJ against the specification's 5 pJ
+(SIGNOFF_RUN, extracted column). ``make energy`` splits the same read by
+block on a netlist copy with one supply per block (schematic replica
+column, which reads about 0.31 pJ less than the extracted one):
 
 .. image:: read_energy.png
    :width: 600
 
-========================================= =========== ===========
-Block                                     Energy (pJ) Before (pJ)
-========================================= =========== ===========
-Sense amplifiers                          0.961       0.960
-Input latches (front end)                 0.560       0.561
-Replica precharge                         0.424       0.427
-Bitline precharge                         0.388       0.876
-Row decoder, wordlines and wordline end   0.342       0.207
-SAE driver                                0.332       0.491
-Timing control, the rest                  0.322       0.309
-Q outputs into 10 fF                      0.298       0.336
-Replica wordline                          0.248       0.218
-Timing control, PCH_B                     0.203       0.291
-Timing control, RPCH_B                    0.194       0.194
-Timing control, WLEN and RWLEN            0.171       0.172
+========================================= =========== ====================
+Block                                     Energy (pJ) Former end (pJ)
+========================================= =========== ====================
+Sense amplifiers                          0.752       0.961
+Input latches (front end)                 0.561       0.560
+Bitline precharge                         0.558       0.388
+Replica precharge                         0.409       0.424
+Row decoder, wordlines and wordline end   0.400       0.342
+Timing control, the rest                  0.323       0.322
+SAE driver                                0.304       0.332
+Q outputs into 10 fF                      0.299       0.298
+Replica wordline                          0.249       0.248
+Timing control, PCH_B                     0.204       0.203
+Timing control, RPCH_B                    0.193       0.194
+Timing control, WLEN and RWLEN            0.171       0.171
 Write drivers (data inputs)               0.093       0.093
-Detector                                  0.050       0.052
-Total                                     4.586       5.186
-========================================= =========== ===========
+Detector                                  0.053       0.050
+Total                                     4.569       4.586
+========================================= =========== ====================
 
-Both splits are of ``make energy`` (the first on 2026-12-24, on the shipped
-circuit) with the schematic column,
-which reads about 0.32 pJ less than the access bench with the extracted
-column. About 0.19 pJ of the input latches' share is the data latches taking
-the next cycle's write data inside the read's window. In the same run a read
-that changes Q followed by a read (the first cycle of the bench) draws
-4.434 pJ, and 4.763 pJ on the access bench with the extracted column,
-because the data latches then stay closed.
+Both columns are ``make energy`` runs of 2026-12-24, the first on commit
+1a2e874 and the second on commit 0837e71, whose read wordline was ended by a
+fixed chain of gates from RWLEN. The end from the wordline itself keeps the
+wordline longer (about 0.17 pJ more bitline precharge), and a narrower
+amplifier latch pair, the replica wordline ended through its row gate's END
+input and a lighter SAE driver pay for it. About 0.19 pJ of the input
+latches' share is the data latches taking the next cycle's write data
+inside the read's window.
 
-A read's wordline ends about 111 ps after RWL rises at tt, through a third
-input of its row gate, so the selected bitlines stop at a split of about
-352 mV (sense bench, no mismatch) and the unselected ones, which carry no
-data line, further. The lines then float until SAE. The sense amplifiers cost more
-at such a split than at a full swing, because both inputs conduct, and the
-wordline end costs about 0.15 pJ in the row decoder.
+Standby current
+---------------
+
+STANDBY_TEXT
 
 Model
 -----

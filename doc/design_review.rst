@@ -282,3 +282,54 @@ Review of the read energy plan
        2026-12-24).
        Attempts in the design failures. The target is listed in
        ``signoff/pending``.
+
+Review of the wordline end and the drawn bit slice
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - W1
+     - The read wordline's end, a fixed delay from RWLEN, races the
+       selected row's own rise. A newly selected row rises 10 to 20 ps
+       later, at fs a slow PMOS lifts it slowly, and with mismatch reads
+       are cut before their wordline has risen.
+     - high
+     - Each group of four rows ends its read from its own wordlines: a trip
+       on the group's wordlines sets END, which a latch holds until CLK
+       falls. It sets only in a read and clears on CLK low as a level. The
+       sense bench reads a newly selected row after a write and after a
+       read and a repeated row, through predecoder inputs that switch. New
+       rows read_change_errors and read_change_split: back-to-back reads
+       of newly selected rows with complementary words, three mismatch
+       samples at tt, sf, ss and ff.
+     - ``read_change`` on the former end (commit ddb948e's circuit): 29 bit
+       errors in one tt draw, least splits of -1.1 mV (tt) and 6.6 mV (ff),
+       both rows failed (design failures). On the end from the wordline, in
+       SIGNOFF_RUN: RC_RESULT. Sense bench without mismatch at the five
+       corners: every wordline peak at least 97.9 % of VDD (89 % at ff and
+       fs with the former end), table in the design notes. Least split at
+       SAE over 20 samples in SIGNOFF_RUN: SPLIT_RESULT. Both patterns with
+       one mismatch draw at each of the five corners: PMM_RESULT (design
+       notes).
+   * - W2
+     - 0.088 pJ of margin on the read energy row leaves no room for the
+       wire of a drawn slice.
+     - high
+     - The design's 4.75 pJ target is met before more of the core is
+       drawn, with named means shown as C x V x VDD.
+     - Access bench at tt in SIGNOFF_RUN: READ_ENERGY pJ, under the 5 pJ row
+       and over the 4.75 pJ target, which stays in ``signoff/pending``. The
+       end from the wordline added 0.224 pJ. The replica wordline ended
+       through its row gate's END input (-0.021 pJ), the amplifier's latch
+       pair at NMOS 3.0 um and PMOS 1.0 um (-0.169 pJ), and a lighter end
+       cell and SAE driver output stage (-0.067 pJ) were kept. A faster cut
+       after END and smaller latch pairs were run and not kept, and the
+       front end's enables and the timing control's cells were estimated
+       and not run (design failures).

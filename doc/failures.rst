@@ -558,14 +558,33 @@ wordline two gate delays of 30 to 41 ps come first, so the first working end
 kept the wordline 35 to 45 ps longer at tt. The access bench then read
 5.136 pJ at tt, over the 5 pJ row, with 0.121 pJ more in the bitline
 precharge and 0.122 pJ more in the row decoder (``make energy``). The
-energy of the replica path and the amplifier, below, pays for it.
+savings below pay for it, and the design's 4.75 pJ target is still missed.
 
 Sizing runs of the final structure on the sense bench at tt gave the
 repeated row's wordline fall after RWL and the split at that fall: foot
 3 um, trip 2 um, END inverter 6/1 um: 175 ps, 520 mV; trip 3 um, foot 6 um,
 END 5/0.84 um: 166 ps, 472 mV; trip 4 um, foot 8 um: 163 ps, 447 mV with
 5.5 fF on every wordline; trip 3 um, foot 8 um, END 7/0.42 um: 160 ps,
-452 mV, which was kept.
+452 mV, which was kept first.
+
+Two later means on the access bench at tt, from 4.949 pJ with that cell:
+
+1. A faster cut after END: the row gate's END NMOS at 1.68 um and the
+   driver's first-stage PMOS at 3.0 um. The wordline fell 20 ps sooner, but
+   the energy split read 27 fJ more: the bitline precharge saved 19 fJ and
+   the replica precharge 8 fJ, while the row decoder, the replica wordline
+   (DET drives the heavier replica row gate), the amplifiers (a smaller
+   split to resolve) and the detector took 54 fJ. A ps of wordline costs
+   about 1 fJ of bitline here, not the 3 fJ that the split at the fall
+   suggests. Not kept.
+2. A lighter end cell (trip devices 3 to 2 um, foot 8 to 4 um, END PMOS 7 to
+   4 um, enable PMOS 1.0 to 0.6 um), estimated at 50 fJ less in the row
+   decoder against about 15 ps more wordline. The wordline falls 16 ps
+   later and every peak rises, and the split saves 13 fJ net: 64 fJ in the
+   row decoder less 50 fJ of bitline precharge. Kept, together with the SAE
+   driver's output stage at 6 um and its buffer NMOS at 1.5 um (below), with
+   the sense bench's reference load retuned from 3.4 to 3.7 um of MIM, which
+   brings reference_match to +0.26 % at tt. 4.949 to 4.882 pJ.
 
 Replica and amplifier energy
 ----------------------------
@@ -595,7 +614,8 @@ own end, unless said otherwise.
    gate, 36 fJ). 4.690 pJ, but reference_match read -1.58 %, because the
    shipped driver is extracted with its wiring and the reference's is the
    schematic, so the weaker stage slowed the shipped SAE by 22 ps and the
-   reference's by 15 ps. Not kept in this form.
+   reference's by 15 ps. Kept later, with the reference's fixed load
+   retuned in the same step (above).
 
 The input latches' enables and the timing control's kit cells were
 estimated and not run. A ``clkinv_2`` on the latch enable saves about 29 fJ
