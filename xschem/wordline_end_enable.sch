@@ -5,54 +5,49 @@ K {}
 V {}
 S {}
 E {}
-T {MN1 0.42/0.15: minimum on RWLEN, which also starts the replica wordline} 240 240 0 0 0.15 0.15 {}
-T {MP1 0.84/0.15: IDLE rises after CLK falls, untimed} 440 270 0 0 0.15 0.15 {}
-T {MP2 0.84/0.15: as MP1} 640 300 0 0 0.15 0.15 {}
-T {MN2 0.42/0.15: minimum on ARM} 840 330 0 0 0.15 0.15 {}
-T {IDLE is low from RWLEN until ARM falls with CLK} 100 -380 0 0 0.25 0.25 {}
-T {one gate enables the four wordline end cells} 100 -350 0 0 0.25 0.25 {}
-N 280 0 280 -100 {}
-N 480 0 480 -100 {}
-N 100 -100 280 -100 {}
-N 280 -100 480 -100 {}
-N 320 -30 320 -130 {}
-N 720 30 720 100 {}
-N 920 -30 920 -130 {}
-N 1140 -130 1140 100 {}
-N 320 -130 920 -130 {}
-N 920 -130 1140 -130 {}
-N 1140 -130 1700 -130 {}
-N 720 100 1140 100 {}
-N 320 30 320 200 {}
-N 920 30 920 200 {}
-N 520 -30 520 -260 {}
-N 520 30 520 130 {}
-N 720 -30 720 -160 {}
-N 1180 -160 1180 130 {}
-N 720 -160 1180 -160 {}
-N 520 130 1180 130 {}
-N 680 0 680 -190 {}
-N 880 0 880 -190 {}
-N 100 -190 680 -190 {}
-N 680 -190 880 -190 {}
+T {MN1 0.42/0.15: minimum on RWLEN, which also starts the replica wordline} 370 -150 0 0 0.15 0.15 {}
+T {MP1 0.84/0.15: IDLE rises after CLK falls, untimed} 370 -450 0 0 0.15 0.15 {}
+T {MP2 0.84/0.15: as MP1} 370 -330 0 0 0.15 0.15 {}
+T {MN2 0.42/0.15: minimum on ARM} 830 -150 0 0 0.15 0.15 {}
+T {IDLE is low from RWLEN until ARM falls with CLK} 100 -680 0 0 0.25 0.25 {}
+T {one gate enables the four wordline end cells} 100 -650 0 0 0.25 0.25 {}
+N 320 -560 320 -480 {}
+N 320 -480 320 -470 {}
+N 320 -440 360 -440 {}
+N 360 -480 360 -440 {}
+N 320 -480 360 -480 {}
+N 320 -320 360 -320 {}
+N 360 -440 360 -320 {}
+N 320 -410 320 -350 {}
+N 320 -290 320 -230 {}
+N 320 -230 760 -230 {}
+N 760 -230 1300 -230 {}
+N 320 -230 320 -170 {}
+N 760 -230 760 -170 {}
+N 320 -110 320 0 {}
+N 320 -140 360 -140 {}
+N 360 -140 360 0 {}
+N 760 -110 760 0 {}
+N 760 -140 800 -140 {}
+N 800 -140 800 0 {}
+N 100 -440 240 -440 {}
+N 240 -440 280 -440 {}
+N 240 -440 240 -140 {}
+N 240 -140 280 -140 {}
+N 100 -320 200 -320 {}
+N 200 -320 280 -320 {}
+N 200 -320 200 -60 {}
+N 200 -60 700 -60 {}
+N 700 -140 700 -60 {}
+N 700 -140 720 -140 {}
+N 60 -560 320 -560 {}
+N 320 -560 1000 -560 {}
+N 60 0 320 0 {}
 N 320 0 360 0 {}
-N 360 0 360 200 {}
-N 520 0 560 0 {}
-N 560 0 560 -260 {}
-N 720 0 760 0 {}
-N 760 0 760 -260 {}
-N 920 0 960 0 {}
-N 960 0 960 200 {}
-N 60 -260 520 -260 {}
-N 520 -260 560 -260 {}
-N 560 -260 760 -260 {}
-N 760 -260 1600 -260 {}
-N 60 200 320 200 {}
-N 320 200 360 200 {}
-N 360 200 920 200 {}
-N 920 200 960 200 {}
-N 960 200 1600 200 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN1
+N 360 0 760 0 {}
+N 760 0 800 0 {}
+N 800 0 1000 0 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -140 0 0 {name=MN1
 L=0.15
 W=0.42
 nf=1
@@ -66,7 +61,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8.sym} 300 -440 0 0 {name=MP1
 L=0.15
 W=0.84
 nf=1
@@ -80,7 +75,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8.sym} 300 -320 0 0 {name=MP2
 L=0.15
 W=0.84
 nf=1
@@ -94,7 +89,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} 740 -140 0 0 {name=MN2
 L=0.15
 W=0.42
 nf=1
@@ -108,8 +103,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/ipin.sym} 100 -100 0 0 {name=p0 lab=RWLEN}
-C {devices/ipin.sym} 100 -190 0 0 {name=p1 lab=ARM}
-C {devices/opin.sym} 1700 -130 0 0 {name=p20 lab=IDLE}
-C {devices/iopin.sym} 60 -260 0 0 {name=p21 lab=VDD}
-C {devices/iopin.sym} 60 200 0 0 {name=p22 lab=VSS}
+C {devices/ipin.sym} 100 -440 0 0 {name=p0 lab=RWLEN}
+C {devices/ipin.sym} 100 -320 0 0 {name=p1 lab=ARM}
+C {devices/opin.sym} 1300 -230 0 0 {name=p20 lab=IDLE}
+C {devices/iopin.sym} 60 -560 0 0 {name=p21 lab=VDD}
+C {devices/iopin.sym} 60 0 0 0 {name=p22 lab=VSS}
