@@ -203,7 +203,38 @@ inside the read's window.
 Standby current
 ---------------
 
-STANDBY_TEXT
+The macro draws no static current of its own: with EN low every wordline,
+write driver and amplifier is off, and what remains is the leakage of the
+cells and drivers and, while CLK runs, the input latches' clocking. The
+``standby`` bench (``make standby``) takes the VDD pin current from a
+transient of the whole macro, never from an operating point, after three
+writes and a read have left a written pattern in the cells. The idle figure
+is the average over the last 500 ns of 1 us with EN low and CLK stopped low.
+The clocked figure is the average over three cycles with EN low and CLK
+running at the benches' 6.5 ns clock. Schematic macro with the extracted
+column, trimmed codes, ``make standby`` of 2026-12-24 on commit 1a2e874.
+
+====== ================ ============ =================================== ==================
+Corner Supply, temp     Idle (uA)    Clocked, EN low (uA)                Clocked (pJ/cycle)
+====== ================ ============ =================================== ==================
+tt     1.80 V, 27 C     0.034        18.14                               0.212
+ss     1.62 V, -40 C    0.009        15.12                               0.159
+ff     1.98 V, 105 C    12.33        34.95                               0.450
+sf     1.62 V, -40 C    0.008        14.62                               0.154
+fs     1.98 V, 105 C    7.70         28.77                               0.370
+====== ================ ============ =================================== ==================
+
+At ff and fs the idle current is PMOS subthreshold leakage, and it has
+settled within the window. About half of it is the sixteen wordline
+drivers' 4 um output PMOS, which are off while their wordline is low, and
+about a sixth the cells' pull-up PMOS (a split by block at ff with the
+``standby_split`` bench on the circuit before the wordline end was
+replaced: row decoder 5.79 uA, array 2.03 uA, SAE driver 1.33 uA of
+11.45 uA). At tt, ss and sf the figure is an upper bound: nodes that each
+read leaves low charge back through devices in subthreshold, so the current
+still falls as about 1/t when the window closes. With CLK running, 97 % of
+the current at tt is the input latches' enables and clock pins, so stop CLK
+to reach the idle figure.
 
 Model
 -----

@@ -108,6 +108,25 @@ wordline end was a fixed chain of four inverters started by RWLEN. The end from 
 PMOS 1.0 um), the replica wordline ended through its row gate's END input, and a lighter SAE driver output stage pay
 for it.
 
+## Standby current
+
+The `standby` bench takes the VDD pin current of the whole macro from a transient, after three writes and a read
+have left a written pattern in the cells: idle is EN low with CLK stopped low (last 500 ns of 1 us), clocked is EN low
+with CLK running at the benches' 6.5 ns clock. `make standby` on commit 1a2e874, schematic macro with the extracted
+column:
+
+| Corner | Idle (uA) | Clocked, EN low (uA) |
+|---|---|---|
+| tt, 1.80 V, 27 C | 0.034 | 18.14 |
+| ss, 1.62 V, -40 C | 0.009 | 15.12 |
+| ff, 1.98 V, 105 C | 12.33 | 34.95 |
+| sf, 1.62 V, -40 C | 0.008 | 14.62 |
+| fs, 1.98 V, 105 C | 7.70 | 28.77 |
+
+The hot figures are PMOS leakage, about half of it in the wordline drivers' output PMOS. At tt, ss and sf the idle
+figure is an upper bound, because the current still falls slowly when the window closes. The clocked current is
+almost all the input latches' clocking. `doc/datasheet.rst` gives the details.
+
 ## Drawn replica column
 
 ![Drawn replica column](doc/replica_column.png)
@@ -234,6 +253,7 @@ CI:
 | Target | What it does |
 |---|---|
 | `make energy` | Read energy split by block at tt |
+| `make standby` | Supply current with EN low, CLK stopped and running, at the five corners |
 | `make trim` | The production trim procedure, which rewrites `trim/codes.spice` |
 | `make crossings` | Each block's shortest bench at the crossing corners of `crossings/crossings.toml` (results in `doc/crossings.rst`) |
 | `make model-sweep` | The model bench at every corner and at ss at three temperatures, and the long logic record (results in `doc/model_sweep.rst`) |
