@@ -368,6 +368,15 @@ split at SAE is 603 mV, at ss. Over 20 mismatch samples the least split at
 SAE is 590.8 mV at sf and 438.2 mV at fs, and every peak is at least 99.4 %
 of VDD (``--samples 20``, commit b03a2ad, the circuit of 1a2e874).
 
+Both patterns were also run once with one mismatch draw at each of the five
+corners, outside CI: the decks that ``signoff sim signoff/nitrow.toml macro``
+writes at each corner, with the kit's mismatch switch on and seed 1, run by
+hand through ngspice and measured by the bench's own post script
+(``signoff sim`` runs the pattern bench without mismatch, because its rows
+take no samples). Every one of the ten runs read back both patterns without
+a bit error (commit 1a2e874's circuit, schematic macro with the extracted
+column, 596 to 749 CPU seconds a run).
+
 The end from the wordline keeps the wordline about 60 ps longer at tt,
 because two gate delays now come after the trip, and the first cell that
 worked raised the read energy by 0.224 pJ on the access bench. Its cost and the savings that pay for it are
