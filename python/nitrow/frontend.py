@@ -117,18 +117,7 @@ def deck_lines(bench_name):
 
 def bit_errors(waves, cycles, timing, vdd):
     """Wrong or invalid read bits, plus bits of Q that change across a write."""
-    errors = 0
-    expected = expected_reads(cycles, preset_words())
-    before = macro.sampled_word(waves, timing.rise(0) - macro.STROBE_BEFORE_RISE, vdd)
-    for index, cycle in enumerate(cycles):
-        after = macro.sampled_word(waves, timing.rise(index + 1) - macro.STROBE_BEFORE_RISE, vdd)
-        if cycle.op == "read":
-            word = expected[index]
-            errors += sum(after[bit] != (word >> bit) & 1 for bit in range(pins.BITS))
-        elif cycle.op == "write":
-            errors += sum(after[bit] != before[bit] for bit in range(pins.BITS))
-        before = after
-    return errors
+    return macro.count_errors(waves, cycles, expected_reads(cycles, preset_words()), timing, vdd)
 
 
 def old_wordline(waves, cycles, timing):

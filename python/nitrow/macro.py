@@ -77,8 +77,12 @@ def expected_reads(cycles, pattern):
 
 def bit_errors(waves, cycles, timing, pattern, vdd):
     """Wrong or invalid read bits, plus bits of Q that change during a write cycle."""
+    return count_errors(waves, cycles, expected_reads(cycles, pattern), timing, vdd)
+
+
+def count_errors(waves, cycles, expected, timing, vdd):
+    """Read bits that differ from the expected word, plus bits of Q that change across a write."""
     errors = 0
-    expected = expected_reads(cycles, pattern)
     before = sampled_word(waves, timing.rise(0) - STROBE_BEFORE_RISE, vdd)
     for index, cycle in enumerate(cycles):
         after = sampled_word(waves, timing.rise(index + 1) - STROBE_BEFORE_RISE, vdd)

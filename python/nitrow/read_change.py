@@ -54,14 +54,7 @@ def preset_words():
 
 def expected_reads(cycles, preset):
     """Word that each read must return, by cycle index."""
-    memory = dict(preset)
-    expected = {}
-    for index, cycle in enumerate(cycles):
-        if cycle.op == "write":
-            memory[cycle.address] = cycle.data
-        elif cycle.op == "read":
-            expected[index] = memory[cycle.address]
-    return expected
+    return frontend.expected_reads(cycles, preset)
 
 
 def pin_events(values, timing):
@@ -107,18 +100,7 @@ def probes():
 
 def bit_errors(waves, cycles, timing, vdd):
     """Wrong or invalid read bits, plus bits of Q that change across a write."""
-    expected = expected_reads(cycles, preset_words())
-    errors = 0
-    before = macro.sampled_word(waves, timing.rise(0) - macro.STROBE_BEFORE_RISE, vdd)
-    for index, cycle in enumerate(cycles):
-        after = macro.sampled_word(waves, timing.rise(index + 1) - macro.STROBE_BEFORE_RISE, vdd)
-        if cycle.op == "read":
-            word = expected[index]
-            errors += sum(after[bit] != (word >> bit) & 1 for bit in range(pins.BITS))
-        elif cycle.op == "write":
-            errors += sum(after[bit] != before[bit] for bit in range(pins.BITS))
-        before = after
-    return errors
+    return macro.count_errors(waves, cycles, expected_reads(cycles, preset_words()), timing, vdd)
 
 
 def read_splits(waves, cycles, timing, vdd):
