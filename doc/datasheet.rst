@@ -51,8 +51,8 @@ Setup time of EN, WE, A, D          2.8 ns     Static timing of the routed latch
                                                slow Liberty corner with a 5 % derate,
                                                plus margin
 Hold time of EN, WE, A, D           0.6 ns     Same, at the slow and fast corners
-Read access, CLK rise to Q          2.968 ns   Schematic macro with the extracted column
-Cycle time                          5.863 ns   Same
+Read access, CLK rise to Q          2.998 ns   Schematic macro with the extracted column
+Cycle time                          5.896 ns   Same
 Clock, access and sense benches     7.5 ns     4.5 ns high, 3.0 ns low
 Clock, macro and front-end benches  6.5 ns     3.5 ns high, 3.0 ns low
 =================================== ========== =========================================
@@ -90,7 +90,7 @@ Specification figures
 ---------------------
 
 Every figure below comes from one ``signoff run signoff/nitrow.toml`` in
-``.ci/run`` on a clean clone on 2026-12-24 (commit 0837e71), unless the Run column
+``.ci/run`` on a clean clone on 2026-12-24 (commit 330e738), unless the Run column
 names another. Source says whether the figure comes from the schematic macro
 with the extracted replica column (the macro benches), the extracted column
 alone, the schematic of one block, or the model. Every macro figure was
@@ -100,21 +100,21 @@ taken after trim, at the shipped code of its corner.
 Row                             Limit        Result      Worst at   Source
 =============================== ============ =========== ========== =====================
 Pattern bit errors, 2 patterns  0            0           all five   schematic macro
-Read access, CLK to Q           4.5 ns       2.968 ns    ss -40 C   schematic macro
-Read energy per access          5 pJ         4.912 pJ    tt         schematic macro
-Cycle time (stretch)            6 ns         5.863 ns    ss -40 C   schematic macro
-Bitline split at SAE, 20        90 mV        130.2 mV    fs         schematic, mismatch
+Read access, CLK to Q           4.5 ns       2.998 ns    ss -40 C   schematic macro
+Read energy per access          5 pJ         4.882 pJ    tt         schematic macro
+Cycle time (stretch)            6 ns         5.896 ns    ss -40 C   schematic macro
+Bitline split at SAE, 20        90 mV        376.1 mV    ss         schematic, mismatch
 samples a corner
-SAE sigma, dual replica                      7.645 ps    tt         schematic, 200
+SAE sigma, dual replica                      7.403 ps    tt         schematic, 200
                                                                     samples
-SAE sigma, reference                         10.412 ps   tt         schematic, 200
+SAE sigma, reference                         10.996 ps   tt         schematic, 200
                                                                     samples
-SAE sigma ratio                 0.85 (0.75   0.7342      tt         schematic
+SAE sigma ratio                 0.85 (0.75   0.6732      tt         schematic
                                 stretch)
-Offset sigma, 50 samples        10 mV        8.412 mV    ff         schematic, untrimmed
-Smallest trim step              60 ps        69.1 ps     tt         extracted column
-Largest trim step               150 ps       79.4 ps     tt         extracted column
-Model against transistors       10 %         1.406 %     tt         model and schematic
+Offset sigma, 50 samples        10 mV        7.947 mV    fs         schematic, untrimmed
+Smallest trim step              60 ps        69.7 ps     tt         extracted column
+Largest trim step               150 ps       79.5 ps     tt         extracted column
+Model against transistors       10 %         0.827 %     tt         model and schematic
 Logic bench failures            0            0           Icarus     model and RTL
 Unknown outputs at power-up     0            0           Icarus     model and RTL
 Slack, slow corner, 5 % derate  0 ns         +0.042 ns   ss Liberty routed latches
@@ -122,11 +122,15 @@ Slack, fast corner, 5 % derate  0 ns         0.000 ns    ff Liberty routed latch
 Routing violations              0            0                      routed latches
 =============================== ============ =========== ========== =====================
 
-The stretch bound of 0.75 on the SAE sigma ratio is met with 0.016 to
+The stretch bound of 0.75 on the SAE sigma ratio is met with 0.077 to
 spare in this run. The project's own rows of the same run: inputs changing while CLK is high, a new row every
 cycle and the setup and hold window gave no bit error at ss (and at ff for
-the window), the previous row's wordline stayed below 0.7 mV, and the
-replica restore, history and reference rows held (README).
+the window), the previous row's wordline stayed below 0.71 mV, twelve
+back-to-back reads of newly selected rows with mismatch (three samples at
+tt, sf, ss and ff) read no wrong bit with a least split of 227.5 mV, and the
+replica restore, history and reference rows held (README). The bitline
+split row is the least of three reads in each sample: a newly selected row
+after a write, a newly selected row after a read and a repeated row.
 
 Trim
 ----
@@ -163,8 +167,8 @@ Read energy
 
 The access bench integrates the macro's VDD over a read that changes every
 bit of Q, from its CLK rise to the next CLK rise, with the next access a
-write. At tt it reads READ_ENERGY pJ against the specification's 5 pJ
-(SIGNOFF_RUN, extracted column). ``make energy`` splits the same read by
+write. At tt it reads 4.882 pJ against the specification's 5 pJ
+(the sign-off of commit 330e738 on 2026-12-24, extracted column). ``make energy`` splits the same read by
 block on a netlist copy with one supply per block (schematic replica
 column, which reads about 0.31 pJ less than the extracted one):
 
@@ -265,35 +269,31 @@ the first write or read defines them, as the power-up rule above says.
 Limits of the design and runs not made
 --------------------------------------
 
-- Read energy is 4.912 pJ at tt, 0.088 pJ under the specification's
-  5 pJ, and the design's own target of 4.75 pJ is missed by 0.16 pJ. The
-  input latches, which must hold every input through the high phase, take
-  0.56 pJ of it, and the replica line, which still discharges to ground in
-  every read, about 0.6 pJ with its precharge drive. The attempts are in
+- Read energy is 4.882 pJ at tt, under the specification's 5 pJ, and the
+  design's own target of 4.75 pJ is missed. The input latches, which must
+  hold every input through the high phase, take 0.56 pJ of it, and the
+  replica line with its precharge drive about 0.6 pJ. The attempts are in
   ``doc/failures.rst``, and ``signoff/pending`` lists the target.
 - Only the replica column is drawn and extracted. The array, decoder,
   periphery, timing control and latches run as schematics with estimated
   wire loads, and the latches with their routed wire capacitance lumped on
   each net.
-- The trim search ran before the input latches were added and was not
-  repeated (see Trim).
-- The crossing runs (``doc/crossings.rst``) ran before the input latches.
+- The trim search and the crossing runs (``doc/crossings.rst``) ran on the
+  circuit before the input latches and were not repeated (see Trim).
 - No noise run was made: ngspice's devices are silent in transient, and no
   ``.noise`` estimate of the amplifiers was made. The offset row covers
   mismatch only.
-- The macro pattern runs have no mismatch. Mismatch runs cover the sense
-  path (200 samples at tt, 20 at each other corner) and the amplifier
-  (50 at each corner).
+- The pattern rows of the sign-off run without mismatch. Mismatch runs cover
+  the sense path (200 samples at tt, 20 at each other corner), the
+  amplifier (50 at each corner) and twelve back-to-back reads of newly
+  selected rows in the whole macro (3 samples at tt, sf, ss and ff). Both
+  patterns with one mismatch draw at each corner were run once outside CI
+  and read without a bit error (design notes).
+- The idle current at tt, ss and sf is an upper bound (see Standby current).
 - There is no Liberty view of the macro.
-- The plot of the bitline split and offset samples was not made: its reader
-  stopped on the whole sign-off run's ``values.csv``, which lists the
-  bitline_split row at tt twice, a layout that the reader does not take yet.
-  The sample figures are in that run's logs.
-- The committed parameter files of ``model/params`` come from
-  ``make model-sweep`` on 2026-12-23 on the circuit with the read wordline's
-  end (errors of 0.52 % to 2.36 % over the corners and ss temperatures, and
-  0 failures in the long logic record at every corner). The plots of SAE
-  delay and access against temperature and ``doc/model_sweep.rst`` come
-  from the earlier sweep, before the wordline end, and were not remade.
-- The trim search, the crossing runs and the model sweep's document ran
-  before the read wordline's end and were not repeated.
+- The plot of the bitline split and offset samples was not made.
+- ``model/params/tt.params`` comes from ``make model-sweep`` at tt on this
+  circuit (error 0.83 %, no failure in the long logic record). The other
+  corners' parameter files, the plots of SAE delay and of access against
+  temperature and ``doc/model_sweep.rst`` come from earlier circuits and
+  were not remade.

@@ -312,11 +312,11 @@ Review of the wordline end and the drawn bit slice
      - ``read_change`` on the former end (commit ddb948e's circuit): 29 bit
        errors in one tt draw, least splits of -1.1 mV (tt) and 6.6 mV (ff),
        both rows failed (design failures). On the end from the wordline, in
-       SIGNOFF_RUN: RC_RESULT. Sense bench without mismatch at the five
+       the sign-off of commit 330e738 on 2026-12-24: no bit error in the twelve draws and a least split of 227.5 mV (sf, sample 1). Sense bench without mismatch at the five
        corners: every wordline peak at least 97.9 % of VDD (89 % at ff and
        fs with the former end), table in the design notes. Least split at
-       SAE over 20 samples in SIGNOFF_RUN: SPLIT_RESULT. Both patterns with
-       one mismatch draw at each of the five corners: PMM_RESULT (design
+       SAE over 20 samples in the sign-off of commit 330e738 on 2026-12-24: 376.1 mV at ss (90 mV row). Both patterns with
+       one mismatch draw at each of the five corners: no bit error in the ten runs (design
        notes).
    * - W2
      - 0.088 pJ of margin on the read energy row leaves no room for the
@@ -324,7 +324,7 @@ Review of the wordline end and the drawn bit slice
      - high
      - The design's 4.75 pJ target is met before more of the core is
        drawn, with named means shown as C x V x VDD.
-     - Access bench at tt in SIGNOFF_RUN: READ_ENERGY pJ, under the 5 pJ row
+     - Access bench at tt in the sign-off of commit 330e738 on 2026-12-24: 4.882 pJ, under the 5 pJ row
        and over the 4.75 pJ target, which stays in ``signoff/pending``. The
        end from the wordline added 0.224 pJ. The replica wordline ended
        through its row gate's END input (-0.021 pJ), the amplifier's latch

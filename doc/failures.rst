@@ -511,8 +511,9 @@ crossed at the same time, so the draws sit on a zero margin and the bench
 keeps the stimulus that failed more of them.
 
 The fix starts each read's end from the selected wordline itself (design
-notes, Read wordline end). With it the same command read no bit error in the
-twelve draws, with a least split of 225.8 mV (ss, sample 1). Attempts on the
+notes, Read wordline end). With it the same rows read no bit error in the
+twelve draws, with a least split of 227.5 mV (sf, sample 1), in the
+sign-off of commit 330e738. Attempts on the
 way, each run on the sense bench at tt unless said otherwise:
 
 1. ARM alone as the latch's enable. ARM comes from RWL through two NAND2

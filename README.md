@@ -24,7 +24,7 @@ column, with its trim units, detector and SAE driver, is drawn in Magic and runs
 ## Results
 
 Every figure below comes from the `signoff run signoff/nitrow.toml` of one `.ci/run` on a clean clone of commit
-0837e71 on 2026-12-24, with the routed input latches in front of the core, the replica column as drawn and extracted by
+330e738 on 2026-12-24, with the routed input latches in front of the core, the replica column as drawn and extracted by
 Magic (capacitance only) and every other block on its schematic netlist, at the trimmed codes of `trim/codes.spice`.
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, -40 C) and fs (1.98 V, 105 C).
 `doc/datasheet.rst` gives each figure with its source.
@@ -33,24 +33,24 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.
 |---|---|---|---|
 | Function at typical, both patterns, bit errors | 0 | 0 | tt |
 | Pattern write and read, bit errors | 0 | 0 at every corner | all five |
-| Read access, CLK to Q | at most 4.5 ns | 2.968 ns | ss, -40 C |
-| Read energy per access | at most 5 pJ | 4.912 pJ | tt |
-| Cycle time (stretch) | at most 6 ns | 5.863 ns | ss, -40 C |
-| Bitline split at SAE, 20 mismatch samples | at least 90 mV | 130.2 mV | fs |
-| SAE delay sigma, dual replica, 200 samples | | 7.645 ps | tt |
-| SAE delay sigma, single replica reference, 200 samples | | 10.412 ps | tt |
-| SAE sigma ratio (goal) | at most 0.85, stretch 0.75 | 0.7342 | tt |
-| Sense amplifier offset sigma, 50 samples | at most 10 mV | 8.41 mV | ff |
-| Smallest trim step | at least 60 ps | 69.1 ps | tt |
-| Largest trim step | at most 150 ps | 79.4 ps | tt |
-| Model against transistors, read access | at most 10 % | 1.406 % | tt |
+| Read access, CLK to Q | at most 4.5 ns | 2.998 ns | ss, -40 C |
+| Read energy per access | at most 5 pJ | 4.882 pJ | tt |
+| Cycle time (stretch) | at most 6 ns | 5.896 ns | ss, -40 C |
+| Bitline split at SAE, three reads, 20 mismatch samples | at least 90 mV | 376.1 mV | ss |
+| SAE delay sigma, dual replica, 200 samples | | 7.403 ps | tt |
+| SAE delay sigma, single replica reference, 200 samples | | 10.996 ps | tt |
+| SAE sigma ratio (goal) | at most 0.85, stretch 0.75 | 0.6732 | tt |
+| Sense amplifier offset sigma, 50 samples | at most 10 mV | 7.95 mV | fs |
+| Smallest trim step | at least 60 ps | 69.7 ps | tt |
+| Largest trim step | at most 150 ps | 79.5 ps | tt |
+| Model against transistors, read access | at most 10 % | 0.827 % | tt |
 | Logic bench failures | 0 | 0 | Icarus |
 | Unknown outputs after power-up | 0 | 0 | Icarus |
 | Slack of the routed latches, slow corner, 5 % derate | at least 0 | +0.042 ns | slow Liberty |
 | Slack, fast corner, 5 % derate | at least 0 | 0.000 ns | fast Liberty |
 | Routing violations | 0 | 0 | |
 
-Every row is met, the stretch ratio of 0.75 with 0.016 to spare. The design's own read energy target of 4.75 pJ is
+Every row is met, the stretch ratio of 0.75 with 0.077 to spare. The design's own read energy target of 4.75 pJ is
 missed and is listed in `signoff/pending`. The three planted faults of this configuration (minimum amplifier input
 pair, TRIM bus reversed, latches that open on CLK low alone) each failed their row.
 
@@ -60,18 +60,20 @@ The project's own rows, from the same run:
 |---|---|---|---|
 | Bit errors with every input changing twice while CLK is high | 0 | 0 | ss |
 | Bit errors with the row changing every cycle | 0 | 0 | ss |
-| Previous row's wordline while CLK is high | at most 100 mV | 0.63 mV | ss |
+| Previous row's wordline while CLK is high | at most 100 mV | 0.70 mV | ss |
 | Bit errors with inputs valid only from setup to hold | 0 | 0 | ss, ff |
-| RBLM shortfall at each CLK rise, reads at 6 ns, codes 1 and 7 | at most 20 mV | 0.0025 mV | ss |
+| RBLM shortfall at each CLK rise, reads at 6 ns, codes 1 and 7 | at most 20 mV | 0.0031 mV | ss |
 | Read errors in those reads | 0 | 0 | ss |
-| SAE delay range over those reads | at most 2 % | 0.13 % | ss, code 1 |
-| SAE delay change, first read to eleventh, worst code | at most 2 % | 0.30 % | tt |
+| SAE delay range over those reads | at most 2 % | 0.51 % | ss, code 1 |
+| SAE delay change, first read to eleventh, worst code | at most 2 % | 0.19 % | tt |
 | Replica discharge at code 1, RWL to detector trip | at least 150 ps | 330 ps | tt |
-| RBLM restore after a code-7 read | at most 1 ns | 894 ps | ss |
-| Reference generator's mean SAE delay against the shipped one | within 1 % | -0.15 % | tt |
+| RBLM restore after a code-7 read | at most 1 ns | 886 ps | ss |
+| Reference generator's mean SAE delay against the shipped one | within 1 % | +0.26 % | tt |
+| Bit errors in back-to-back reads of newly selected rows, 3 mismatch samples | 0 | 0 | tt, sf, ss, ff |
+| Least data-line split at SAE in those reads | at least 90 mV | 227.5 mV | sf |
 
 `signoff run signoff/replica_column.toml` judges the drawn column alone: zero DRC errors in KLayout's and Magic's
-rules, an LVS match, and trim steps of 69.1 ps to 79.4 ps at tt on its extracted netlist. It ends in SIGNOFF PASS, and
+rules, an LVS match, and trim steps of 69.7 ps to 79.5 ps at tt on its extracted netlist. It ends in SIGNOFF PASS, and
 its planted fault fails LVS.
 
 ## Read energy by block
@@ -175,41 +177,38 @@ again alone (48 minutes), and `--resume` then wrote the table from the record.
 
 ## Simulation time
 
-The whole `.ci/run` of the results above, on a clean clone with an empty HOME, took 27 minutes 42 s of wall time on 8
-cores and 169 CPU minutes (9813 s user, 302 s system). Its `signoff run signoff/nitrow.toml` spent 20.7 minutes on the
-specification's rows and 4.7 minutes on the three planted faults. The CPU minutes of each bench's ngspice runs, read
-from `/proc` once a second during that run by a script outside the project:
+The whole `.ci/run` of the results above, on a clean clone with an empty HOME, took 40 minutes 19 s of wall time on
+8 cores and 266 CPU minutes (15598 s user, 365 s system), over the 30-minute aim. Its `signoff run
+signoff/nitrow.toml` spent 32.1 minutes on the specification's rows and 5.4 minutes on the three planted faults. The
+CPU minutes of each bench's ngspice runs, read from `/proc` once a second during that run by a script outside the
+project:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| Pattern (macro) | 10 | 61.4 |
-| Sense | 281 | 57.2 |
-| Offset | 250 | 8.0 |
-| Offset, planted fault | 250 | 7.0 |
-| Access | 3 | 4.2 |
-| Input window | 2 | 3.8 |
-| Model | 4 | 3.7 |
-| Trim | 3 | 3.6 |
-| Model, planted fault | 4 | 3.6 |
-| Recovery | 2 | 2.7 |
-| Row change | 1 | 1.9 |
-| Inputs high | 1 | 1.9 |
-| OpenROAD flow of the front end | | 0.7 |
+| Sense (four accesses) | 281 | 99.8 |
+| Pattern (macro) | 10 | 80.3 |
+| Read change (mismatch) | 12 | 26.7 |
+| Offset | 250 | 9.3 |
+| Offset, planted fault | 250 | 8.4 |
+| Access | 3 | 5.3 |
+| Model | 4 | 4.9 |
+| Input window | 2 | 4.3 |
+| Model, planted fault | 4 | 4.0 |
+| Trim | 3 | 3.9 |
+| Recovery | 2 | 3.1 |
+| Inputs high | 1 | 2.4 |
+| Row change | 1 | 2.3 |
 
-Each macro ngspice holds about 2 GB, so the eight that `signoff run` starts at once fit in the machine's 24 GB, but not
-with other large runs beside them. A sense sample now takes about 12 s of CPU with eight at a time, against about 27 s
-before: ngspice spent half of each run in gmin stepping for the operating point until the amplifiers' inner nodes got a
-`.nodeset` guess (`doc/failures.rst`, Simulation time of the sense bench).
+The sense bench now makes four accesses per sample (a write, a newly selected row after it, a newly selected row
+after a read, and a repeated row), about 21 CPU seconds each at tt against 12 s for the former single read, and its
+amplifier loads on SAE are their SAE-gated devices only (`benches/sae_load.spice`). The read-change row adds twelve
+whole-macro runs. Each macro ngspice holds about 2 GB, so the eight that `signoff run` starts at once fit in the
+machine's 24 GB, but not with other large runs beside them.
 
-The whole-macro benches (pattern, front-end and recovery) solve with ngspice's KLU (`.options klu`). It factors the
-macro's 15,500 equations in about a quarter of the time of the default Sparse solver and steps through the same time
-points, so the recovery figures are unchanged. The pattern and front-end benches also run at a 6.5 ns clock (3.5 ns
-high) in place of 7.5 ns (4.5 ns high). When that clock was chosen the access bench at ss and -40 C read Q 2.70 ns
-after CLK rose, wrote in 1.63 ns and restored the bitlines 2.90 ns after CLK fell; in the sign-off above it reads Q
-2.97 ns after CLK rises, 0.53 ns inside the 3.5 ns high phase. With two runs at a time beside other
-work, a pattern run at tt or ss took 312 s to 392 s of CPU in place of 572 s to 687 s, with no bit error and Q at
-the rails at every strobe. A front-end run took 81 s to 123 s in place of 121 s to 212 s, and a recovery run 64 s to
-72 s in place of 114 s to 125 s.
+The whole-macro benches (pattern, front-end, read change and recovery) solve with ngspice's KLU (`.options klu`),
+which factors the macro's 15,500 equations in about a quarter of the time of the default Sparse solver. The pattern
+and front-end benches run at a 6.5 ns clock (3.5 ns high), and in the sign-off above the access bench at ss and -40 C
+reads Q 3.00 ns after CLK rises, 0.50 ns inside the high phase.
 
 ## Pins
 
@@ -287,9 +286,9 @@ judges every row of the specification at every corner and mismatch sample that t
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 4.912 pJ on the
-access bench, under the specification's 5 pJ and over the design's 4.75 pJ target by 0.16 pJ. `doc/failures.rst`
-records the attempts. The trim search, the crossing runs and the model sweep's document ran on the circuit before the
-read wordline's end and the SAE driver change and were not repeated. The committed model parameters come from a sweep
-made after the SAE driver change and before the read wordline's pulse was lengthened, so their `wordline_end_ns`
-(0.105 ns at tt) is shorter than the shipped pulse; the sweep was not repeated.
+`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 4.882 pJ on the
+access bench, under the specification's 5 pJ and over the design's 4.75 pJ target. `doc/failures.rst` records the
+attempts. The trim search, the crossing runs, the model sweep's document and the plots of SAE delay and access against
+temperature ran on earlier circuits and were not repeated on this one. `model/params/tt.params` comes from
+`make model-sweep` at tt on this circuit (commit 1a2e874: model error 0.83 %, and no failure in 10,608 checks of the
+long logic record); the other corners' parameter files are older.
