@@ -642,3 +642,14 @@ between accesses was too short: after a read each amplifier's inner nodes
 recharge through subthreshold current when SAE falls, and the input pair
 couples that rise into DL and through the mux into the floating bitline,
 which rose to 2.09 V. The bench gives 1.6 ns.
+
+First access of the front-end benches before time zero
+------------------------------------------------------
+
+The front-end benches' first CLK rise came 2 ns into the run, so the
+``input_window`` bench placed its first access's setup edge 0.8 ns before
+time zero, and its PWL sources began with points at negative times. The
+first access then had only 2 ns of setup. The front-end and read-change
+benches now start their first access 4 ns into the run, and the stimulus
+writer refuses events before time zero or out of order. The input window
+bench at ss still read no bit error with the new start.
