@@ -1,7 +1,7 @@
 Nitrow standby current bench
 
 * Cells preset to the inverse checkerboard, three writes that flip cells
-* and a read that defines Q, then four cycles with EN low and CLK running
+* and a read that defines Q, then four cycles with EN and WE low and CLK running
 * at the benches' clock (6.5 ns, 3.5 ns high), then CLK stopped low for
 * 1 us. Figures from the post script python/nitrow/standby.py, from the
 * current drawn at the macro's VDD pin (the pin sources' own current is not

@@ -128,7 +128,10 @@ cycle and the setup and hold window gave no bit error at ss (and at ff for
 the window), the previous row's wordline stayed below 0.71 mV, twelve
 back-to-back reads of newly selected rows with mismatch (three samples at
 tt, sf, ss and ff) read no wrong bit with a least split of 227.5 mV, and the
-replica restore, history and reference rows held (README). The bitline
+replica restore, history and reference rows held (README). The read
+energy row is taken on a read whose next access is a write to the same
+word, so no address input changes in its window; a read whose next access
+changes address bits draws more. The bitline
 split row is the least of three reads in each sample: a newly selected row
 after a write, a newly selected row after a read and a repeated row.
 
@@ -167,7 +170,8 @@ Read energy
 
 The access bench integrates the macro's VDD over a read that changes every
 bit of Q, from its CLK rise to the next CLK rise, with the next access a
-write. At tt it reads 4.882 pJ against the specification's 5 pJ
+write to the same word, so no address input changes in the window. A read
+whose next access changes address bits draws more. At tt it reads 4.882 pJ against the specification's 5 pJ
 (the sign-off of commit 330e738 on 2026-12-24, extracted column). ``make energy`` splits the same read by
 block on a netlist copy with one supply per block (schematic replica
 column, which reads about 0.31 pJ less than the extracted one):
@@ -214,12 +218,13 @@ cells and drivers and, while CLK runs, the input latches' clocking. The
 transient of the whole macro, never from an operating point, after three
 writes and a read have left a written pattern in the cells. The idle figure
 is the average over the last 500 ns of 1 us with EN low and CLK stopped low.
-The clocked figure is the average over three cycles with EN low and CLK
-running at the benches' 6.5 ns clock. Schematic macro with the extracted
+The clocked figure is the average over three cycles with EN low, CLK
+running at the benches' 6.5 ns clock and WE low. With WE high the data
+latches also open in every low phase and draw more. Schematic macro with the extracted
 column, trimmed codes, ``make standby`` of 2026-12-24 on commit 1a2e874.
 
 ====== ================ ============ =================================== ==================
-Corner Supply, temp     Idle (uA)    Clocked, EN low (uA)                Clocked (pJ/cycle)
+Corner Supply, temp     Idle (uA)    Clocked, EN and WE low (uA)         Clocked (pJ/cycle)
 ====== ================ ============ =================================== ==================
 tt     1.80 V, 27 C     0.034        18.14                               0.212
 ss     1.62 V, -40 C    0.009        15.12                               0.159

@@ -51,7 +51,8 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.
 | Routing violations | 0 | 0 | |
 
 Every row is met, the stretch ratio of 0.75 with 0.077 to spare. The design's own read energy target of 4.75 pJ is
-missed and is listed in `signoff/pending`. The three planted faults of this configuration (minimum amplifier input
+missed and is listed in `signoff/pending`. The read energy row is taken on a read whose next access is a write to the
+same word, so no address input changes in its window; a read whose next access changes address bits draws more. The three planted faults of this configuration (minimum amplifier input
 pair, TRIM bus reversed, latches that open on CLK low alone) each failed their row.
 
 The project's own rows, from the same run:
@@ -114,10 +115,11 @@ for it.
 
 The `standby` bench takes the VDD pin current of the whole macro from a transient, after three writes and a read
 have left a written pattern in the cells: idle is EN low with CLK stopped low (last 500 ns of 1 us), clocked is EN low
-with CLK running at the benches' 6.5 ns clock. `make standby` on commit 1a2e874, schematic macro with the extracted
+with CLK running at the benches' 6.5 ns clock and WE low. With WE high the data latches also open in every low phase
+and draw more. `make standby` on commit 1a2e874, schematic macro with the extracted
 column:
 
-| Corner | Idle (uA) | Clocked, EN low (uA) |
+| Corner | Idle (uA) | Clocked, EN and WE low (uA) |
 |---|---|---|
 | tt, 1.80 V, 27 C | 0.034 | 18.14 |
 | ss, 1.62 V, -40 C | 0.009 | 15.12 |
