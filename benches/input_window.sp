@@ -15,6 +15,7 @@ Nitrow front-end bench, inputs valid only between setup and hold
 .include spice/replica_column.spice
 .include spice/nitrow.spice
 .include build/frontend/nitrow_frontend.spice
+.include build/xschem/timing_control.spice
 .include trim/codes.spice
 .include build/stimulus/input_window.spice
 

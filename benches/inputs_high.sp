@@ -19,6 +19,7 @@ Nitrow front-end bench, inputs changing while CLK is high
 .include spice/replica_column.spice
 .include spice/nitrow.spice
 .include build/frontend/nitrow_frontend.spice
+.include build/xschem/timing_control.spice
 .include trim/codes.spice
 .include build/stimulus/inputs_high.spice
 

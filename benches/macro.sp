@@ -23,6 +23,7 @@ Nitrow macro pattern bench
 .include spice/replica_column.spice
 .include spice/nitrow.spice
 .include build/frontend/nitrow_frontend.spice
+.include build/xschem/timing_control.spice
 .include trim/codes.spice
 .include build/stimulus/macro.spice
 

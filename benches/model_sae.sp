@@ -3,6 +3,7 @@ Nitrow model block: replica generator at every trim code
 .param code=0
 .include spice/replica_wordline.spice
 .include spice/replica_column.spice
+.include build/xschem/timing_control.spice
 
 * supplies and trim pins at the swept code
 vdd vdd 0 {vdd}

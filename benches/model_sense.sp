@@ -4,6 +4,7 @@ Nitrow model block: bitline development and sense amplifier
 .include trim/codes.spice
 .include spice/replica_wordline.spice
 .include spice/replica_column.spice
+.include build/xschem/timing_control.spice
 
 * supplies and trim pins at the trimmed code
 vdd vdd 0 {vdd}

@@ -12,6 +12,7 @@ Nitrow model block: decoder, wordline and timing control
 .include spice/row_decoder.spice
 .include spice/column_periphery.spice
 .include spice/replica_column.spice
+.include build/xschem/timing_control.spice
 .include trim/codes.spice
 .include build/stimulus/model.spice
 

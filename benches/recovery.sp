@@ -23,6 +23,7 @@ Nitrow replica recovery bench
 .include spice/replica_column.spice
 .include spice/nitrow.spice
 .include build/frontend/nitrow_frontend.spice
+.include build/xschem/timing_control.spice
 .include build/stimulus/recovery.spice
 
 * supply and trim pins

@@ -14,6 +14,7 @@ Nitrow front-end bench, a new row every cycle
 .include spice/replica_column.spice
 .include spice/nitrow.spice
 .include build/frontend/nitrow_frontend.spice
+.include build/xschem/timing_control.spice
 .include trim/codes.spice
 .include build/stimulus/row_change.spice
 

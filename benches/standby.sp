@@ -22,6 +22,7 @@ Nitrow standby current bench
 .include spice/replica_column.spice
 .include spice/nitrow.spice
 .include build/frontend/nitrow_frontend.spice
+.include build/xschem/timing_control.spice
 .include trim/codes.spice
 .include build/stimulus/standby.spice
 

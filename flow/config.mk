@@ -10,8 +10,8 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/nitrow_frontend.sv
 export SDC_FILE = $(FLOW_DIR)/constraints.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Map the latches to the resettable latch, which the resizer can size. The
-# platform sets its own map after this file is read, hence the override.
+# Map the latches to the plain latch. The platform sets its own map after
+# this file is read, hence the override.
 override export LATCH_MAP_FILE := $(FLOW_DIR)/latch_map.v
 
 # Fix a small die

@@ -1,8 +1,8 @@
 // Nitrow latch mapping
 
-// The plain positive latch comes only in size 1. The resettable one comes in
-// sizes 1, 2 and 4, so every latch is mapped to it with its reset tied off,
-// and the resizer sizes each latch for its load.
+// Every latch is the plain positive latch. It carries no reset and less
+// inner capacitance than the resettable one, and it is faster into the core
+// loads than the resettable latch of size 1.
 module \$_DLATCH_P_ (input E, input D, output Q);
-  sky130_fd_sc_hd__dlrtp_1 _TECHMAP_REPLACE_ (.D(D), .GATE(E), .RESET_B(1'b1), .Q(Q));
+  sky130_fd_sc_hd__dlxtp_1 _TECHMAP_REPLACE_ (.D(D), .GATE(E), .Q(Q));
 endmodule

@@ -13,7 +13,7 @@ set db [ord::get_db]
 
 # Find the gates that drive the latch enables
 set drivers {}
-foreach enable [get_pins -of_objects [get_cells -filter "ref_name =~ *dlrtp*"] -filter "name == GATE"] {
+foreach enable [get_pins -of_objects [get_cells -filter "ref_name =~ *dlxtp*"] -filter "name == GATE"] {
   foreach pin [get_pins -of_objects [get_nets -of_objects $enable] -filter "direction == output"] {
     lappend drivers [get_full_name [get_cells -of_objects $pin]]
   }
@@ -24,14 +24,16 @@ if {[llength [lsort -unique $drivers]] != 2} {
 
 # Rebuild each enable gate as a NAND at the IDLE pin and a clock inverter
 # beside its latches. IDLE rises about 13 ps later at ss for each fF that it
-# drives, so it sees only two small NAND inputs and a short wire.
+# drives, so it sees only two small NAND inputs and a short wire. The data
+# NAND takes IDLE, the last input to rise, on B, which turns it about 5 ps
+# sooner at ss than C does.
 set idle_box [[$block findBTerm IDLE] getBBox]
 set idle_x [expr {([$idle_box xMin] + [$idle_box xMax]) / 2}]
 set idle_y [expr {([$idle_box yMin] + [$idle_box yMax]) / 2}]
 set nand_forms {
-  sky130_fd_sc_hd__nor2b {sky130_fd_sc_hd__nand2b_2 {A A_N B_N B} Y}
-  sky130_fd_sc_hd__and2b {sky130_fd_sc_hd__nand2b_2 {A_N A_N B B} X}
-  sky130_fd_sc_hd__and3b {sky130_fd_sc_hd__nand3b_1 {A_N A_N B B C C} X}
+  sky130_fd_sc_hd__nor2b {sky130_fd_sc_hd__nand2b_1 {A A_N B_N B} Y sky130_fd_sc_hd__clkinv_2}
+  sky130_fd_sc_hd__and2b {sky130_fd_sc_hd__nand2b_1 {A_N A_N B B} X sky130_fd_sc_hd__clkinv_2}
+  sky130_fd_sc_hd__and3b {sky130_fd_sc_hd__nand3b_2 {A_N A_N B C C B} X sky130_fd_sc_hd__clkinv_4}
 }
 foreach driver [lsort -unique $drivers] {
   set gate [$block findInst $driver]
@@ -40,9 +42,9 @@ foreach driver [lsort -unique $drivers] {
   if {![dict exists $nand_forms $family]} {
     error "enable gate $driver is a $master, which has no NAND form here"
   }
-  lassign [dict get $nand_forms $family] nand_master pin_map output
+  lassign [dict get $nand_forms $family] nand_master pin_map output inverter_master
   set nand [odb::dbInst_create $block [$db findMaster $nand_master] ${driver}_nand]
-  set inverter [odb::dbInst_create $block [$db findMaster sky130_fd_sc_hd__clkinv_4] ${driver}_inverter]
+  set inverter [odb::dbInst_create $block [$db findMaster $inverter_master] ${driver}_inverter]
   set shut [odb::dbNet_create $block ${driver}_shut]
   foreach {old new} $pin_map {
     [$nand findITerm $new] connect [[$gate findITerm $old] getNet]
@@ -55,37 +57,9 @@ foreach driver [lsort -unique $drivers] {
   foreach cell [list $nand $inverter] {
     $cell setPlacementStatus PLACED
   }
-  puts "enable gate $driver: $master to $nand_master at IDLE and clkinv_4"
+  puts "enable gate $driver: $master to $nand_master at IDLE and $inverter_master"
   odb::dbInst_destroy $gate
 }
-
-# Hold every latch reset high from one tie cell. Its unused LO output gets a
-# net of its own, because the SPICE netlist of the front end needs every pin.
-set ties {}
-foreach cell [$block getInsts] {
-  if {[[$cell getMaster] getName] == "sky130_fd_sc_hd__conb_1"} {
-    lappend ties $cell
-  }
-}
-if {[llength $ties] == 0} {
-  error "no tie cell holds the latch resets"
-}
-set ties [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $ties]
-set tie [lindex $ties 0]
-set high [[$tie findITerm HI] getNet]
-foreach other [lrange $ties 1 end] {
-  set net [[$other findITerm HI] getNet]
-  foreach load [$net getITerms] {
-    if {[$load getInst] ne $other} {
-      $load disconnect
-      $load connect $high
-    }
-  }
-  odb::dbInst_destroy $other
-  odb::dbNet_destroy $net
-}
-[$tie findITerm LO] connect [odb::dbNet_create $block tie_low]
-puts "latch resets: [llength $ties] tie cells to one"
 
 # Split each buffer on an output port into two inverters, which drive the
 # column mux selects on A_L0 about 80 ps sooner at ss

@@ -8,9 +8,9 @@ E {}
 T {tail 0.84/0.15, light SAE load, the access at ss has room for its delay} 1060 -300 0 0 0.2 0.2 {}
 T {input 4.0/0.5, 2 um2 for offset, two fingers so PL carries one drain strip} 230 -440 0 0 0.2 0.2 {}
 T {input, matches MIL} 1310 -440 0 0 0.2 0.2 {}
-T {latch NMOS 3.0/0.3 in two fingers, this pair sets most of the latch's share of the offset} 280 -700 0 0 0.2 0.2 {}
+T {latch NMOS 2.5/0.15 in two fingers, short to halve the gate load on each output, sets most of the latch's share of the offset} 280 -700 0 0 0.2 0.2 {}
 T {latch NMOS, matches MNL} 1060 -630 0 0 0.2 0.2 {}
-T {latch PMOS 1.0/0.3 in two fingers, restores the winning side only and lightens both outputs} 460 -980 0 0 0.2 0.2 {}
+T {latch PMOS 1.0/0.15 in two fingers, restores the winning side only and lightens both outputs} 460 -980 0 0 0.2 0.2 {}
 T {latch PMOS, matches MPL} 1060 -870 0 0 0.2 0.2 {}
 T {output reset 0.42/0.15, minimum for a light SAE load} 360 -890 0 0 0.2 0.2 {}
 T {output reset, matches MRL} 1540 -880 0 0 0.2 0.2 {}
@@ -258,8 +258,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 780 -660 0 1 {name=MNL
-L=0.3
-W=3.0
+L=0.15
+W=2.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -272,8 +272,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1240 -660 0 0 {name=MNR
-L=0.3
-W=3.0
+L=0.15
+W=2.5
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -286,7 +286,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 780 -820 0 1 {name=MPL
-L=0.3
+L=0.15
 W=1.0
 nf=2
 mult=1
@@ -300,7 +300,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -820 0 0 {name=MPR
-L=0.3
+L=0.15
 W=1.0
 nf=2
 mult=1

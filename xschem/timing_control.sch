@@ -13,9 +13,9 @@ T {same cell as the WLEN request} 1140 -1270 0 0 0.2 0.2 {}
 T {SAE ends the wordline, drives four predecoder enables} 1440 -1480 0 0 0.2 0.2 {}
 T {same cell as the WLEN end} 1440 -1250 0 0 0.2 0.2 {}
 T {any wordline enable still high} 1840 -1800 0 0 0.2 0.2 {}
-T {covers the far wordline fall at ss} 2120 -1660 0 0 0.2 0.2 {}
+T {one gate of hold, a write restores its full swing within the low phase at ss} 2120 -1660 0 0 0.2 0.2 {}
 T {rises at once, falls on SAE low after the hold, SAE next to Y} 2360 -1860 0 0 0.2 0.2 {}
-T {16 precharge cells of 1.42 um gate and wire} 2600 -1680 0 0 0.2 0.2 {}
+T {16 precharge cells of 2.02 um gate and wire} 2600 -1680 0 0 0.2 0.2 {}
 T {replica precharge off until SAE} 1140 -640 0 0 0.2 0.2 {}
 T {one gate load on SAE} 560 -600 0 0 0.2 0.2 {}
 T {replica precharge gates and wire} 1460 -620 0 0 0.2 0.2 {}
@@ -150,7 +150,7 @@ C {sky130_stdcells/nand2_1.sym} 1200 -1190 0 0 {name=xrwlenreq VGND=VSS VNB=VSS 
 C {sky130_stdcells/nor2_2.sym} 1500 -1400 0 0 {name=xwlenend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/nor2_2.sym} 1500 -1170 0 0 {name=xrwlenend VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/or2_1.sym} 1900 -1720 0 0 {name=xactive VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {sky130_stdcells/dlygate4sd1_1.sym} 2160 -1700 0 0 {name=xhold VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/buf_1.sym} 2160 -1700 0 0 {name=xhold VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/a211oi_2.sym} 2420 -1740 0 0 {name=xpch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/inv_4.sym} 2640 -1740 0 0 {name=xpchbuf VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {sky130_stdcells/and2_1.sym} 1200 -560 0 0 {name=xrpch VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }

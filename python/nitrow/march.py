@@ -28,6 +28,7 @@ LEVELS = [
     "spice/column_periphery.spice",
     "spice/nitrow.spice",
     "build/frontend/nitrow_frontend.spice",
+    "build/xschem/timing_control.spice",
 ]
 
 PROBES = ["v(vdd)", "v(clk)"] + [f"v(q{bit})" for bit in range(pins.BITS)]
