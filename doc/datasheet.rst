@@ -90,7 +90,7 @@ Specification figures
 ---------------------
 
 Every figure below comes from one ``signoff run signoff/nitrow.toml`` in
-``.ci/run`` on a clean clone on 2026-12-24 (commit 330e738), unless the Run column
+``.ci/run`` on a clean clone on 2026-12-24 (commit 090005a), unless the Run column
 names another. Source says whether the figure comes from the schematic macro
 with the extracted replica column (the macro benches), the extracted column
 alone, the schematic of one block, or the model. Every macro figure was
@@ -100,34 +100,35 @@ taken after trim, at the shipped code of its corner.
 Row                             Limit        Result      Worst at   Source
 =============================== ============ =========== ========== =====================
 Pattern bit errors, 2 patterns  0            0           all five   schematic macro
-Read access, CLK to Q           4.5 ns       2.998 ns    ss -40 C   schematic macro
-Read energy per access          5 pJ         4.882 pJ    tt         schematic macro
-Cycle time (stretch)            6 ns         5.896 ns    ss -40 C   schematic macro
-Bitline split at SAE, 20        90 mV        376.1 mV    ss         schematic, mismatch
+Read access, CLK to Q           4.5 ns       3.158 ns    ss -40 C   schematic macro
+Read energy per access          5 pJ         5.200 pJ    tt         schematic macro,
+                                             (missed)               kit cells as drawn
+Cycle time (stretch)            6 ns         5.931 ns    ss -40 C   schematic macro
+Bitline split at SAE, 20        90 mV        373.0 mV    ss         schematic, mismatch
 samples a corner
-SAE sigma, dual replica                      7.403 ps    tt         schematic, 200
+SAE sigma, dual replica                      7.249 ps    tt         schematic, 200
                                                                     samples
-SAE sigma, reference                         10.996 ps   tt         schematic, 200
+SAE sigma, reference                         10.923 ps   tt         schematic, 200
                                                                     samples
-SAE sigma ratio                 0.85 (0.75   0.6732      tt         schematic
+SAE sigma ratio                 0.85 (0.75   0.6637      tt         schematic
                                 stretch)
-Offset sigma, 50 samples        10 mV        7.947 mV    fs         schematic, untrimmed
+Offset sigma, 50 samples        10 mV        8.156 mV    fs         schematic, untrimmed
 Smallest trim step              60 ps        69.7 ps     tt         extracted column
 Largest trim step               150 ps       79.5 ps     tt         extracted column
-Model against transistors       10 %         0.827 %     tt         model and schematic
+Model against transistors       10 %         1.272 %     tt         model and schematic
 Logic bench failures            0            0           Icarus     model and RTL
 Unknown outputs at power-up     0            0           Icarus     model and RTL
-Slack, slow corner, 5 % derate  0 ns         +0.042 ns   ss Liberty routed latches
+Slack, slow corner, 5 % derate  0 ns         +0.0014 ns  ss Liberty routed latches
 Slack, fast corner, 5 % derate  0 ns         0.000 ns    ff Liberty routed latches
 Routing violations              0            0                      routed latches
 =============================== ============ =========== ========== =====================
 
-The stretch bound of 0.75 on the SAE sigma ratio is met with 0.077 to
+The stretch bound of 0.75 on the SAE sigma ratio is met with 0.086 to
 spare in this run. The project's own rows of the same run: inputs changing while CLK is high, a new row every
 cycle and the setup and hold window gave no bit error at ss (and at ff for
-the window), the previous row's wordline stayed below 0.71 mV, twelve
+the window), the previous row's wordline stayed below 0.55 mV, twelve
 back-to-back reads of newly selected rows with mismatch (three samples at
-tt, sf, ss and ff) read no wrong bit with a least split of 227.5 mV, and the
+tt, sf, ss and ff) read no wrong bit with a least split of 155.7 mV, and the
 replica restore, history and reference rows held (README). The read
 energy row is taken on a read whose next access is a write to the same
 word, so no address input changes in its window; a read whose next access
@@ -171,41 +172,41 @@ Read energy
 The access bench integrates the macro's VDD over a read that changes every
 bit of Q, from its CLK rise to the next CLK rise, with the next access a
 write to the same word, so no address input changes in the window. A read
-whose next access changes address bits draws more. At tt it reads 4.882 pJ against the specification's 5 pJ
-(the sign-off of commit 330e738 on 2026-12-24, extracted column). ``make energy`` splits the same read by
+whose next access changes address bits draws more. At tt it reads 5.200 pJ, over the specification's 5 pJ
+(the sign-off of commit 090005a on 2026-12-24, extracted column, kit cells as drawn). ``make energy`` splits the same read by
 block on a netlist copy with one supply per block (schematic replica
-column, which reads about 0.31 pJ less than the extracted one):
+column, which reads about 0.32 pJ less than the extracted one):
 
 .. image:: read_energy.png
    :width: 600
 
-========================================= =========== ====================
-Block                                     Energy (pJ) Former end (pJ)
-========================================= =========== ====================
-Sense amplifiers                          0.752       0.961
-Input latches (front end)                 0.561       0.560
-Bitline precharge                         0.558       0.388
-Replica precharge                         0.409       0.424
-Row decoder, wordlines and wordline end   0.400       0.342
-Timing control, the rest                  0.323       0.322
-SAE driver                                0.304       0.332
-Q outputs into 10 fF                      0.299       0.298
-Replica wordline                          0.249       0.248
-Timing control, PCH_B                     0.204       0.203
-Timing control, RPCH_B                    0.193       0.194
-Timing control, WLEN and RWLEN            0.171       0.171
-Write drivers (data inputs)               0.093       0.093
-Detector                                  0.053       0.050
-Total                                     4.569       4.586
-========================================= =========== ====================
+========================================= =========== ==================
+Block                                     As drawn    Plain netlists
+                                          (pJ)        (pJ)
+========================================= =========== ==================
+Input latches (front end)                 0.785       0.459
+Sense amplifiers                          0.638       0.637
+Bitline precharge                         0.558       0.570
+Timing control, the rest                  0.416       0.316
+Replica precharge                         0.408       0.409
+Row decoder, wordlines and wordline end   0.401       0.400
+SAE driver                                0.312       0.301
+Q outputs into 10 fF                      0.297       0.298
+Timing control, PCH_B                     0.265       0.240
+Replica wordline                          0.250       0.250
+Timing control, RPCH_B                    0.211       0.193
+Timing control, WLEN and RWLEN            0.199       0.172
+Write drivers (data inputs)               0.092       0.089
+Detector                                  0.052       0.054
+Total                                     4.884       4.388
+========================================= =========== ==================
 
-Both columns are ``make energy`` runs of 2026-12-24, the first on commit
-1a2e874 and the second on commit 0837e71, whose read wordline was ended by a
-fixed chain of gates from RWLEN. The end from the wordline itself keeps the
-wordline longer (about 0.17 pJ more bitline precharge), and a narrower
-amplifier latch pair, the replica wordline ended through its row gate's END
-input and a lighter SAE driver pay for it. About 0.19 pJ of the input
-latches' share is the data latches taking the next cycle's write data
+Both columns are ``make energy`` runs of 2026-12-24 on commit 090005a. The
+first runs the kit cells of the timing control and the input latches as the
+kit draws them, as every macro bench does, and the second on the kit's plain
+SPICE netlists, which carry no junction areas and none of the cells' inner
+wiring. The input latches' share is their fifteen enables, which toggle in
+every read, and the eight data latches taking the next cycle's write data
 inside the read's window.
 
 Standby current
@@ -221,16 +222,17 @@ is the average over the last 500 ns of 1 us with EN low and CLK stopped low.
 The clocked figure is the average over three cycles with EN low, CLK
 running at the benches' 6.5 ns clock and WE low. With WE high the data
 latches also open in every low phase and draw more. Schematic macro with the extracted
-column, trimmed codes, ``make standby`` of 2026-12-24 on commit 1a2e874.
+column, the kit cells as drawn, trimmed codes, ``make standby`` of
+2026-12-24 on commit 090005a.
 
 ====== ================ ============ =================================== ==================
 Corner Supply, temp     Idle (uA)    Clocked, EN and WE low (uA)         Clocked (pJ/cycle)
 ====== ================ ============ =================================== ==================
-tt     1.80 V, 27 C     0.034        18.14                               0.212
-ss     1.62 V, -40 C    0.009        15.12                               0.159
-ff     1.98 V, 105 C    12.33        34.95                               0.450
-sf     1.62 V, -40 C    0.008        14.62                               0.154
-fs     1.98 V, 105 C    7.70         28.77                               0.370
+tt     1.80 V, 27 C     0.034        26.86                               0.314
+ss     1.62 V, -40 C    0.009        23.85                               0.251
+ff     1.98 V, 105 C    12.33        43.84                               0.564
+sf     1.62 V, -40 C    0.007        23.00                               0.242
+fs     1.98 V, 105 C    7.70         38.46                               0.495
 ====== ================ ============ =================================== ==================
 
 At ff and fs the idle current is PMOS subthreshold leakage, and it has
@@ -241,8 +243,8 @@ about a sixth the cells' pull-up PMOS (a split by block at ff with the
 replaced: row decoder 5.79 uA, array 2.03 uA, SAE driver 1.33 uA of
 11.45 uA). At tt, ss and sf the figure is an upper bound: nodes that each
 read leaves low charge back through devices in subthreshold, so the current
-still falls as about 1/t when the window closes. With CLK running, 97 % of
-the current at tt is the input latches' enables and clock pins, so stop CLK
+still falls as about 1/t when the window closes. With CLK running, almost
+all of the current is the input latches' enables and clock pins, so stop CLK
 to reach the idle figure.
 
 Model
@@ -274,15 +276,15 @@ the first write or read defines them, as the power-up rule above says.
 Limits of the design and runs not made
 --------------------------------------
 
-- Read energy is 4.882 pJ at tt, under the specification's 5 pJ, and the
-  design's own target of 4.75 pJ is missed. The input latches, which must
-  hold every input through the high phase, take 0.56 pJ of it, and the
-  replica line with its precharge drive about 0.6 pJ. The attempts are in
-  ``doc/failures.rst``, and ``signoff/pending`` lists the target.
-- Only the replica column is drawn and extracted. The array, decoder,
-  periphery, timing control and latches run as schematics with estimated
-  wire loads, and the latches with their routed wire capacitance lumped on
-  each net.
+- Read energy is 5.200 pJ at tt, over the specification's 5 pJ, and is
+  listed in ``signoff/pending`` with the design's own 4.75 pJ target. With
+  the kit cells as drawn the input latches take 0.79 pJ of it, and the
+  replica line with its precharge drive about 0.62 pJ. The attempts are in
+  ``doc/failures.rst``.
+- Only the replica column is drawn and extracted. The array, decoder and
+  periphery run as schematics with estimated wire loads, the latches with
+  their routed wire capacitance lumped on each net, and the kit cells of the
+  timing control and the latches as the kit draws them.
 - The trim search and the crossing runs (``doc/crossings.rst``) ran on the
   circuit before the input latches and were not repeated (see Trim).
 - No noise run was made: ngspice's devices are silent in transient, and no
@@ -292,13 +294,13 @@ Limits of the design and runs not made
   the sense path (200 samples at tt, 20 at each other corner), the
   amplifier (50 at each corner) and twelve back-to-back reads of newly
   selected rows in the whole macro (3 samples at tt, sf, ss and ff). Both
-  patterns with one mismatch draw at each corner were run once outside CI
-  and read without a bit error (design notes).
+  patterns with one mismatch draw at each corner were run once outside CI,
+  on the circuit of commit 330e738 with the kit cells on their plain
+  netlists, and read without a bit error (design notes).
 - The idle current at tt, ss and sf is an upper bound (see Standby current).
 - There is no Liberty view of the macro.
 - The plot of the bitline split and offset samples was not made.
-- ``model/params/tt.params`` comes from ``make model-sweep`` at tt on this
-  circuit (error 0.83 %, no failure in the long logic record). The other
-  corners' parameter files, the plots of SAE delay and of access against
+- ``model/params/*.params``, the plots of SAE delay and of access against
   temperature and ``doc/model_sweep.rst`` come from earlier circuits and
-  were not remade.
+  were not remade. The sign-off's model row makes its own parameters from
+  block runs of the present circuit.

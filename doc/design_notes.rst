@@ -422,3 +422,22 @@ driver's share of the read falls from 0.422 pJ to 0.332 pJ in ``make
 energy``. Over 200 mismatch samples at tt the SAE sigma is 7.64 ps against
 10.41 ps for the reference, a ratio of 0.734 (sign-off of 2026-12-24).
 
+
+Kit cells as drawn
+------------------
+
+The kit's standard cells of the timing control and of the routed input
+latches run in every macro bench as the kit draws them, extracted by Magic
+from the kit's layout with junction areas and the capacitance of their inner
+wiring. The kit's own SPICE netlists give neither. ``signoff/nitrow.toml``
+asks for this with a ``[[cell]]`` entry of ``parasitics = "c"`` for each kit
+cell in use. signoff applies such an entry to the kit cells that a deck
+instantiates, and it gives those inside a library cell's schematic their
+plain netlists. The timing control is therefore not one of the configuration's
+library cells: the decks include ``build/xschem/timing_control.spice`` as
+they include the front end's netlist, and the command benches name its kit
+cells in their cell lists. The drawn cells add 0.496 pJ to a read in
+``make energy`` (4.884 pJ against 4.388 pJ on the plain netlists, commit
+090005a), 0.327 pJ of it in the input latches, and they slow the timing
+control enough that the bitline precharge needs 0.8 um PMOS and a one-gate
+hold to restore a write within the low phase at ss.

@@ -333,3 +333,11 @@ Review of the wordline end and the drawn bit slice
        after END and smaller latch pairs were run and not kept, and the
        front end's enables and the timing control's cells were estimated
        and not run (design failures).
+   * - W3
+     - Plain kit netlists lack junctions and inner wiring. As drawn, a read
+       takes 5.43 pJ and ss misses its restore.
+     - high
+     - Kit cells as drawn, shorter amplifier latch, plain input latches,
+       wider precharge.
+     - Sign-off of commit 090005a: 5.200 pJ at tt, pending (design
+       failures).

@@ -653,3 +653,56 @@ first access then had only 2 ns of setup. The front-end and read-change
 benches now start their first access 4 ns into the run, and the stimulus
 writer refuses events before time zero or out of order. The input window
 bench at ss still read no bit error with the new start.
+
+Read energy with the kit cells as drawn
+---------------------------------------
+
+The sign-off simulated the kit's standard cells on the kit's SPICE netlists,
+which give no junction areas and none of the wiring inside the cells. Run as
+the kit draws them (Magic's extraction of the kit layout, capacitance only),
+the kit cells of the timing control and the routed front end raised the
+access bench's read at tt from 4.882 pJ to about 5.43 pJ, over the
+specification's 5 pJ. At ss and -40 C the bitlines then missed their
+restore by the next CLK rise, by 2 to 4 mV after reads and by 86 mV after
+writes. signoff extracts the kit cells that a deck instantiates but gives
+those inside a library cell's schematic their plain netlists, so the timing
+control is no longer a library cell: the decks include its netlist, as they
+include the front end's. ``make energy`` on commit 090005a reads 4.884 pJ
+with the cells as drawn against 4.388 pJ on the plain netlists, 0.327 pJ of
+it in the input latches.
+
+Means, each run on the access bench's deck at tt with every kit cell as
+drawn unless said otherwise:
+
+1. The amplifier's latch pair at L = 0.15 um in place of 0.3 um halves the
+   gate load that each output carries. At NMOS 3.0 um and PMOS 1.0 um it
+   saved 0.092 pJ, with an offset sigma of 7.54 mV at fs and 7.51 mV at ff
+   over 50 samples. NMOS 2.5 um saved 0.125 pJ at 8.16 mV (fs) and
+   7.97 mV (ff) and was kept. NMOS 2.0 um saved 0.160 pJ, but the bitline
+   restore at tt grew by 0.35 ns, and it was not kept.
+2. The input latches on the plain latch ``dlxtp_1`` in place of the
+   resizer-sized resettable latch, with the control enable at ``nand2b_1``
+   and ``clkinv_2``, saved 0.12 pJ but left the slow-corner slack at
+   -0.093 ns (the data latches into the 20 fF output load). With the data
+   enable's NAND at ``nand3b_2`` and IDLE on its B input the slack is
+   +0.0014 ns and the saving 0.109 pJ, kept. Control latches alone on
+   ``dlxtp_1``, with the data latches left to the resizer, read 0.03 pJ
+   more than before, because the resizer then took ``dlrtp_4`` for all
+   eight data latches.
+3. Smaller timing-control gates: RWLEN from ``nor2_1``, the PCH_B gate at
+   ``a211oi_1`` and IDLE from ``nor3_2`` together read 0.11 pJ more and
+   0.22 ns more access, because the slow RWLEN edge costs more in its
+   loads than the gate saves. Singly, IDLE from ``nor3_2`` saved 0.023 pJ
+   and ARM from ``nand2_1`` 0.018 pJ. Neither was kept, because IDLE's rise
+   sets the latched inputs' timing and ARM's rise races DET. ``nor2_4`` on
+   WLEN and RWLEN read 0.12 pJ more.
+4. PCH_B falling with CLK, without waiting for SAE to fall, restored the
+   reads at ss but read 0.09 pJ more at tt. The amplifiers' inputs then rise
+   while SAE is still high, so TAIL, PL and PR recharge to VDD - Vt rather
+   than to the read levels, and the amplifiers took 0.17 pJ more. Not kept.
+
+The restore at ss was mended with the bitline precharge from 0.5 to 0.8 um
+and the hold gate of PCH_B from ``dlygate4sd1_1`` to ``buf_1``: the access
+bench's deck at ss and -40 C then reads a cycle of 5.93 ns (0.7 um: 6.01 ns,
+0.6 um: a write not restored), at about 0.02 pJ more at tt. The read stays
+over the 5 pJ row and is listed in ``signoff/pending`` with its figure.

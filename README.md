@@ -4,7 +4,8 @@ Nitrow is a 256-bit SRAM hard macro, 32 words of 8 bits, in SKY130 for the scrat
 access takes one clock cycle: the high phase of CLK is the access and the low phase restores the bitlines. A read is
 self-timed. The sense amplifier enable (SAE) fires when a dual replica bitline, loaded by a 3-bit binary trim of MIM
 capacitors, has discharged to its detector's threshold. Every circuit is drawn at transistor level on the kit's
-`sky130_fd_pr` devices, and only the plain logic of the timing control uses `sky130_fd_sc_hd` cells. The replica
+`sky130_fd_pr` devices, and only the plain logic of the timing control and the input latches uses `sky130_fd_sc_hd`
+cells, which run in every bench as the kit draws them. The replica
 column, with its trim units, detector and SAE driver, is drawn in Magic and runs extracted inside the schematic macro.
 
 ```
@@ -24,8 +25,10 @@ column, with its trim units, detector and SAE driver, is drawn in Magic and runs
 ## Results
 
 Every figure below comes from the `signoff run signoff/nitrow.toml` of one `.ci/run` on a clean clone of commit
-330e738 on 2026-12-24, with the routed input latches in front of the core, the replica column as drawn and extracted by
-Magic (capacitance only) and every other block on its schematic netlist, at the trimmed codes of `trim/codes.spice`.
+090005a on 2026-12-24, with the routed input latches in front of the core, the replica column as drawn and extracted by
+Magic (capacitance only), the kit cells of the timing control and the latches as the kit draws them (extracted from the
+kit's layout, capacitance only) and every other block on its schematic netlist, at the trimmed codes of
+`trim/codes.spice`.
 The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.62 V, -40 C) and fs (1.98 V, 105 C).
 `doc/datasheet.rst` gives each figure with its source.
 
@@ -33,25 +36,25 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.
 |---|---|---|---|
 | Function at typical, both patterns, bit errors | 0 | 0 | tt |
 | Pattern write and read, bit errors | 0 | 0 at every corner | all five |
-| Read access, CLK to Q | at most 4.5 ns | 2.998 ns | ss, -40 C |
-| Read energy per access | at most 5 pJ | 4.882 pJ | tt |
-| Cycle time (stretch) | at most 6 ns | 5.896 ns | ss, -40 C |
-| Bitline split at SAE, three reads, 20 mismatch samples | at least 90 mV | 376.1 mV | ss |
-| SAE delay sigma, dual replica, 200 samples | | 7.403 ps | tt |
-| SAE delay sigma, single replica reference, 200 samples | | 10.996 ps | tt |
-| SAE sigma ratio (goal) | at most 0.85, stretch 0.75 | 0.6732 | tt |
-| Sense amplifier offset sigma, 50 samples | at most 10 mV | 7.95 mV | fs |
+| Read access, CLK to Q | at most 4.5 ns | 3.158 ns | ss, -40 C |
+| Read energy per access | at most 5 pJ | 5.200 pJ, missed | tt |
+| Cycle time (stretch) | at most 6 ns | 5.931 ns | ss, -40 C |
+| Bitline split at SAE, three reads, 20 mismatch samples | at least 90 mV | 373.0 mV | ss |
+| SAE delay sigma, dual replica, 200 samples | | 7.249 ps | tt |
+| SAE delay sigma, single replica reference, 200 samples | | 10.923 ps | tt |
+| SAE sigma ratio (goal) | at most 0.85, stretch 0.75 | 0.6637 | tt |
+| Sense amplifier offset sigma, 50 samples | at most 10 mV | 8.16 mV | fs |
 | Smallest trim step | at least 60 ps | 69.7 ps | tt |
 | Largest trim step | at most 150 ps | 79.5 ps | tt |
-| Model against transistors, read access | at most 10 % | 0.827 % | tt |
+| Model against transistors, read access | at most 10 % | 1.27 % | tt |
 | Logic bench failures | 0 | 0 | Icarus |
 | Unknown outputs after power-up | 0 | 0 | Icarus |
-| Slack of the routed latches, slow corner, 5 % derate | at least 0 | +0.042 ns | slow Liberty |
+| Slack of the routed latches, slow corner, 5 % derate | at least 0 | +0.0014 ns | slow Liberty |
 | Slack, fast corner, 5 % derate | at least 0 | 0.000 ns | fast Liberty |
 | Routing violations | 0 | 0 | |
 
-Every row is met, the stretch ratio of 0.75 with 0.077 to spare. The design's own read energy target of 4.75 pJ is
-missed and is listed in `signoff/pending`. The read energy row is taken on a read whose next access is a write to the
+Every row but the read energy is met, the stretch ratio of 0.75 with 0.086 to spare. The read energy misses the
+specification's 5 pJ by 0.20 pJ, and it and the design's own 4.75 pJ target are listed in `signoff/pending`. The read energy row is taken on a read whose next access is a write to the
 same word, so no address input changes in its window; a read whose next access changes address bits draws more. The three planted faults of this configuration (minimum amplifier input
 pair, TRIM bus reversed, latches that open on CLK low alone) each failed their row.
 
@@ -61,17 +64,17 @@ The project's own rows, from the same run:
 |---|---|---|---|
 | Bit errors with every input changing twice while CLK is high | 0 | 0 | ss |
 | Bit errors with the row changing every cycle | 0 | 0 | ss |
-| Previous row's wordline while CLK is high | at most 100 mV | 0.70 mV | ss |
+| Previous row's wordline while CLK is high | at most 100 mV | 0.54 mV | ss |
 | Bit errors with inputs valid only from setup to hold | 0 | 0 | ss, ff |
-| RBLM shortfall at each CLK rise, reads at 6 ns, codes 1 and 7 | at most 20 mV | 0.0031 mV | ss |
+| RBLM shortfall at each CLK rise, reads at 6 ns, codes 1 and 7 | at most 20 mV | 0.042 mV | ss |
 | Read errors in those reads | 0 | 0 | ss |
-| SAE delay range over those reads | at most 2 % | 0.51 % | ss, code 1 |
+| SAE delay range over those reads | at most 2 % | 1.05 % | ss, code 1 |
 | SAE delay change, first read to eleventh, worst code | at most 2 % | 0.19 % | tt |
 | Replica discharge at code 1, RWL to detector trip | at least 150 ps | 330 ps | tt |
 | RBLM restore after a code-7 read | at most 1 ns | 886 ps | ss |
-| Reference generator's mean SAE delay against the shipped one | within 1 % | +0.26 % | tt |
+| Reference generator's mean SAE delay against the shipped one | within 1 % | +0.013 % | tt |
 | Bit errors in back-to-back reads of newly selected rows, 3 mismatch samples | 0 | 0 | tt, sf, ss, ff |
-| Least data-line split at SAE in those reads | at least 90 mV | 227.5 mV | sf |
+| Least data-line split at SAE in those reads | at least 90 mV | 155.7 mV | tt |
 
 `signoff run signoff/replica_column.toml` judges the drawn column alone: zero DRC errors in KLayout's and Magic's
 rules, an LVS match, and trim steps of 69.7 ps to 79.5 ps at tt on its extracted netlist. It ends in SIGNOFF PASS, and
@@ -85,47 +88,48 @@ risen and holds it until CLK falls, so the bitlines float at a split of a few hu
 swinging to ground. `make energy` runs the access bench's cycles on a copy of the macro netlist in which each block
 draws from its own supply, and integrates each supply over the read of the fourth cycle (CLK rise to CLK rise). The
 copy is written by `python/nitrow/energy.py` from the schematic netlists, so the replica column in it is the
-schematic one, which reads about 0.31 pJ less than the extracted one.
+schematic one, which reads about 0.32 pJ less than the extracted one.
 
-| Block | Energy at tt (pJ) | With the former end (pJ) |
+| Block | Kit cells as drawn (pJ) | Kit cells' plain netlists (pJ) |
 |---|---|---|
-| Sense amplifiers | 0.752 | 0.961 |
-| Input latches | 0.561 | 0.560 |
-| Bitline precharge | 0.558 | 0.388 |
-| Replica precharge | 0.409 | 0.424 |
-| Row decoder, wordlines and wordline end | 0.400 | 0.342 |
-| Timing control, the rest | 0.323 | 0.322 |
-| SAE driver | 0.304 | 0.332 |
-| Q outputs into 10 fF | 0.299 | 0.298 |
-| Replica wordline | 0.249 | 0.248 |
-| Timing control, PCH_B | 0.204 | 0.203 |
-| Timing control, RPCH_B | 0.193 | 0.194 |
-| Timing control, WLEN and RWLEN | 0.171 | 0.171 |
-| Write drivers | 0.093 | 0.093 |
-| Detector | 0.053 | 0.050 |
-| Total | 4.569 | 4.586 |
+| Input latches | 0.785 | 0.459 |
+| Sense amplifiers | 0.638 | 0.637 |
+| Bitline precharge | 0.558 | 0.570 |
+| Timing control, the rest | 0.416 | 0.316 |
+| Replica precharge | 0.408 | 0.409 |
+| Row decoder, wordlines and wordline end | 0.401 | 0.400 |
+| SAE driver | 0.312 | 0.301 |
+| Q outputs into 10 fF | 0.297 | 0.298 |
+| Timing control, PCH_B | 0.265 | 0.240 |
+| Replica wordline | 0.250 | 0.250 |
+| Timing control, RPCH_B | 0.211 | 0.193 |
+| Timing control, WLEN and RWLEN | 0.199 | 0.172 |
+| Write drivers | 0.092 | 0.089 |
+| Detector | 0.052 | 0.054 |
+| Total | 4.884 | 4.388 |
 
-Both columns are `make energy` runs of 2026-12-24, the first on commit 1a2e874, the second on commit 0837e71, whose
-wordline end was a fixed chain of four inverters started by RWLEN. The end from the wordline itself costs about
-0.17 pJ of bitline precharge and 0.06 pJ in the row decoder. A narrower latch pair in the amplifiers (NMOS 3.0 um,
-PMOS 1.0 um), the replica wordline ended through its row gate's END input, and a lighter SAE driver output stage pay
-for it.
+Both columns are `make energy` runs of 2026-12-24 on commit 090005a, the second with the kit cells on the kit's own
+SPICE netlists, which carry no junction areas and none of the cells' inner wiring. The macro benches run the kit cells
+as drawn (`doc/design_notes.rst`). Those cells add 0.50 pJ to a read, two thirds of it in the input latches, whose
+fifteen enables toggle in every read and whose eight data latches take the next write's data inside the read's window.
+The amplifiers' latch pair at L = 0.15 um and the plain latch `dlxtp_1` in the front end took about 0.23 pJ off the
+access bench's read, and the read still misses the specification's 5 pJ (`doc/failures.rst`).
 
 ## Standby current
 
 The `standby` bench takes the VDD pin current of the whole macro from a transient, after three writes and a read
 have left a written pattern in the cells: idle is EN low with CLK stopped low (last 500 ns of 1 us), clocked is EN low
 with CLK running at the benches' 6.5 ns clock and WE low. With WE high the data latches also open in every low phase
-and draw more. `make standby` on commit 1a2e874, schematic macro with the extracted
-column:
+and draw more. `make standby` on commit 090005a, schematic macro with the extracted
+column and the kit cells as drawn:
 
 | Corner | Idle (uA) | Clocked, EN and WE low (uA) |
 |---|---|---|
-| tt, 1.80 V, 27 C | 0.034 | 18.14 |
-| ss, 1.62 V, -40 C | 0.009 | 15.12 |
-| ff, 1.98 V, 105 C | 12.33 | 34.95 |
-| sf, 1.62 V, -40 C | 0.008 | 14.62 |
-| fs, 1.98 V, 105 C | 7.70 | 28.77 |
+| tt, 1.80 V, 27 C | 0.034 | 26.86 |
+| ss, 1.62 V, -40 C | 0.009 | 23.85 |
+| ff, 1.98 V, 105 C | 12.33 | 43.84 |
+| sf, 1.62 V, -40 C | 0.007 | 23.00 |
+| fs, 1.98 V, 105 C | 7.70 | 38.46 |
 
 The hot figures are PMOS leakage, about half of it in the wordline drivers' output PMOS. At tt, ss and sf the idle
 figure is an upper bound, because the current still falls slowly when the window closes. The clocked current is
@@ -210,7 +214,7 @@ machine's 24 GB, but not with other large runs beside them.
 The whole-macro benches (pattern, front-end, read change and recovery) solve with ngspice's KLU (`.options klu`),
 which factors the macro's 15,500 equations in about a quarter of the time of the default Sparse solver. The pattern
 and front-end benches run at a 6.5 ns clock (3.5 ns high), and in the sign-off above the access bench at ss and -40 C
-reads Q 3.00 ns after CLK rises, 0.50 ns inside the high phase.
+reads Q 3.16 ns after CLK rises, 0.34 ns inside the high phase.
 
 ## Pins
 
@@ -288,9 +292,8 @@ judges every row of the specification at every corner and mismatch sample that t
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 4.882 pJ on the
-access bench, under the specification's 5 pJ and over the design's 4.75 pJ target. `doc/failures.rst` records the
-attempts. The trim search, the crossing runs, the model sweep's document and the plots of SAE delay and access against
-temperature ran on earlier circuits and were not repeated on this one. `model/params/tt.params` comes from
-`make model-sweep` at tt on this circuit (commit 1a2e874: model error 0.83 %, and no failure in 10,608 checks of the
-long logic record); the other corners' parameter files are older.
+`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 5.200 pJ on the
+access bench with the kit cells as drawn, over the specification's 5 pJ and the design's 4.75 pJ target.
+`doc/failures.rst` records the attempts. The trim search, the crossing runs, the model sweep with its parameter files
+and document, and the plots of SAE delay and access against temperature ran on earlier circuits and were not repeated
+on this one.
