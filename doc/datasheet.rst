@@ -99,7 +99,8 @@ taken after trim, at the shipped code of its corner.
 =============================== ============ =========== ========== =====================
 Row                             Limit        Result      Worst at   Source
 =============================== ============ =========== ========== =====================
-Pattern bit errors, 2 patterns  0            0           all five   schematic macro
+Pattern bit errors, 2 patterns  0            8 at ss     ss         schematic macro
+                                             (missed)
 Read access, CLK to Q           4.5 ns       3.158 ns    ss -40 C   schematic macro
 Read energy per access          5 pJ         5.200 pJ    tt         schematic macro,
                                              (missed)               kit cells as drawn
@@ -281,6 +282,10 @@ Limits of the design and runs not made
   the kit cells as drawn the input latches take 0.79 pJ of it, and the
   replica line with its precharge drive about 0.62 pJ. The attempts are in
   ``doc/failures.rst``.
+- At ss both patterns count 8 bit errors, all in the first cycle: Q's
+  output latches settle from power-up to 1 about 1.95 ns into the run, after
+  the bench's first strobe. Reads and later writes are correct. The row is
+  listed in ``signoff/pending``.
 - Only the replica column is drawn and extracted. The array, decoder and
   periphery run as schematics with estimated wire loads, the latches with
   their routed wire capacitance lumped on each net, and the kit cells of the

@@ -706,3 +706,12 @@ and the hold gate of PCH_B from ``dlygate4sd1_1`` to ``buf_1``: the access
 bench's deck at ss and -40 C then reads a cycle of 5.93 ns (0.7 um: 6.01 ns,
 0.6 um: a write not restored), at about 0.02 pJ more at tt. The read stays
 over the 5 pJ row and is listed in ``signoff/pending`` with its figure.
+
+The sign-off of commit 9d02090 then read 8 bit errors in each pattern at ss,
+and none at tt, ff, sf or fs. All sixteen are the first cycle's: at ss the
+amplifiers' output latches settle from power-up to 1 about 1.95 ns into the
+run, after the bench's first strobe at 1.8 ns, so the pattern bench counts
+all eight Q bits as changing across the first write. At tt and ff Q powers up
+low and stays there until the first read. No read and no later write returned
+a wrong bit. The power-up settling was not mended, and the row is listed in
+``signoff/pending``.

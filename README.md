@@ -35,7 +35,7 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.
 | Row of the specification | Limit | Result | Worst at |
 |---|---|---|---|
 | Function at typical, both patterns, bit errors | 0 | 0 | tt |
-| Pattern write and read, bit errors | 0 | 0 at every corner | all five |
+| Pattern write and read, bit errors | 0 | 8 per pattern at ss, missed; 0 at tt, ff, sf, fs | ss |
 | Read access, CLK to Q | at most 4.5 ns | 3.158 ns | ss, -40 C |
 | Read energy per access | at most 5 pJ | 5.200 pJ, missed | tt |
 | Cycle time (stretch) | at most 6 ns | 5.931 ns | ss, -40 C |
@@ -53,8 +53,10 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.
 | Slack, fast corner, 5 % derate | at least 0 | 0.000 ns | fast Liberty |
 | Routing violations | 0 | 0 | |
 
-Every row but the read energy is met, the stretch ratio of 0.75 with 0.086 to spare. The read energy misses the
-specification's 5 pJ by 0.20 pJ, and it and the design's own 4.75 pJ target are listed in `signoff/pending`. The read energy row is taken on a read whose next access is a write to the
+Every row but the read energy and the pattern at ss is met, the stretch ratio of 0.75 with 0.086 to spare. The read energy misses the
+specification's 5 pJ by 0.20 pJ, and it and the design's own 4.75 pJ target are listed in `signoff/pending`. At ss both patterns count 8 bit errors,
+all in the first cycle, where Q's output latches are still settling from power-up at the bench's first strobe
+(`doc/failures.rst`); that row is listed too. The read energy row is taken on a read whose next access is a write to the
 same word, so no address input changes in its window; a read whose next access changes address bits draws more. The three planted faults of this configuration (minimum amplifier input
 pair, TRIM bus reversed, latches that open on CLK low alone) each failed their row.
 
@@ -183,11 +185,11 @@ again alone (48 minutes), and `--resume` then wrote the table from the record.
 
 ## Simulation time
 
-The whole `.ci/run` of the results above, on a clean clone with an empty HOME, took 40 minutes 19 s of wall time on
-8 cores and 266 CPU minutes (15598 s user, 365 s system), over the 30-minute aim. Its `signoff run
-signoff/nitrow.toml` spent 32.1 minutes on the specification's rows and 5.4 minutes on the three planted faults. The
-CPU minutes of each bench's ngspice runs, read from `/proc` once a second during that run by a script outside the
-project:
+The whole `.ci/run` on a clean clone of commit 9d02090 (the circuit of 090005a), with an empty HOME and nothing else
+running, took 42 minutes 39 s of wall time on 8 cores and 272 CPU minutes (15907 s user, 404 s system), over the
+30-minute aim. Its `signoff run signoff/nitrow.toml` spent 33.3 minutes on the specification's rows and 6.8 minutes on
+the three planted faults. The CPU minutes of each bench's ngspice runs were read from `/proc` once a second, by a
+script outside the project, during the earlier run of commit 330e738 (40 minutes 19 s, 266 CPU minutes):
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
@@ -294,6 +296,7 @@ judges every row of the specification at every corner and mismatch sample that t
 
 `signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 5.200 pJ on the
 access bench with the kit cells as drawn, over the specification's 5 pJ and the design's 4.75 pJ target.
+The pattern row at ss counts 8 bit errors per pattern from Q's power-up settling in the first cycle.
 `doc/failures.rst` records the attempts. The trim search, the crossing runs, the model sweep with its parameter files
 and document, and the plots of SAE delay and access against temperature ran on earlier circuits and were not repeated
 on this one.
