@@ -301,7 +301,10 @@ Limits of the design and runs not made
   selected rows in the whole macro (3 samples at tt, sf, ss and ff). Both
   patterns with one mismatch draw at each corner were run once outside CI,
   on the circuit of commit 330e738 with the kit cells on their plain
-  netlists, and read without a bit error (design notes).
+  netlists, and read without a bit error (design notes). On commit 9d02090,
+  with the kit cells as drawn, pattern 0 with one mismatch draw (seed 1) at
+  tt and at sf read no bit error (the sign-off's decks run by hand with the
+  kit's mismatch switch on, schematic macro).
 - The idle current at tt, ss and sf is an upper bound (see Standby current).
 - There is no Liberty view of the macro.
 - The plot of the bitline split and offset samples was not made.
