@@ -36,9 +36,16 @@ cwire_pch PCH_B 0 13.5f
 cwire_wden WDEN 0 10.4f
 
 * read wordline from WLEN, one row of load
-* The path of the replica wordline with DET held low rises and falls as a
-* decoded row does.
-xwl_path WLEN 0 WL vdd 0 replica_wordline
+* The replica wordline's enable and gates with the array's own driver, so
+* the row rises and falls as a decoded row does.
+xwl_pre vdd vdd WP0_B WP1_B WP2_B WP_B vdd 0 WLEN predecoder
+xwl_gate WP_B 0 0 WY vdd 0 row_gate
+xwl_dummy0 WP_B vdd 0 WD0 vdd 0 row_gate
+xwl_dummy1 WP_B vdd 0 WD1 vdd 0 row_gate
+xwl_dummy2 WP_B vdd 0 WD2 vdd 0 row_gate
+cwire_wp WP_B 0 5.2f
+xwl_driver WY WL vdd 0 wordline_driver
+xwl_load WL 0 wordline_load
 xwl_extra0 vdd vdd WL vdd 0 bitcell
 xwl_extra1 vdd vdd WL vdd 0 bitcell
 cwire_wl WL 0 10.4f

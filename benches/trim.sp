@@ -25,6 +25,7 @@
 .include build/xschem/predecoder.spice
 .include build/xschem/row_gate.spice
 .include build/xschem/wordline_driver.spice
+.include build/xschem/replica_wordline_driver.spice
 .include build/xschem/wordline_load.spice
 .include build/xschem/sense_amp.spice
 

@@ -16,7 +16,9 @@ xdummy2 RP_B VDD VSS YD2 VDD VSS row_gate
 cwire_rp RP_B VSS 5.2f
 
 * Driver and one row of access gates
-xdriver YR RWL VDD VSS wordline_driver
+* Its output PMOS is 4.0 um against the array drivers' 1.5 um, so RWL rises
+* ahead of a decoded row and SAE keeps the short access.
+xdriver YR RWL VDD VSS replica_wordline_driver
 xload RWL VSS wordline_load
 
 .ends replica_wordline

@@ -43,7 +43,7 @@ def netlist_sizes(text, names):
 
 
 def test_load_devices_match_the_amplifier():
-    names = ("MT", "MRL", "MRR")
+    names = ("MT", "MRL", "MRR", "MISL", "MISR")
     amplifier = schematic_sizes((ROOT / "xschem/sense_amp.sch").read_text(), names)
     load = netlist_sizes((ROOT / "benches/sae_load.spice").read_text(), names)
     assert load == amplifier

@@ -5,8 +5,8 @@ K {}
 V {}
 S {}
 E {}
-T {precharge 0.8/0.15, restores a write's full swing within the low phase at ss} 35 -300 0 1 0.2 0.2 {}
-T {precharge 0.8/0.15, same as the BL side} 565 -300 0 0 0.2 0.2 {}
+T {precharge 1.0/0.15, restores a write's full swing within the low phase at ss} 35 -300 0 1 0.2 0.2 {}
+T {precharge 1.0/0.15, same as the BL side} 565 -300 0 0 0.2 0.2 {}
 T {equalizer 0.42/0.15, only evens out the last few tens of mV} 340 -120 0 0 0.2 0.2 {}
 N 280 -440 330 -440 {}
 N 330 -440 400 -440 {}
@@ -40,7 +40,7 @@ C {devices/ipin.sym} 40 -340 0 0 {name=p3 lab=PCH_B}
 C {devices/iopin.sym} 400 -480 0 0 {name=p4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -340 0 0 {name=MPL
 L=0.15
-W=0.8
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -54,7 +54,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 540 -340 0 1 {name=MPR
 L=0.15
-W=0.8
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

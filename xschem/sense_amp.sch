@@ -5,10 +5,12 @@ K {}
 V {}
 S {}
 E {}
+T {isolation 0.42/0.15, SAE cuts the amplifier off the bitlines, so its kickback stays on the input gates} 40 -700 0 0 0.2 0.2 {}
+T {isolation, matches MISL} 40 -400 0 0 0.2 0.2 {}
 T {tail 0.84/0.15, light SAE load, the access at ss has room for its delay} 1060 -300 0 0 0.2 0.2 {}
 T {input 4.0/0.5, 2 um2 for offset, two fingers so PL carries one drain strip} 230 -440 0 0 0.2 0.2 {}
 T {input, matches MIL} 1310 -440 0 0 0.2 0.2 {}
-T {latch NMOS 2.5/0.15 in two fingers, short to halve the gate load on each output, sets most of the latch's share of the offset} 280 -700 0 0 0.2 0.2 {}
+T {latch NMOS 2.5/0.15 in two fingers, short to cut the gate load on each output, sets most of the latch's share of the offset} 280 -700 0 0 0.2 0.2 {}
 T {latch NMOS, matches MNL} 1060 -630 0 0 0.2 0.2 {}
 T {latch PMOS 1.0/0.15 in two fingers, restores the winning side only and lightens both outputs} 460 -980 0 0 0.2 0.2 {}
 T {latch PMOS, matches MPL} 1060 -870 0 0 0.2 0.2 {}
@@ -22,7 +24,7 @@ T {set NAND, feedback on top} 1960 -580 0 0 0.2 0.2 {}
 T {reset NAND, matches set NAND} 2360 -1080 0 0 0.2 0.2 {}
 T {reset NAND, matches set NAND} 2480 -880 0 0 0.2 0.2 {}
 T {reset NAND, matches set NAND} 2380 -500 0 0 0.2 0.2 {}
-T {reset NAND, matches set NAND} 2380 -640 0 0 0.2 0.2 {}
+T {reset NAND feedback 0.84, pulls LATCH_B low first at power-up so Q settles high at once} 2380 -640 0 0 0.2 0.2 {}
 T {output buffer 0.42, minimum, Q rises in about 190 ps into 10 fF} 2940 -500 0 0 0.2 0.2 {}
 T {output buffer pull-up 0.84, twice the NMOS} 2940 -800 0 0 0.2 0.2 {}
 N 760 -850 760 -1000 {}
@@ -73,11 +75,26 @@ N 1050 -320 1010 -320 {}
 N 1050 -320 1050 -260 {}
 N 1050 -260 1010 -260 {}
 N 1010 -290 1010 -260 {}
-N 40 -480 720 -480 {}
-N 40 -220 1400 -220 {}
+N 40 -480 220 -480 {}
+N 220 -480 220 -530 {}
+N 220 -590 220 -620 {}
+N 220 -620 660 -620 {}
+N 660 -620 660 -480 {}
+N 660 -480 720 -480 {}
+N 40 -220 220 -220 {}
+N 220 -220 220 -270 {}
+N 220 -330 220 -360 {}
+N 220 -360 400 -360 {}
+N 400 -360 400 -220 {}
+N 400 -220 1400 -220 {}
 N 1400 -220 1400 -480 {}
 N 1400 -480 1300 -480 {}
-N 40 -160 520 -160 {}
+N 40 -160 120 -160 {}
+N 120 -160 520 -160 {}
+N 120 -160 120 -300 {}
+N 120 -300 120 -560 {}
+N 120 -560 180 -560 {}
+N 120 -300 180 -300 {}
 N 520 -160 940 -160 {}
 N 940 -160 1500 -160 {}
 N 1500 -160 1500 -580 {}
@@ -192,6 +209,11 @@ N 2880 -520 2920 -520 {}
 N 2920 -520 2920 -460 {}
 N 2920 -460 2880 -460 {}
 N 440 -1000 600 -1000 {}
+N 220 -560 260 -560 {}
+N 220 -300 260 -300 {}
+N 260 -300 260 -560 {}
+N 260 -560 260 -1000 {}
+N 260 -1000 440 -1000 {}
 N 600 -1000 700 -1000 {}
 N 700 -1000 760 -1000 {}
 N 760 -1000 1260 -1000 {}
@@ -327,6 +349,34 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/pfet_01v8.sym} 200 -560 0 0 {name=MISL
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MISR
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 -840 0 1 {name=MRR
 L=0.15
 W=0.42
@@ -441,7 +491,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -600 0 0 {name=MQN2
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -486,3 +536,5 @@ C {devices/lab_wire.sym} 2600 -760 0 0 {name=l2 sig_type=std_logic lab=LATCH_B}
 C {devices/lab_wire.sym} 760 -540 0 0 {name=l3 sig_type=std_logic lab=PL}
 C {devices/lab_wire.sym} 1260 -540 0 0 {name=l4 sig_type=std_logic lab=PR}
 C {devices/lab_wire.sym} 1010 -400 0 0 {name=l5 sig_type=std_logic lab=TAIL}
+C {devices/lab_wire.sym} 660 -620 0 0 {name=l6 sig_type=std_logic lab=INL}
+C {devices/lab_wire.sym} 400 -360 0 0 {name=l7 sig_type=std_logic lab=INR}

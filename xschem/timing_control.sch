@@ -15,7 +15,7 @@ T {same cell as the WLEN end} 1440 -1250 0 0 0.2 0.2 {}
 T {any wordline enable still high} 1840 -1800 0 0 0.2 0.2 {}
 T {one gate of hold, a write restores its full swing within the low phase at ss} 2120 -1660 0 0 0.2 0.2 {}
 T {rises at once, falls on SAE low after the hold, SAE next to Y} 2360 -1860 0 0 0.2 0.2 {}
-T {16 precharge cells of 2.02 um gate and wire} 2600 -1680 0 0 0.2 0.2 {}
+T {16 precharge cells of 2.42 um gate and wire} 2600 -1680 0 0 0.2 0.2 {}
 T {replica precharge off until SAE} 1140 -640 0 0 0.2 0.2 {}
 T {one gate load on SAE} 560 -600 0 0 0.2 0.2 {}
 T {replica precharge gates and wire} 1460 -620 0 0 0.2 0.2 {}

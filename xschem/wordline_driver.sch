@@ -7,7 +7,7 @@ S {}
 E {}
 T {first stage PMOS 2.0, turns the output NMOS on fast to end a short read pulse} 30 -700 0 0 0.2 0.2 {}
 T {first stage, strong fall starts the wordline} 30 -320 0 0 0.2 0.2 {}
-T {raises 32 access gates and 8.4 fF of wire} 680 -660 0 0 0.2 0.2 {}
+T {output PMOS 1.5, slow enough that END cuts the pulse at a small bitline swing} 680 -660 0 0 0.2 0.2 {}
 T {output NMOS 2.4, drops the far wordline cleanly after a short pulse} 680 -340 0 0 0.2 0.2 {}
 N 280 -620 260 -620 {}
 N 260 -620 260 -500 {}
@@ -84,7 +84,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 600 -620 0 0 {name=MP2
 L=0.15
-W=4.0
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
