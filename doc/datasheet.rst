@@ -79,7 +79,9 @@ raises the wordline and drives the selected bitlines from the data latches
 until CLK falls. Q keeps the last read word on a write. With EN low nothing
 in the array moves.
 
-At power-up the cells and the amplifiers' output latches are unknown. Hold
+At power-up the cells are unknown. The amplifiers' output latches are
+skewed to settle high, and Q holds a valid level from 1.8 ns after the
+supply rises until the first read (pattern bench, every corner). Hold
 CLK low for one low phase with EN low and WE high, so that every input latch
 takes its pin. The data latches open only while WE is high at the pin, so
 with WE low they stay unknown until the first write, which is harmless
@@ -90,7 +92,7 @@ Specification figures
 ---------------------
 
 Every figure below comes from one ``signoff run signoff/nitrow.toml`` in
-``.ci/run`` on a clean clone on 2026-12-24 (commit 090005a), unless the Run column
+``.ci/run`` on a clean clone on 2026-12-25 (commit 814b1c5), unless the Run column
 names another. Source says whether the figure comes from the schematic macro
 with the extracted replica column (the macro benches), the extracted column
 alone, the schematic of one block, or the model. Every macro figure was
@@ -99,24 +101,23 @@ taken after trim, at the shipped code of its corner.
 =============================== ============ =========== ========== =====================
 Row                             Limit        Result      Worst at   Source
 =============================== ============ =========== ========== =====================
-Pattern bit errors, 2 patterns  0            8 at ss     ss         schematic macro
-                                             (missed)
-Read access, CLK to Q           4.5 ns       3.158 ns    ss -40 C   schematic macro
-Read energy per access          5 pJ         5.200 pJ    tt         schematic macro,
-                                             (missed)               kit cells as drawn
-Cycle time (stretch)            6 ns         5.931 ns    ss -40 C   schematic macro
-Bitline split at SAE, 20        90 mV        373.0 mV    ss         schematic, mismatch
+Pattern bit errors, 2 patterns  0            0           every      schematic macro
+Read access, CLK to Q           4.5 ns       3.292 ns    ss -40 C   schematic macro
+Read energy per access          5 pJ         4.937 pJ    tt         schematic macro,
+                                                                    kit cells as drawn
+Cycle time (stretch)            6 ns         5.9955 ns   ss -40 C   schematic macro
+Bitline split at SAE, 20        90 mV        185.4 mV    ss         schematic, mismatch
 samples a corner
-SAE sigma, dual replica                      7.249 ps    tt         schematic, 200
+SAE sigma, dual replica                      6.863 ps    tt         schematic, 200
                                                                     samples
-SAE sigma, reference                         10.923 ps   tt         schematic, 200
+SAE sigma, reference                         11.127 ps   tt         schematic, 200
                                                                     samples
-SAE sigma ratio                 0.85 (0.75   0.6637      tt         schematic
+SAE sigma ratio                 0.85 (0.75   0.6168      tt         schematic
                                 stretch)
-Offset sigma, 50 samples        10 mV        8.156 mV    fs         schematic, untrimmed
-Smallest trim step              60 ps        69.7 ps     tt         extracted column
-Largest trim step               150 ps       79.5 ps     tt         extracted column
-Model against transistors       10 %         1.272 %     tt         model and schematic
+Offset sigma, 50 samples        10 mV        4.920 mV    ss         schematic, untrimmed
+Smallest trim step              60 ps        69.8 ps     tt         extracted column
+Largest trim step               150 ps       79.4 ps     tt         extracted column
+Model against transistors       10 %         1.998 %     tt         model and schematic
 Logic bench failures            0            0           Icarus     model and RTL
 Unknown outputs at power-up     0            0           Icarus     model and RTL
 Slack, slow corner, 5 % derate  0 ns         +0.0014 ns  ss Liberty routed latches
@@ -124,12 +125,13 @@ Slack, fast corner, 5 % derate  0 ns         0.000 ns    ff Liberty routed latch
 Routing violations              0            0                      routed latches
 =============================== ============ =========== ========== =====================
 
-The stretch bound of 0.75 on the SAE sigma ratio is met with 0.086 to
-spare in this run. The project's own rows of the same run: inputs changing while CLK is high, a new row every
+The stretch bound of 0.75 on the SAE sigma ratio is met with 0.133 to
+spare in this run, and the cycle time's 6 ns with 4.5 ps, within the
+scatter of the access bench's 50 ps print step. The project's own rows of the same run: inputs changing while CLK is high, a new row every
 cycle and the setup and hold window gave no bit error at ss (and at ff for
-the window), the previous row's wordline stayed below 0.55 mV, twelve
+the window), the previous row's wordline stayed below 0.40 mV, twelve
 back-to-back reads of newly selected rows with mismatch (three samples at
-tt, sf, ss and ff) read no wrong bit with a least split of 155.7 mV, and the
+tt, sf, ss and ff) read no wrong bit with a least split of 114.1 mV (ss), and the
 replica restore, history and reference rows held (README). The read
 energy row is taken on a read whose next access is a write to the same
 word, so no address input changes in its window; a read whose next access
@@ -173,42 +175,44 @@ Read energy
 The access bench integrates the macro's VDD over a read that changes every
 bit of Q, from its CLK rise to the next CLK rise, with the next access a
 write to the same word, so no address input changes in the window. A read
-whose next access changes address bits draws more. At tt it reads 5.200 pJ, over the specification's 5 pJ
-(the sign-off of commit 090005a on 2026-12-24, extracted column, kit cells as drawn). ``make energy`` splits the same read by
-block on a netlist copy with one supply per block (schematic replica
-column, which reads about 0.32 pJ less than the extracted one):
+whose next access changes address bits draws more. At tt it reads
+4.937 pJ, under the specification's 5 pJ (the sign-off of commit 814b1c5
+on 2026-12-25, extracted column, kit cells as drawn). ``make energy``
+splits the same read by block on a netlist copy with one supply per block
+(schematic replica column, which reads about 0.31 pJ less than the
+extracted one):
 
 .. image:: read_energy.png
    :width: 600
 
-========================================= =========== ==================
-Block                                     As drawn    Plain netlists
-                                          (pJ)        (pJ)
-========================================= =========== ==================
-Input latches (front end)                 0.785       0.459
-Sense amplifiers                          0.638       0.637
-Bitline precharge                         0.558       0.570
-Timing control, the rest                  0.416       0.316
-Replica precharge                         0.408       0.409
-Row decoder, wordlines and wordline end   0.401       0.400
-SAE driver                                0.312       0.301
-Q outputs into 10 fF                      0.297       0.298
-Timing control, PCH_B                     0.265       0.240
-Replica wordline                          0.250       0.250
-Timing control, RPCH_B                    0.211       0.193
-Timing control, WLEN and RWLEN            0.199       0.172
-Write drivers (data inputs)               0.092       0.089
-Detector                                  0.052       0.054
-Total                                     4.884       4.388
-========================================= =========== ==================
+========================================= ===========
+Block                                     Energy (pJ)
+========================================= ===========
+Input latches (front end)                 0.785
+Sense amplifiers                          0.518
+Timing control, the rest                  0.417
+Replica precharge                         0.408
+Bitline precharge                         0.398
+Row decoder, wordlines and wordline end   0.373
+SAE driver                                0.336
+Q outputs into 10 fF                      0.298
+Timing control, PCH_B                     0.287
+Replica wordline                          0.251
+Timing control, RPCH_B                    0.211
+Timing control, WLEN and RWLEN            0.199
+Write drivers (data inputs)               0.092
+Detector                                  0.053
+Total                                     4.627
+========================================= ===========
 
-Both columns are ``make energy`` runs of 2026-12-24 on commit 090005a. The
-first runs the kit cells of the timing control and the input latches as the
-kit draws them, as every macro bench does, and the second on the kit's plain
-SPICE netlists, which carry no junction areas and none of the cells' inner
-wiring. The input latches' share is their fifteen enables, which toggle in
-every read, and the eight data latches taking the next cycle's write data
-inside the read's window.
+The table is the ``make energy`` run of 2026-12-25 on commit 814b1c5, with
+the kit cells of the timing control and the input latches as the kit draws
+them, as every macro bench runs them. The input latches' share is their
+fifteen enables, which toggle in every read, and the eight data latches
+taking the next cycle's write data inside the read's window. The
+amplifiers' isolation switches keep their kickback off the bitlines, and
+the array's wordline drivers rise slowly enough that END cuts each read at
+a small bitline swing (``doc/design_notes.rst``).
 
 Standby current
 ---------------
@@ -224,25 +228,25 @@ The clocked figure is the average over three cycles with EN low, CLK
 running at the benches' 6.5 ns clock and WE low. With WE high the data
 latches also open in every low phase and draw more. Schematic macro with the extracted
 column, the kit cells as drawn, trimmed codes, ``make standby`` of
-2026-12-24 on commit 090005a.
+2026-12-25 on commit 814b1c5.
 
 ====== ================ ============ =================================== ==================
 Corner Supply, temp     Idle (uA)    Clocked, EN and WE low (uA)         Clocked (pJ/cycle)
 ====== ================ ============ =================================== ==================
-tt     1.80 V, 27 C     0.034        26.86                               0.314
-ss     1.62 V, -40 C    0.009        23.85                               0.251
-ff     1.98 V, 105 C    12.33        43.84                               0.564
-sf     1.62 V, -40 C    0.007        23.00                               0.242
-fs     1.98 V, 105 C    7.70         38.46                               0.495
+tt     1.80 V, 27 C     0.032        26.85                               0.314
+ss     1.62 V, -40 C    0.009        23.80                               0.251
+ff     1.98 V, 105 C    9.87         41.37                               0.532
+sf     1.62 V, -40 C    0.008        23.08                               0.243
+fs     1.98 V, 105 C    7.22         37.97                               0.489
 ====== ================ ============ =================================== ==================
 
 At ff and fs the idle current is PMOS subthreshold leakage, and it has
-settled within the window. About half of it is the sixteen wordline
-drivers' 4 um output PMOS, which are off while their wordline is low, and
-about a sixth the cells' pull-up PMOS (a split by block at ff with the
-``standby_split`` bench on the circuit before the wordline end was
-replaced: row decoder 5.79 uA, array 2.03 uA, SAE driver 1.33 uA of
-11.45 uA). At tt, ss and sf the figure is an upper bound: nodes that each
+settled within the window. Much of it is the wordline drivers' output
+PMOS, which are off while their wordline is low, and the cells' pull-up
+PMOS (a split by block at ff with the ``standby_split`` bench on the
+circuit before the wordline end was replaced, with 4 um driver PMOS: row
+decoder 5.79 uA, array 2.03 uA, SAE driver 1.33 uA of 11.45 uA). The array
+drivers' output PMOS is 1.5 um. At tt, ss and sf the figure is an upper bound: nodes that each
 read leaves low charge back through devices in subthreshold, so the current
 still falls as about 1/t when the window closes. With CLK running, almost
 all of the current is the input latches' enables and clock pins, so stop CLK
@@ -271,21 +275,21 @@ Stability and start-up
 The macro has no feedback amplifier and no self-biased block: the StrongARM
 amplifiers are clocked latches, the detector is an inverter, and every bias
 is a supply rail. So no stability or start-up figure applies. The bistable
-parts (cells, amplifier output latches, the ARM latch) power up unknown, and
-the first write or read defines them, as the power-up rule above says.
+parts (cells, the ARM latch) power up unknown, and the first write or read
+defines them, as the power-up rule above says. The amplifiers' output
+latches settle high.
 
 Limits of the design and runs not made
 --------------------------------------
 
-- Read energy is 5.200 pJ at tt, over the specification's 5 pJ, and is
-  listed in ``signoff/pending`` with the design's own 4.75 pJ target. With
-  the kit cells as drawn the input latches take 0.79 pJ of it, and the
+- Read energy is 4.937 pJ at tt, under the specification's 5 pJ and over
+  the design's own 4.75 pJ target, which is listed in ``signoff/pending``.
+  With the kit cells as drawn the input latches take 0.79 pJ of it, and the
   replica line with its precharge drive about 0.62 pJ. The attempts are in
   ``doc/failures.rst``.
-- At ss both patterns count 8 bit errors, all in the first cycle: Q's
-  output latches settle from power-up to 1 about 1.95 ns into the run, after
-  the bench's first strobe. Reads and later writes are correct. The row is
-  listed in ``signoff/pending``.
+- The cycle time at ss meets its 6 ns with 4.5 ps to spare. The access
+  bench prints at a 50 ps step, and small changes of the netlist moved its
+  access figure at ss by up to 30 ps on the same circuit.
 - Only the replica column is drawn and extracted. The array, decoder and
   periphery run as schematics with estimated wire loads, the latches with
   their routed wire capacitance lumped on each net, and the kit cells of the

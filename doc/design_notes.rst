@@ -128,6 +128,10 @@ these cells, so none of them keeps a label.
      - Circuits match uniquely
      - same
 
+The amplifier has since gained its two isolation switches (23 devices), and
+``replica_wordline_driver`` was added as a copy of the wordline driver with
+a wider output PMOS. Neither was compared with netgen in this way.
+
 Wires that cross without a junction dot are not connected. The column mux's
 select lines, the predecoder's address lines and the timing control's
 feedback of PCH_B and ARM cross other wires in this way. The kit cells of
@@ -386,16 +390,34 @@ amplifier energy).
 Kickback on floating lines
 --------------------------
 
-From the wordline's fall to SAE the lines float, and the amplifier's
-kickback lands on them. The worst case is the smallest split with the
-longest float, fs at code 7: the split is 162 mV at the fall and 212 mV when
-SAE rises 880 ps later. As the amplifier fires, DL droops from 2.02 V to
-1.39 V and DLB from 1.81 V to 1.26 V, and the split falls to 135 mV at its
-least, but never changes sign. With the output latch preset to the opposite
-value (Q low), Q rises 450 ps after SAE and the read is right. (Sense bench
-at fs, code 7, no mismatch, extracted column, its deck taken from
-``signoff sim`` with DL, DLB, SAE, Q and WL written out and the amplifier's
-latch preset by ``.ic``, on the shipped circuit, 2026-12-24.)
+From the wordline's fall to SAE the lines float. Each amplifier reaches
+its data lines through two PMOS switches (``MISL``, ``MISR``, 0.42/0.15)
+that SAE opens, so the kickback of the input pair, as TAIL falls, lands on
+the pair's own gates (INL, INR) and not on DL, DLB and the selected
+bitlines. In a read of the energy bench at tt the high data line stayed at
+1.835 V through the decision while INL fell to 0.87 V, where without the
+switches DL drooped by about 0.5 V and the precharge had to restore it
+(energy bench deck at tt, DL and INL written out, with the switches and the
+earlier 4.0 um array wordline drivers, 2026-12-25). The floating gates cost
+about 0.07 ns of access at ss, because the pair's overdrive falls with them.
+When SAE falls the gates join DL again, and that charge is part of the
+restore. The output latch's reset NAND has a 0.84 um feedback NMOS so that
+the latch leaves its balance point at once when the macro powers up.
+
+Wordline drivers
+----------------
+
+The sixteen array drivers have a 1.5 um output PMOS, so a read's wordline
+rises slowly enough that its group's END cuts it at a smaller bitline swing,
+in the selected and in the unselected columns alike. The replica wordline
+has its own driver, ``replica_wordline_driver``, identical but for a 4.0 um
+output PMOS, so RWL rises ahead of a decoded row and SAE fires early enough
+for the access and the cycle at ss. SAE then samples a split that the
+array's slower wordline has built for less time, and the split rows carry
+that margin: at least 185 mV over 20 mismatch samples at ss in the sense
+bench, and 114 mV in the back-to-back reads of newly selected rows (ss,
+three samples) (``signoff sim`` of the sense and read_change benches on the
+shipped circuit, 2026-12-25).
 
 Dummy cells of the replica column
 ---------------------------------
@@ -436,8 +458,9 @@ instantiates, and it gives those inside a library cell's schematic their
 plain netlists. The timing control is therefore not one of the configuration's
 library cells: the decks include ``build/xschem/timing_control.spice`` as
 they include the front end's netlist, and the command benches name its kit
-cells in their cell lists. The drawn cells add 0.496 pJ to a read in
+cells in their cell lists. The drawn cells added 0.496 pJ to a read in
 ``make energy`` (4.884 pJ against 4.388 pJ on the plain netlists, commit
-090005a), 0.327 pJ of it in the input latches, and they slow the timing
-control enough that the bitline precharge needs 0.8 um PMOS and a one-gate
-hold to restore a write within the low phase at ss.
+090005a), 0.327 pJ of it in the input latches. They also slow the timing
+control, so PCH_B waits one more gate after the wordline enables fall, and
+the bitline precharge is 1.0 um to restore the bitlines within the low
+phase at ss.

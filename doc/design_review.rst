@@ -335,9 +335,8 @@ Review of the wordline end and the drawn bit slice
        and not run (design failures).
    * - W3
      - Plain kit netlists lack junctions and inner wiring. As drawn, a read
-       takes 5.43 pJ and ss misses its restore.
+       took 5.43 pJ and ss missed its restore.
      - high
      - Kit cells as drawn, shorter amplifier latch, plain input latches,
-       wider precharge.
-     - Sign-off of commit 090005a: 5.200 pJ at tt, pending (design
-       failures).
+       amplifier isolation, slower array wordline drivers, wider precharge.
+     - Sign-off of commit 814b1c5: 4.937 pJ at tt, met (design failures).

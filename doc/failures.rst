@@ -703,15 +703,60 @@ drawn unless said otherwise:
 
 The restore at ss was mended with the bitline precharge from 0.5 to 0.8 um
 and the hold gate of PCH_B from ``dlygate4sd1_1`` to ``buf_1``: the access
-bench's deck at ss and -40 C then reads a cycle of 5.93 ns (0.7 um: 6.01 ns,
-0.6 um: a write not restored), at about 0.02 pJ more at tt. The read stays
-over the 5 pJ row and is listed in ``signoff/pending`` with its figure.
+bench's deck at ss and -40 C then read a cycle of 5.93 ns (0.7 um: 6.01 ns,
+0.6 um: a write not restored), at about 0.02 pJ more at tt. The read stayed
+at 5.200 pJ, over the 5 pJ row.
 
 The sign-off of commit 9d02090 then read 8 bit errors in each pattern at ss,
-and none at tt, ff, sf or fs. All sixteen are the first cycle's: at ss the
-amplifiers' output latches settle from power-up to 1 about 1.95 ns into the
-run, after the bench's first strobe at 1.8 ns, so the pattern bench counts
-all eight Q bits as changing across the first write. At tt and ff Q powers up
-low and stays there until the first read. No read and no later write returned
-a wrong bit. The power-up settling was not mended, and the row is listed in
-``signoff/pending``.
+and none at tt, ff, sf or fs. All sixteen were the first cycle's: at ss the
+amplifiers' output latches settled from power-up about 1.95 ns into the
+run, after the bench's first strobe at 1.8 ns, so the pattern bench counted
+all eight Q bits as changing across the first write. The output latch is a
+NAND pair that starts from 0 V on both sides with both set inputs high, so
+it sat near its balance point, and which side won, and when, moved with the
+corner and the time step. Its reset NAND's feedback NMOS (MQN2) at 0.84 um
+in place of 0.42 um pulls LATCH_B low first, and the first 5 ns of the
+pattern deck at ss then showed Q settled high by 1.2 ns. The ss pattern 0
+run (``signoff sim``) read 0 errors. The wider NMOS costs about 0.02 pJ.
+
+A split of the energy deck by kit cell showed each control latch's clock
+pin at about 0.028 pJ a read, the two enable inverters at 0.167 pJ, and the
+selected bitlines losing about 0.5 V to the amplifiers' kickback when SAE
+rose, which the precharge then restored. The unselected columns of the read
+row swung 1.66 V in the 0.3 ns wordline pulse at tt. Means, on the access
+bench's deck unless said otherwise:
+
+5. PMOS isolation switches (0.42/0.15) between DL, DLB and the amplifier's
+   input pair, open while SAE is low: 0.14 pJ less on the energy deck, the
+   amplifiers' own share falling from 0.66 to 0.52 pJ, and an offset sigma
+   of 4.92 mV (ss, 50 samples), but 0.07 ns more access and 0.13 ns more
+   restore at ss, because the input gates now float down with the
+   kickback. Kept.
+6. Every wordline driver's output PMOS at 2.0 um in place of 4.0 um, the
+   replica wordline's too, with the switches of 5: 4.944 pJ, but RWL rose
+   later, SAE with it, and the cycle at ss read 6.198 ns (1.5 um: 4.874 pJ
+   and 6.290 ns). Not kept.
+7. The array drivers alone at 2.0 um, with RWL on a driver that keeps
+   4.0 um: 4.997 pJ and a cycle of 6.05 ns at ss. At 1.5 um with a bitline
+   precharge of 1.0 um: 4.947 pJ and 5.968 ns. Kept, as
+   ``replica_wordline_driver``.
+8. The input latches as negative latches (``dlxtn_1``) on the enable NANDs,
+   without the two clock inverters: 0.057 pJ less on the energy deck, but
+   the flow's repair took ``dlxtn_2`` and ``dlxtn_4`` and still left the
+   slow-corner slack at -0.035 ns. Not kept.
+9. ``a211oi_4`` for the PCH_B gate: 0.08 ns less restore at ss for 0.065 pJ
+   more. Not kept.
+10. No equalizer: 0.038 pJ less, but the specification names precharge and
+    equalize. Not kept.
+11. No PCH_B hold buffer: 0.015 pJ less and the write's restore at ss
+    0.12 ns sooner, but at ff and fs PCH_B then started to fall 30 to 50 ps
+    before the far wordline was down. Not kept.
+12. A bitline precharge of 1.1 or 1.2 um: about 0.03 ns less cycle at ss
+    for 0.03 pJ more on the deck. Not kept.
+
+With 5, 7 and the 0.84 um MQN2, the sign-off of commit 814b1c5 met every
+row: 4.937 pJ at tt, both patterns without error at every corner, and a
+cycle of 5.9955 ns at ss and -40 C, whose low phase is set by a 30 mV dip
+of the unselected bitlines when A_L0 changes for the next access. Small changes of the netlist moved the access figure at ss by up to
+30 ps on the same circuit (the bench's 50 ps print step), so the cycle's
+margin is within that scatter. ``make energy`` reads 4.627 pJ.

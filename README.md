@@ -25,7 +25,7 @@ column, with its trim units, detector and SAE driver, is drawn in Magic and runs
 ## Results
 
 Every figure below comes from the `signoff run signoff/nitrow.toml` of one `.ci/run` on a clean clone of commit
-090005a on 2026-12-24, with the routed input latches in front of the core, the replica column as drawn and extracted by
+814b1c5 on 2026-12-25, with the routed input latches in front of the core, the replica column as drawn and extracted by
 Magic (capacitance only), the kit cells of the timing control and the latches as the kit draws them (extracted from the
 kit's layout, capacitance only) and every other block on its schematic netlist, at the trimmed codes of
 `trim/codes.spice`.
@@ -35,28 +35,28 @@ The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C), ff (1.98 V, 105 C), sf (1.
 | Row of the specification | Limit | Result | Worst at |
 |---|---|---|---|
 | Function at typical, both patterns, bit errors | 0 | 0 | tt |
-| Pattern write and read, bit errors | 0 | 8 per pattern at ss, missed; 0 at tt, ff, sf, fs | ss |
-| Read access, CLK to Q | at most 4.5 ns | 3.158 ns | ss, -40 C |
-| Read energy per access | at most 5 pJ | 5.200 pJ, missed | tt |
-| Cycle time (stretch) | at most 6 ns | 5.931 ns | ss, -40 C |
-| Bitline split at SAE, three reads, 20 mismatch samples | at least 90 mV | 373.0 mV | ss |
-| SAE delay sigma, dual replica, 200 samples | | 7.249 ps | tt |
-| SAE delay sigma, single replica reference, 200 samples | | 10.923 ps | tt |
-| SAE sigma ratio (goal) | at most 0.85, stretch 0.75 | 0.6637 | tt |
-| Sense amplifier offset sigma, 50 samples | at most 10 mV | 8.16 mV | fs |
-| Smallest trim step | at least 60 ps | 69.7 ps | tt |
-| Largest trim step | at most 150 ps | 79.5 ps | tt |
-| Model against transistors, read access | at most 10 % | 1.27 % | tt |
+| Pattern write and read, bit errors | 0 | 0 | every corner |
+| Read access, CLK to Q | at most 4.5 ns | 3.292 ns | ss, -40 C |
+| Read energy per access | at most 5 pJ | 4.937 pJ | tt |
+| Cycle time (stretch) | at most 6 ns | 5.9955 ns | ss, -40 C |
+| Bitline split at SAE, three reads, 20 mismatch samples | at least 90 mV | 185.4 mV | ss |
+| SAE delay sigma, dual replica, 200 samples | | 6.863 ps | tt |
+| SAE delay sigma, single replica reference, 200 samples | | 11.127 ps | tt |
+| SAE sigma ratio (goal) | at most 0.85, stretch 0.75 | 0.6168 | tt |
+| Sense amplifier offset sigma, 50 samples | at most 10 mV | 4.92 mV | ss |
+| Smallest trim step | at least 60 ps | 69.8 ps | tt |
+| Largest trim step | at most 150 ps | 79.4 ps | tt |
+| Model against transistors, read access | at most 10 % | 2.00 % | tt |
 | Logic bench failures | 0 | 0 | Icarus |
 | Unknown outputs after power-up | 0 | 0 | Icarus |
 | Slack of the routed latches, slow corner, 5 % derate | at least 0 | +0.0014 ns | slow Liberty |
 | Slack, fast corner, 5 % derate | at least 0 | 0.000 ns | fast Liberty |
 | Routing violations | 0 | 0 | |
 
-Every row but the read energy and the pattern at ss is met, the stretch ratio of 0.75 with 0.086 to spare. The read energy misses the
-specification's 5 pJ by 0.20 pJ, and it and the design's own 4.75 pJ target are listed in `signoff/pending`. At ss both patterns count 8 bit errors,
-all in the first cycle, where Q's output latches are still settling from power-up at the bench's first strobe
-(`doc/failures.rst`); that row is listed too. The read energy row is taken on a read whose next access is a write to the
+Every row is met, the stretch ratio of 0.75 with 0.133 to spare, and the run ends in SIGNOFF PASS. The cycle time at ss
+meets its 6 ns with 4.5 ps to spare, which is within the scatter of the access bench's 50 ps print step
+(`doc/failures.rst`). The read energy meets the specification's 5 pJ, and the design's own 4.75 pJ target, which it
+misses, is listed in `signoff/pending`. The read energy row is taken on a read whose next access is a write to the
 same word, so no address input changes in its window; a read whose next access changes address bits draws more. The three planted faults of this configuration (minimum amplifier input
 pair, TRIM bus reversed, latches that open on CLK low alone) each failed their row.
 
@@ -66,20 +66,20 @@ The project's own rows, from the same run:
 |---|---|---|---|
 | Bit errors with every input changing twice while CLK is high | 0 | 0 | ss |
 | Bit errors with the row changing every cycle | 0 | 0 | ss |
-| Previous row's wordline while CLK is high | at most 100 mV | 0.54 mV | ss |
+| Previous row's wordline while CLK is high | at most 100 mV | 0.40 mV | ss |
 | Bit errors with inputs valid only from setup to hold | 0 | 0 | ss, ff |
-| RBLM shortfall at each CLK rise, reads at 6 ns, codes 1 and 7 | at most 20 mV | 0.042 mV | ss |
+| RBLM shortfall at each CLK rise, reads at 6 ns, codes 1 and 7 | at most 20 mV | 0.054 mV | ss |
 | Read errors in those reads | 0 | 0 | ss |
-| SAE delay range over those reads | at most 2 % | 1.05 % | ss, code 1 |
-| SAE delay change, first read to eleventh, worst code | at most 2 % | 0.19 % | tt |
+| SAE delay range over those reads | at most 2 % | 0.11 % | ss, code 7 |
+| SAE delay change, first read to eleventh, worst code | at most 2 % | 0.10 % | tt |
 | Replica discharge at code 1, RWL to detector trip | at least 150 ps | 330 ps | tt |
 | RBLM restore after a code-7 read | at most 1 ns | 886 ps | ss |
-| Reference generator's mean SAE delay against the shipped one | within 1 % | +0.013 % | tt |
+| Reference generator's mean SAE delay against the shipped one | within 1 % | +0.168 % | tt |
 | Bit errors in back-to-back reads of newly selected rows, 3 mismatch samples | 0 | 0 | tt, sf, ss, ff |
-| Least data-line split at SAE in those reads | at least 90 mV | 155.7 mV | tt |
+| Least data-line split at SAE in those reads | at least 90 mV | 114.1 mV | ss |
 
 `signoff run signoff/replica_column.toml` judges the drawn column alone: zero DRC errors in KLayout's and Magic's
-rules, an LVS match, and trim steps of 69.7 ps to 79.5 ps at tt on its extracted netlist. It ends in SIGNOFF PASS, and
+rules, an LVS match, and trim steps of 69.8 ps to 79.4 ps at tt on its extracted netlist. It ends in SIGNOFF PASS, and
 its planted fault fails LVS.
 
 ## Read energy by block
@@ -92,48 +92,47 @@ draws from its own supply, and integrates each supply over the read of the fourt
 copy is written by `python/nitrow/energy.py` from the schematic netlists, so the replica column in it is the
 schematic one, which reads about 0.32 pJ less than the extracted one.
 
-| Block | Kit cells as drawn (pJ) | Kit cells' plain netlists (pJ) |
-|---|---|---|
-| Input latches | 0.785 | 0.459 |
-| Sense amplifiers | 0.638 | 0.637 |
-| Bitline precharge | 0.558 | 0.570 |
-| Timing control, the rest | 0.416 | 0.316 |
-| Replica precharge | 0.408 | 0.409 |
-| Row decoder, wordlines and wordline end | 0.401 | 0.400 |
-| SAE driver | 0.312 | 0.301 |
-| Q outputs into 10 fF | 0.297 | 0.298 |
-| Timing control, PCH_B | 0.265 | 0.240 |
-| Replica wordline | 0.250 | 0.250 |
-| Timing control, RPCH_B | 0.211 | 0.193 |
-| Timing control, WLEN and RWLEN | 0.199 | 0.172 |
-| Write drivers | 0.092 | 0.089 |
-| Detector | 0.052 | 0.054 |
-| Total | 4.884 | 4.388 |
+| Block | Energy (pJ) |
+|---|---|
+| Input latches | 0.785 |
+| Sense amplifiers | 0.518 |
+| Timing control, the rest | 0.417 |
+| Replica precharge | 0.408 |
+| Bitline precharge | 0.398 |
+| Row decoder, wordlines and wordline end | 0.373 |
+| SAE driver | 0.336 |
+| Q outputs into 10 fF | 0.298 |
+| Timing control, PCH_B | 0.287 |
+| Replica wordline | 0.251 |
+| Timing control, RPCH_B | 0.211 |
+| Timing control, WLEN and RWLEN | 0.199 |
+| Write drivers | 0.092 |
+| Detector | 0.053 |
+| Total | 4.627 |
 
-Both columns are `make energy` runs of 2026-12-24 on commit 090005a, the second with the kit cells on the kit's own
-SPICE netlists, which carry no junction areas and none of the cells' inner wiring. The macro benches run the kit cells
-as drawn (`doc/design_notes.rst`). Those cells add 0.50 pJ to a read, two thirds of it in the input latches, whose
-fifteen enables toggle in every read and whose eight data latches take the next write's data inside the read's window.
-The amplifiers' latch pair at L = 0.15 um and the plain latch `dlxtp_1` in the front end took about 0.23 pJ off the
-access bench's read, and the read still misses the specification's 5 pJ (`doc/failures.rst`).
+The table is the `make energy` run of 2026-12-25 on commit 814b1c5, with the kit cells of the timing control and the
+input latches as the kit draws them, as in every macro bench (`doc/design_notes.rst`). The input latches' share is their
+fifteen enables, which toggle in every read, and the eight data latches taking the next write's data inside the read's
+window. Each amplifier reaches its data lines through two PMOS switches that SAE opens, so its kickback stays off the
+bitlines, and the array's wordline drivers rise slowly enough that END cuts each read at a small bitline swing.
 
 ## Standby current
 
 The `standby` bench takes the VDD pin current of the whole macro from a transient, after three writes and a read
 have left a written pattern in the cells: idle is EN low with CLK stopped low (last 500 ns of 1 us), clocked is EN low
 with CLK running at the benches' 6.5 ns clock and WE low. With WE high the data latches also open in every low phase
-and draw more. `make standby` on commit 090005a, schematic macro with the extracted
+and draw more. `make standby` on commit 814b1c5, schematic macro with the extracted
 column and the kit cells as drawn:
 
 | Corner | Idle (uA) | Clocked, EN and WE low (uA) |
 |---|---|---|
-| tt, 1.80 V, 27 C | 0.034 | 26.86 |
-| ss, 1.62 V, -40 C | 0.009 | 23.85 |
-| ff, 1.98 V, 105 C | 12.33 | 43.84 |
-| sf, 1.62 V, -40 C | 0.007 | 23.00 |
-| fs, 1.98 V, 105 C | 7.70 | 38.46 |
+| tt, 1.80 V, 27 C | 0.032 | 26.85 |
+| ss, 1.62 V, -40 C | 0.009 | 23.80 |
+| ff, 1.98 V, 105 C | 9.87 | 41.37 |
+| sf, 1.62 V, -40 C | 0.008 | 23.08 |
+| fs, 1.98 V, 105 C | 7.22 | 37.97 |
 
-The hot figures are PMOS leakage, about half of it in the wordline drivers' output PMOS. At tt, ss and sf the idle
+The hot figures are PMOS leakage, much of it in the wordline drivers' output PMOS. At tt, ss and sf the idle
 figure is an upper bound, because the current still falls slowly when the window closes. The clocked current is
 almost all the input latches' clocking. `doc/datasheet.rst` gives the details.
 
@@ -185,10 +184,10 @@ again alone (48 minutes), and `--resume` then wrote the table from the record.
 
 ## Simulation time
 
-The whole `.ci/run` on a clean clone of commit 9d02090 (the circuit of 090005a), with an empty HOME and nothing else
-running, took 42 minutes 39 s of wall time on 8 cores and 272 CPU minutes (15907 s user, 404 s system), over the
-30-minute aim. Its `signoff run signoff/nitrow.toml` spent 33.3 minutes on the specification's rows and 6.8 minutes on
-the three planted faults. The CPU minutes of each bench's ngspice runs were read from `/proc` once a second, by a
+The whole `.ci/run` on a clean clone of commit 814b1c5, with an empty HOME, took 49 minutes 8 s of wall time on
+8 cores and 297 CPU minutes (17391 s user, 406 s system), over the 30-minute aim. Its `signoff run signoff/nitrow.toml`
+spent 40.3 minutes on the specification's rows and 5.9 minutes on the three planted faults. The sense bench of the same
+circuit ran beside it, two runs at a time, for about its first 20 minutes. The CPU minutes of each bench's ngspice runs were read from `/proc` once a second, by a
 script outside the project, during the earlier run of commit 330e738 (40 minutes 19 s, 266 CPU minutes):
 
 | Bench | Runs | CPU minutes |
@@ -294,9 +293,8 @@ judges every row of the specification at every corner and mismatch sample that t
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 5.200 pJ on the
-access bench with the kit cells as drawn, over the specification's 5 pJ and the design's 4.75 pJ target.
-The pattern row at ss counts 8 bit errors per pattern from Q's power-up settling in the first cycle.
+`signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 4.937 pJ on the
+access bench with the kit cells as drawn, under the specification's 5 pJ and over the design's 4.75 pJ target.
 `doc/failures.rst` records the attempts. The trim search, the crossing runs, the model sweep with its parameter files
 and document, and the plots of SAE delay and access against temperature ran on earlier circuits and were not repeated
 on this one.
