@@ -45,9 +45,11 @@ To run one bench at one crossing, use:
 
    signoff sim crossings/crossings.toml trim --corner fast_high_rc --samples 0 -j 1
 
-The configuration copies the library, the drawn replica column and the
-benches of ``signoff/nitrow.toml``. It cannot include the locked limits, so it
-holds its own corners and rows. The bitline split must hold at every corner,
+The configuration copies the library, the drawn replica column, the kit
+cells as drawn and the settings of the four benches from
+``signoff/nitrow.toml``, and ``tests/test_crossings_config.py`` fails when
+the two differ. It cannot include the locked limits, so it holds its own
+corners and rows. The bitline split must hold at every corner,
 and the trim must be monotonic wherever the trim procedure steps through the
 codes. Read access and the RBLM restore are held at ss because they are
 slowest there. These four rows gate at every crossing, and the cycle time
@@ -117,12 +119,14 @@ except the trim bench, which steps through all eight codes.
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on 2026-12-23, at
-the production trim code 1 of every corner. Every run uses the schematic
-netlists of the leaf cells. The trim, sense and access benches hold the
-replica column as extracted by Magic (capacitance only), and the offset bench
-holds schematics only. ``signoff`` labels a figure from such a mixed netlist
-as schematic. No run has mismatch.
+The figures below come from one run of ``make crossings`` on 2026-12-25 on
+the circuit of commit 814b1c5, at the production trim code 1 of every corner.
+Every run uses the schematic netlists of the leaf cells, and the kit cells of
+the timing control and the input latches as the kit draws them (extracted
+from the kit's layout, capacitance only). The trim, sense and access benches
+hold the replica column as extracted by Magic (capacitance only), and the
+offset bench holds schematics only. ``signoff`` labels a figure from such a
+mixed netlist as schematic. No run has mismatch.
 
 Sense amplifier
 ~~~~~~~~~~~~~~~
@@ -141,10 +145,10 @@ The offset bench gives:
      - Limit
      - Met
    * - Input offset without mismatch (mV)
-     - 0.27
-     - -0.58
-     - 0.27
-     - -1.17
+     - -0.08
+     - -0.20
+     - -0.08
+     - -0.36
      - none
      - no limit
 
@@ -169,45 +173,45 @@ The trim bench gives:
      - Limit
      - Met
    * - Smallest step between adjacent codes (ps)
-     - 137.1
-     - 63.7
-     - 110.5
-     - 55.6
+     - 138.2
+     - 64.4
+     - 110.6
+     - 54.1
      - above 0 (monotonic)
      - yes
    * - Largest step between adjacent codes (ps)
-     - 154.2
-     - 69.6
-     - 118.4
-     - 66.1
+     - 154.8
+     - 68.6
+     - 118.9
+     - 66.3
      - at most 150, at tt
      - no at slow_cold
    * - SAE delay change from the first read to the eleventh, worst code (%)
-     - 0.22
-     - 0.39
-     - 0.23
-     - 0.22
+     - 0.08
+     - 0.06
+     - 0.12
+     - 0.63
      - at most 2, at tt
      - yes
    * - Replica discharge at code 1, RWL to DET (ps)
-     - 537.5
-     - 320.4
-     - 517.9
-     - 239.4
+     - 542.6
+     - 323.4
+     - 522.6
+     - 242.1
      - at least 150, at tt
      - yes
    * - RBLM restore within 20 mV of VDD after a code-7 read (ps)
-     - 895.4
-     - 479.8
-     - 728.7
-     - 480.2
+     - 885.5
+     - 472.5
+     - 721.3
+     - 471.6
      - at most 1000
      - yes
    * - Lowest RBLM in the first read at code 1 (V)
-     - 0.010
-     - 0.043
-     - -0.003
-     - 0.120
+     - 0.045
+     - 0.099
+     - 0.023
+     - 0.224
      - none
      - no limit
 
@@ -231,33 +235,37 @@ The sense bench, with both generators, gives:
      - Limit
      - Met
    * - SAE delay, shipped generator (ps)
-     - 751.5
-     - 468.0
-     - 726.3
-     - 347.9
+     - 823.3
+     - 518.4
+     - 799.6
+     - 390.0
      - none
      - no limit
    * - SAE delay, reference generator (ps)
-     - 769.7
-     - 458.4
-     - 706.8
-     - 359.4
+     - 845.9
+     - 504.3
+     - 776.1
+     - 400.0
      - none
      - no limit
    * - Reference delay against the shipped one (%)
-     - 2.4
-     - -2.1
+     - 2.7
      - -2.7
-     - 3.3
+     - -2.9
+     - 2.6
      - within 1, at tt
      - no at every crossing
    * - Bitline split at SAE (mV)
-     - 1624
-     - 1543
-     - 1617
-     - 1826
+     - 385
+     - 487
+     - 386
+     - 571
      - at least 90
      - yes
+
+The split is the least of the bench's three reads (after a write, a newly
+selected row and a repeated row) without mismatch. The sign-off's split row
+at ss is the worst over mismatch samples, and reads less.
 
 Whole macro
 ~~~~~~~~~~~
@@ -276,26 +284,29 @@ The access bench gives:
      - Limit
      - Met
    * - Read access, CLK to Q (ns)
-     - 2.55
-     - 1.71
-     - 2.52
-     - 1.28
+     - 3.29
+     - 2.17
+     - 3.26
+     - 1.60
      - at most 4.5
      - yes
    * - Cycle time (ns)
-     - 5.44
-     - 3.59
-     - 5.41
-     - 2.98
+     - 5.996
+     - 4.358
+     - 5.960
+     - 3.658
      - at most 6, stretch
      - yes
    * - Read energy per access (pJ)
-     - 3.84
-     - 4.03
-     - 3.80
-     - 6.27
+     - 3.92
+     - 4.17
+     - 3.88
+     - 6.39
      - at most 5, at tt
      - no at fast_high_rc
+
+slow_cold reads the same access and cycle as the sign-off's ss corner
+(3.292 ns and 5.9955 ns), as it should, since the two are one corner.
 
 Limits missed at the crossings
 ------------------------------
@@ -304,29 +315,27 @@ No block stops working at any crossing. The access bench's measurement fails
 a run in which a read does not change Q as expected, a written cell does not
 flip or a line is not restored, and every crossing passed it. Every row that
 gates at the crossings is met (read access, bitline split, monotonic trim and
-RBLM restore), and so is the stretch cycle time.
+RBLM restore), and so is the stretch cycle time, by 4.5 ps at slow_cold and
+40 ps at slow_low_rc.
 
 Four figures miss a limit that is held at the typical corner only. None of
 them fails a row of the specification, and they are listed so that the
 margins are known:
 
-* The largest trim step at slow_cold is 154.2 ps, over the 150 ps held at tt.
+* The largest trim step at slow_cold is 154.8 ps, over the 150 ps held at tt.
   Because slow_cold is the sign-off ss corner, CI computes the same figure at
   ss without judging it.
-* The smallest trim step at fast_high_rc is 55.6 ps, under the 60 ps held at
+* The smallest trim step at fast_high_rc is 54.1 ps, under the 60 ps held at
   tt. The trim stays monotonic at every crossing.
-* The reference generator's SAE delay lies -2.7 % to 3.3 % from the shipped
-  one. Its fixed load matches the two at tt only (0.09 % there, sense bench
-  without mismatch), and the single line and the merged pair do not scale
-  alike with process, supply and temperature.
-* The read energy at fast_high_rc is 6.27 pJ, over the 5 pJ that the
+* The reference generator's SAE delay lies -2.9 % to 2.7 % from the shipped
+  one. Its fixed load matches the two at tt only, and the single line and the
+  merged pair do not scale alike with process, supply and temperature.
+* The read energy at fast_high_rc is 6.39 pJ, over the 5 pJ that the
   specification holds at tt, 1.8 V and 27 C. This crossing runs at 1.98 V and
   105 C with the heaviest replica load.
 
 Run time
 --------
 
-The run above took about 6 minutes of wall time with four runs at a time. An
-earlier run of the same target, before the last changes to the circuit, took
-23 CPU minutes. A trim run takes about 3 minutes, an access run about
-2.5 minutes, a sense run about 17 s and an offset run about 5 s.
+The run above took 4 minutes 12 s of wall time with four runs at a time on
+an otherwise idle machine.

@@ -147,21 +147,19 @@ runs a MATS+ march over all 32 words at 1.62 V, with no mismatch and the
 extracted column, stepping up from code 0. The first code with no bit error
 plus one step of guard band is the corner's code, and ``trim/codes.spice``
 holds it with the record of every march. Code 0 passed at every corner, so
-every corner ships code 1:
+every corner ships code 1 (``make trim`` of 2026-12-25 on the circuit of
+commit 814b1c5, schematic macro with the extracted column and the kit cells
+as drawn):
 
 ====== ==== ======================= ===========
 Corner Code March at code 0, errors March CPU
 ====== ==== ======================= ===========
-tt     1    0                       2466 s
-ss     1    0                       2593 s
-ff     1    0                       2445 s
-sf     1    0                       2902 s
-fs     1    0                       2261 s
+tt     1    0                       2165 s
+ss     1    0                       2067 s
+ff     1    0                       2056 s
+sf     1    0                       2570 s
+fs     1    0                       1953 s
 ====== ==== ======================= ===========
-
-The marches ran on the core before the input latches were added. The
-latches change no timing inside a read, and the pattern rows at the shipped
-codes pass with them in place, but the search itself was not repeated.
 
 Each trim step adds a MIM unit of 1, 2 or 4 weights to both replica lines.
 The SAE delay against code from the model's block runs:
@@ -294,8 +292,11 @@ Limits of the design and runs not made
   periphery run as schematics with estimated wire loads, the latches with
   their routed wire capacitance lumped on each net, and the kit cells of the
   timing control and the latches as the kit draws them.
-- The trim search and the crossing runs (``doc/crossings.rst``) ran on the
-  circuit before the input latches and were not repeated (see Trim).
+- The crossing runs (``doc/crossings.rst``) run each block's shortest bench
+  once at four crossing corners without mismatch, outside CI. There the
+  read energy at fast_high_rc (1.98 V, 105 C, heavy MIM) reads 6.39 pJ, and
+  the trim steps and the reference generator miss the limits that the
+  specification holds at tt.
 - No noise run was made: ngspice's devices are silent in transient, and no
   ``.noise`` estimate of the amplifiers was made. The offset row covers
   mismatch only.
@@ -312,7 +313,6 @@ Limits of the design and runs not made
 - The idle current at tt, ss and sf is an upper bound (see Standby current).
 - There is no Liberty view of the macro.
 - The plot of the bitline split and offset samples was not made.
-- ``model/params/*.params``, the plots of SAE delay and of access against
-  temperature and ``doc/model_sweep.rst`` come from earlier circuits and
-  were not remade. The sign-off's model row makes its own parameters from
-  block runs of the present circuit.
+- The model reads 2.0 % to 3.3 % fast against the transistors at every
+  corner (``make model-sweep`` of 2026-12-25 on the circuit of commit
+  814b1c5).

@@ -206,9 +206,9 @@ Review of the drawn column, trim procedure, model and front end
      - ``make trim`` record in ``trim/codes.spice`` and the README.
        ``tests/test_trim_table.py`` covers codes 8 and -1 and a garbled
        table, in the reader and in ngspice, and ``tests/test_trim_search.py``
-       a first pass at 7 and a resumed search. The run of 2026-12-23 found
+       a first pass at 7 and a resumed search. The run of 2026-12-25 found
        code 0 passing at every corner and ships code 1 everywhere. Each march
-       ran as its own ``signoff sim`` and took 38 to 48 CPU minutes.
+       ran as its own ``signoff sim`` and took 33 to 43 CPU minutes.
 
 Review of the read energy plan
 ------------------------------

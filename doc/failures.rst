@@ -760,3 +760,14 @@ cycle of 5.9955 ns at ss and -40 C, whose low phase is set by a 30 mV dip
 of the unselected bitlines when A_L0 changes for the next access. Small changes of the netlist moved the access figure at ss by up to
 30 ps on the same circuit (the bench's 50 ps print step), so the cycle's
 margin is within that scatter. ``make energy`` reads 4.627 pJ.
+
+Crossing runs on a stale cell list
+----------------------------------
+
+``make crossings`` stopped at every sense and access run with an unknown
+subcircuit ``wordline_end_enable``: ``crossings/crossings.toml`` had kept
+the library of the circuit before the wordline end, and it held none of
+the kit cells as drawn nor the sense bench's list of figures that may fail.
+Only the offset and trim benches ran. The file now repeats the library, the
+cell entries and the four benches' settings of ``signoff/nitrow.toml``, and
+``tests/test_crossings_config.py`` fails when the two differ.

@@ -45,9 +45,9 @@ array as the transistors would:
   SAE.
 
 Input latches that open on CLK low alone therefore corrupt the memory in the
-model. With the tt parameters, the logic bench (March C- and 2000 random
-accesses, seed 1) finds no failure in 2608 checks, and with latches that
-open on CLK low alone (the planted logic fault) it finds 1746. The test
+model. With the tt parameters of 2026-12-25, the logic bench (March C- and
+2000 random accesses, seed 1) finds no failure in 2608 checks, and with
+latches that open on CLK low alone (the planted logic fault) it finds 1746. The test
 bench ``tests/cases/model_window_tb.sv`` shows the corrupted bits.
 
 Parameters
@@ -61,20 +61,22 @@ stops the simulation with an error.
 ========================= ============================================================ ========
 Name                      Meaning                                                      tt
 ========================= ============================================================ ========
-replica_wordline_ns       CLK rise to RWL at 50 %, t_wordline                          0.787
-wordline_ns               CLK rise to the far wordline (row 15) at 50 %                0.772
-decoder_ns                WLEN to the far wordline, taken for a row that an address     0.328
+replica_wordline_ns       CLK rise to RWL at 50 %, t_wordline                          1.088
+wordline_ns               CLK rise to the far wordline (row 15) at 50 %                1.102
+decoder_ns                WLEN to the far wordline, taken for a row that an address     0.503
                           change selects
-sae_codeN_ns              RWL to SAE at 50 % at trim code N, t_sae(N)                  0.400 to 0.934
-split_slope_mv_per_ns     Bitline split rate at the amplifier input                    3090
-develop_ns                Start of the split line, counted from RWL, t_develop         0.016
+sae_codeN_ns              RWL to SAE at 50 % at trim code N, t_sae(N)                  0.451 to 0.984
+split_slope_mv_per_ns     Bitline split rate at the amplifier input                    2251
+develop_ns                Start of the split line, counted from RWL, t_develop         0.040
 offset_budget_mv          Split that a read needs at SAE                               60
-sense_rise_ns             SAE to Q rising through 50 % into 10 fF                      0.381
-sense_fall_ns             SAE to Q falling through 50 % into 10 fF                     0.363
-idle_fall_ns              CLK rise to IDLE falling, the earlier of a read and a write   0.468
-idle_read_ns              SAE to IDLE rising on a read                                 0.140
-idle_write_ns             CLK fall to IDLE rising on a write                           0.273
-write_ns                  Far wordline at 50 % to the slowest written cell at 90 %     0.175
+sense_rise_ns             SAE to Q rising through 50 % into 10 fF                      0.430
+sense_fall_ns             SAE to Q falling through 50 % into 10 fF                     0.416
+idle_fall_ns              CLK rise to IDLE falling, the earlier of a read and a write   0.632
+idle_read_ns              SAE to IDLE rising on a read                                 0.218
+idle_write_ns             CLK fall to IDLE rising on a write                           0.389
+write_ns                  Far wordline at 50 % to the slowest written cell at 90 %     0.245
+wordline_end_ns           RWL at 50 % to the far wordline falling through 50 % on a     0.210
+                          read, where the split stops growing
 ========================= ============================================================ ========
 
 Block runs
@@ -119,16 +121,16 @@ times in percent of the transistors', which the specification's
 error, both access times and every parameter. Any simulation or measure that
 fails ends the bench with an error.
 
-At tt the bench read 1.634 ns on the model against 1.672 ns on the
-transistors, an error of 2.26 %, in 191 s of CPU (three block runs, Icarus
-and the access deck, one ngspice at a time).
+At tt the bench read 2.034 ns on the model against 2.076 ns on the
+transistors, an error of 2.00 %, in 432 s of CPU (three block runs, Icarus
+and the access deck, one ngspice at a time; the sweep of 2026-12-25).
 
 The planted fault ``tests/faults/reversed_trim.patch`` wires TRIM[2:0] in
 reverse order on the replica column's instance in ``spice/nitrow.spice``.
 Code 1 then switches in the four-unit weight in the macro. With the patch
-applied to a copy of the tree, the transistor access at tt rose to 1.901 ns
-(230 ps later) while the model stayed at 1.634 ns, so the error rose to
-14.07 % and the ``model_agreement`` row failed, as its ``[[fault]]`` entry
+applied to a copy of the tree, the transistor access at tt rose to 2.316 ns
+(240 ps later) while the model stayed at 2.034 ns, so the error rose to
+12.16 % and the ``model_agreement`` row failed, as its ``[[fault]]`` entry
 requires.
 
 Running the sweep
@@ -161,40 +163,43 @@ Output                                 Contents
 Results
 -------
 
-These figures come from one ``make model-sweep`` on 2026-12-23, on the
-schematic macro with the routed front end and the extracted replica column,
-at the trimmed code 1. It took 13 minutes of wall time and 23 minutes of
-CPU with two runs at a time.
+These figures come from one ``make model-sweep`` on 2026-12-25 on the
+circuit of commit 814b1c5, on the schematic macro with the routed front end,
+the kit cells as drawn and the extracted replica column, at the trimmed
+code 1. It took 30 minutes of wall time and 50 minutes of ngspice and
+Icarus CPU with two runs at a time, with one model bench of a planted fault
+beside it for part of the run.
 
 ============ ======== ========== ================= ========= ========
 Run          Temp (C) Model (ns) Transistors (ns)  Error (%) CPU (s)
 ============ ======== ========== ================= ========= ========
-tt           27       1.634      1.672             -2.26     207
-ss           -40      2.564      2.593             -1.11     191
-ff           105      1.246      1.281             -2.71     195
-sf           -40      2.218      2.223             -0.24     218
-fs           105      1.472      1.506             -2.26     187
-ss           27       2.504      2.531             -1.05     184
-ss           105      2.461      2.503             -1.67     184
+tt           27       2.034      2.076             -2.00     432
+ss           -40      3.215      3.292             -2.35     423
+ff           105      1.548      1.596             -3.00     420
+sf           -40      2.850      2.921             -2.44     411
+fs           105      1.797      1.858             -3.29     450
+ss           27       3.091      3.176             -2.66     444
+ss           105      3.006      3.110             -3.34     436
 ============ ======== ========== ================= ========= ========
 
-The model reads 0.2 % to 2.7 % fast at every corner. Most of that is the
-access bench's own step. With its time step held to 10 ps the access bench
-read 1.636 ns at tt on the macro before the front end, against 1.669 ns at
-its usual 50 ps.
+The model reads 2.0 % to 3.3 % fast at every corner. On the macro before
+the front end most of a smaller error was the access bench's own step: with
+its time step held to 10 ps the access bench read 1.636 ns at tt, against
+1.669 ns at its usual 50 ps. That comparison was not repeated on this
+circuit.
 
 SAE delay (ns) against trim code, from the model's block runs:
 
 ======== ===== ===== ===== ===== ===== ===== ===== =====
 Run      0     1     2     3     4     5     6     7
 ======== ===== ===== ===== ===== ===== ===== ===== =====
-tt       0.400 0.467 0.542 0.621 0.698 0.778 0.856 0.934
-ss       0.622 0.750 0.903 1.057 1.208 1.358 1.504 1.648
-ff       0.297 0.339 0.387 0.438 0.488 0.540 0.589 0.639
-sf       0.524 0.581 0.660 0.740 0.820 0.898 0.974 1.050
-fs       0.367 0.440 0.521 0.604 0.686 0.771 0.853 0.936
-ss 27 C  0.619 0.738 0.876 1.022 1.165 1.312 1.454 1.596
-ss 105 C 0.614 0.728 0.856 0.988 1.119 1.254 1.386 1.520
+tt       0.451 0.516 0.591 0.670 0.747 0.828 0.906 0.984
+ss       0.703 0.824 0.975 1.129 1.280 1.431 1.577 1.721
+ff       0.340 0.379 0.426 0.476 0.526 0.578 0.628 0.678
+sf       0.615 0.650 0.725 0.804 0.883 0.962 1.038 1.114
+fs       0.411 0.483 0.564 0.647 0.730 0.815 0.898 0.981
+ss 27 C  0.692 0.808 0.946 1.092 1.236 1.384 1.527 1.669
+ss 105 C 0.682 0.796 0.923 1.056 1.188 1.324 1.457 1.591
 ======== ===== ===== ===== ===== ===== ===== ===== =====
 
 Model read access (ns) against trim code:
@@ -202,25 +207,24 @@ Model read access (ns) against trim code:
 ======== ===== ===== ===== ===== ===== ===== ===== =====
 Run      0     1     2     3     4     5     6     7
 ======== ===== ===== ===== ===== ===== ===== ===== =====
-tt       1.568 1.634 1.710 1.788 1.866 1.946 2.024 2.101
-ss       2.436 2.564 2.717 2.871 3.021 3.172 3.317 3.462
-ff       1.204 1.246 1.294 1.345 1.395 1.446 1.496 1.546
-sf       2.161 2.218 2.297 2.377 2.457 2.536 2.611 2.687
-fs       1.398 1.472 1.552 1.635 1.718 1.802 1.885 1.968
-ss 27 C  2.386 2.504 2.643 2.788 2.932 3.079 3.221 3.362
-ss 105 C 2.346 2.461 2.588 2.720 2.852 2.987 3.119 3.253
+tt       1.969 2.034 2.109 2.188 2.266 2.346 2.424 2.502
+ss       3.095 3.215 3.367 3.521 3.672 3.823 3.968 4.113
+ff       1.509 1.548 1.596 1.646 1.696 1.748 1.798 1.848
+sf       2.814 2.850 2.925 3.003 3.082 3.161 3.237 3.313
+fs       1.725 1.797 1.878 1.961 2.044 2.129 2.212 2.295
+ss 27 C  2.975 3.091 3.229 3.375 3.519 3.667 3.810 3.952
+ss 105 C 2.892 3.006 3.133 3.266 3.398 3.534 3.667 3.801
 ======== ===== ===== ===== ===== ===== ===== ===== =====
 
-The split at SAE is at least 1167 mV on the model's development line at
-every run and code, far above the 60 mV budget, so no code reads unknown.
-The line overstates the split once a bitline nears VSS, and only its
-comparison with the budget is used.
+The far wordline's end comes before SAE at every run and code, so the
+model's split stops there: 323 mV to 426 mV by run, the same at every code,
+far above the 60 mV budget, so no code reads unknown.
 
 Long logic record
 -----------------
 
 The logic bench ``benches/logic/nitrow_tb.sv`` ran around the input latches
-and the model with each corner's committed parameters, seed 1: 32 writes
+and the model with each corner's parameters of the same sweep, seed 1: 32 writes
 that define every word, March C- on the 00 and 55 backgrounds, and 10 000
 random accesses, with every input changing during CLK high.
 

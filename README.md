@@ -176,11 +176,11 @@ To search some corners without writing the table, run `PYTHONPATH=python python3
 After a march that failed to run (a killed ngspice, for example), `--resume` takes the codes already in
 `build/trim/record.csv` and runs only the missing ones.
 
-The run of 2026-12-23 found no bit error at code 0 at any corner, so every corner ships code 1. Each march took
-2261 s to 2902 s of ngspice CPU (38 to 48 minutes), more than twice the plan's 16 minutes, because the macro now holds
-the extracted column and the replica wordline's predecoder copy. Four corners ran at once beside the whole sign-off
-and took 65 to 72 minutes of wall time. The first fs march was ended by the kernel for want of memory and was run
-again alone (48 minutes), and `--resume` then wrote the table from the record.
+The run of 2026-12-25 on the circuit of commit 814b1c5, with the kit cells as drawn, found no bit error at code 0 at
+any corner, so every corner ships code 1. Each march took 1953 s to 2570 s of ngspice CPU (33 to 43 minutes), more
+than twice the plan's 16 minutes, because the macro holds the extracted column, the kit cells as drawn and the
+replica wordline's predecoder copy. The five corners ran at once on an otherwise idle machine and the whole search
+took 43 minutes of wall time.
 
 ## Simulation time
 
@@ -295,6 +295,6 @@ judges every row of the specification at every corner and mismatch sample that t
 
 `signoff/pending` lists every row that is not met, with its best figure. Read energy at tt reads 4.937 pJ on the
 access bench with the kit cells as drawn, under the specification's 5 pJ and over the design's 4.75 pJ target.
-`doc/failures.rst` records the attempts. The trim search, the crossing runs, the model sweep with its parameter files
-and document, and the plots of SAE delay and access against temperature ran on earlier circuits and were not repeated
-on this one.
+`doc/failures.rst` records the attempts. The trim search, the crossing runs, the model sweep with its parameter files,
+and the plots of SAE delay and access against temperature were run again on 2026-12-25 on the circuit of commit
+814b1c5, outside CI.
