@@ -15,6 +15,7 @@ FRONTEND := build/frontend/nitrow_frontend.spice
 FRONTEND_SOURCES := rtl/nitrow_frontend.sv flow/config.mk flow/latch_map.v flow/constraints.sdc flow/post_cts.tcl python/nitrow/flow.py python/nitrow/frontend_netlist.py
 SPICE := spice/array.spice spice/replica_wordline.spice spice/row_decoder.spice spice/column_periphery.spice spice/replica_column.spice spice/nitrow.spice
 MEASURE := $(wildcard python/nitrow/*.py)
+# The configurations, their limits and the circuit file that both macro configurations include
 CONFIGS := $(wildcard signoff/*.toml)
 CROSSING_BENCHES ?= offset trim sense access
 CROSSING_JOBS ?= 4
@@ -88,7 +89,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	@status=0; for config in $(filter-out %.limits.toml %.circuit.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \

@@ -45,11 +45,10 @@ To run one bench at one crossing, use:
 
    signoff sim crossings/crossings.toml trim --corner fast_high_rc --samples 0 -j 1
 
-The configuration copies the library, the drawn replica column, the kit
-cells as drawn and the settings of the four benches from
-``signoff/nitrow.toml``, and ``tests/test_crossings_config.py`` fails when
-the two differ. It cannot include the locked limits, so it holds its own
-corners and rows. The bitline split must hold at every corner,
+The configuration includes ``signoff/nitrow.circuit.toml``, which the
+sign-off's ``signoff/nitrow.toml`` includes too: the library, the drawn
+replica column, the kit cells as drawn and the four benches. It cannot
+include the locked limits, so it holds its own corners and rows. The bitline split must hold at every corner,
 and the trim must be monotonic wherever the trim procedure steps through the
 codes. Read access and the RBLM restore are held at ss because they are
 slowest there. These four rows gate at every crossing, and the cycle time
@@ -305,8 +304,9 @@ The access bench gives:
      - at most 5, at tt
      - no at fast_high_rc
 
-slow_cold reads the same access and cycle as the sign-off's ss corner
-(3.292 ns and 5.9955 ns), as it should, since the two are one corner.
+slow_cold reads the same access and cycle as the ss corner of the sign-off
+of commit 814b1c5 (3.292 ns and 5.9955 ns, schematic), as it should, since
+the two are one corner.
 
 Limits missed at the crossings
 ------------------------------

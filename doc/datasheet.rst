@@ -293,7 +293,8 @@ Limits of the design and runs not made
   their routed wire capacitance lumped on each net, and the kit cells of the
   timing control and the latches as the kit draws them.
 - The crossing runs (``doc/crossings.rst``) run each block's shortest bench
-  once at four crossing corners without mismatch, outside CI. There the
+  once at four crossing corners without mismatch, outside CI. In the
+  ``make crossings`` of 2026-12-25 (schematic, extracted column) the
   read energy at fast_high_rc (1.98 V, 105 C, heavy MIM) reads 6.39 pJ, and
   the trim steps and the reference generator miss the limits that the
   specification holds at tt.
@@ -306,13 +307,14 @@ Limits of the design and runs not made
   selected rows in the whole macro (3 samples at tt, sf, ss and ff). Both
   patterns with one mismatch draw at each corner were run once outside CI,
   on the circuit of commit 330e738 with the kit cells on their plain
-  netlists, and read without a bit error (design notes). On commit 9d02090,
-  with the kit cells as drawn, pattern 0 with one mismatch draw (seed 1) at
-  tt and at sf read no bit error (the sign-off's decks run by hand with the
-  kit's mismatch switch on, schematic macro).
+  netlists, and read without a bit error (design notes). On the circuit of
+  commit 814b1c5, with the kit cells as drawn, pattern 0 with one mismatch
+  draw (seed 1) at tt and at sf read no bit error (the decks of the sign-off
+  of commit 444982a run by hand on 2026-12-25 with the kit's mismatch switch
+  on, schematic macro with the extracted column).
 - The idle current at tt, ss and sf is an upper bound (see Standby current).
 - There is no Liberty view of the macro.
 - The plot of the bitline split and offset samples was not made.
-- The model reads 2.0 % to 3.3 % fast against the transistors at every
+- The model reads 2.0 % to 3.3 % fast against the schematic macro at every
   corner (``make model-sweep`` of 2026-12-25 on the circuit of commit
   814b1c5).

@@ -392,7 +392,7 @@ Kickback on floating lines
 
 From the wordline's fall to SAE the lines float. Each amplifier reaches
 its data lines through two PMOS switches (``MISL``, ``MISR``, 0.42/0.15)
-that SAE opens, so the kickback of the input pair, as TAIL falls, lands on
+that turn off when SAE rises, so the kickback of the input pair, as TAIL falls, lands on
 the pair's own gates (INL, INR) and not on DL, DLB and the selected
 bitlines. In a read of the energy bench at tt the high data line stayed at
 1.835 V through the decision while INL fell to 0.87 V, where without the

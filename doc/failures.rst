@@ -727,7 +727,7 @@ row swung 1.66 V in the 0.3 ns wordline pulse at tt. Means, on the access
 bench's deck unless said otherwise:
 
 5. PMOS isolation switches (0.42/0.15) between DL, DLB and the amplifier's
-   input pair, open while SAE is low: 0.14 pJ less on the energy deck, the
+   input pair, conducting while SAE is low: 0.14 pJ less on the energy deck, the
    amplifiers' own share falling from 0.66 to 0.52 pJ, and an offset sigma
    of 4.92 mV (ss, 50 samples), but 0.07 ns more access and 0.13 ns more
    restore at ss, because the input gates now float down with the
@@ -768,6 +768,6 @@ Crossing runs on a stale cell list
 subcircuit ``wordline_end_enable``: ``crossings/crossings.toml`` had kept
 the library of the circuit before the wordline end, and it held none of
 the kit cells as drawn nor the sense bench's list of figures that may fail.
-Only the offset and trim benches ran. The file now repeats the library, the
-cell entries and the four benches' settings of ``signoff/nitrow.toml``, and
-``tests/test_crossings_config.py`` fails when the two differ.
+Only the offset and trim benches ran. The library, the cell entries and the
+four shared benches now stand once, in ``signoff/nitrow.circuit.toml``,
+which both configurations include.

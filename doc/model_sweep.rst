@@ -56,7 +56,9 @@ Parameters
 The model reads one corner's parameters from the file given as
 ``+params=FILE``. Its first line names the generator, and every other line
 holds a name and a value. A missing, unknown, repeated or garbled entry
-stops the simulation with an error.
+stops the simulation with an error. The tt column below is
+``model/params/tt.params`` of the ``make model-sweep`` of 2026-12-25, from
+block runs on the schematic with the extracted replica column.
 
 ========================= ============================================================ ========
 Name                      Meaning                                                      tt
@@ -128,7 +130,8 @@ and the access deck, one ngspice at a time; the sweep of 2026-12-25).
 The planted fault ``tests/faults/reversed_trim.patch`` wires TRIM[2:0] in
 reverse order on the replica column's instance in ``spice/nitrow.spice``.
 Code 1 then switches in the four-unit weight in the macro. With the patch
-applied to a copy of the tree, the transistor access at tt rose to 2.316 ns
+applied to a copy of the tree (model bench at tt on 2026-12-25, schematic),
+the transistor access at tt rose to 2.316 ns
 (240 ps later) while the model stayed at 2.034 ns, so the error rose to
 12.16 % and the ``model_agreement`` row failed, as its ``[[fault]]`` entry
 requires.

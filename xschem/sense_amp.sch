@@ -5,10 +5,11 @@ K {}
 V {}
 S {}
 E {}
-T {isolation 0.42/0.15, SAE cuts
-the amplifier off the bitlines,
-so its kickback stays on the
-input gates} 40 -700 0 0 0.2 0.2 {}
+T {isolation 0.42/0.15, minimum for
+a light load on SAE and DL, as the
+input gates draw no current; SAE
+cuts the amplifier off the bitlines,
+so its kickback stays on the gates} 40 -720 0 0 0.2 0.2 {}
 T {isolation, matches MISL} 40 -400 0 0 0.2 0.2 {}
 T {tail 0.84/0.15, light SAE load, the access at ss has room for its delay} 1060 -300 0 0 0.2 0.2 {}
 T {input 4.0/0.5, 2 um2 for offset, two fingers so PL carries one drain strip} 230 -440 0 0 0.2 0.2 {}

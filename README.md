@@ -113,7 +113,7 @@ schematic one, which reads about 0.32 pJ less than the extracted one.
 The table is the `make energy` run of 2026-12-25 on commit 814b1c5, with the kit cells of the timing control and the
 input latches as the kit draws them, as in every macro bench (`doc/design_notes.rst`). The input latches' share is their
 fifteen enables, which toggle in every read, and the eight data latches taking the next write's data inside the read's
-window. Each amplifier reaches its data lines through two PMOS switches that SAE opens, so its kickback stays off the
+window. Each amplifier reaches its data lines through two PMOS switches that turn off when SAE rises, so its kickback stays off the
 bitlines, and the array's wordline drivers rise slowly enough that END cuts each read at a small bitline swing.
 
 ## Standby current
@@ -176,7 +176,7 @@ To search some corners without writing the table, run `PYTHONPATH=python python3
 After a march that failed to run (a killed ngspice, for example), `--resume` takes the codes already in
 `build/trim/record.csv` and runs only the missing ones.
 
-The run of 2026-12-25 on the circuit of commit 814b1c5, with the kit cells as drawn, found no bit error at code 0 at
+The run of 2026-12-25 on the circuit of commit 814b1c5 (schematic macro, extracted column, kit cells as drawn) found no bit error at code 0 at
 any corner, so every corner ships code 1. Each march took 1953 s to 2570 s of ngspice CPU (33 to 43 minutes), more
 than twice the plan's 16 minutes, because the macro holds the extracted column, the kit cells as drawn and the
 replica wordline's predecoder copy. The five corners ran at once on an otherwise idle machine and the whole search
@@ -286,7 +286,7 @@ judges every row of the specification at every corner and mismatch sample that t
 | `benches/` | ngspice decks of the macro, block and model benches, and the logic testbenches in `benches/logic/` |
 | `python/nitrow/` | Stimulus writers, measurements, the energy split and the trim procedure, tested in `tests/` |
 | `trim/codes.spice` | Trim code of each corner, written by `make trim` |
-| `signoff/` | The sign-off configurations of the macro and of the drawn column, the copies of the locked limits and the pending list |
+| `signoff/` | The sign-off configurations of the macro and of the drawn column, the macro's cells and shared benches (`nitrow.circuit.toml`, which the crossing runs include too), the copies of the locked limits and the pending list |
 | `crossings/` | The crossing corners, run outside CI |
 | `tests/faults/` | Planted faults that `signoff run` must catch |
 | `doc/` | Datasheet, design review, design failures, design notes, model sweep and crossing results |
