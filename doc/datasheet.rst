@@ -51,8 +51,9 @@ Setup time of EN, WE, A, D          2.8 ns     Static timing of the routed latch
                                                slow Liberty corner with a 5 % derate,
                                                plus margin
 Hold time of EN, WE, A, D           0.6 ns     Same, at the slow and fast corners
-Read access, CLK rise to Q          3.292 ns   Schematic macro with the extracted column,
-                                               ss, 1.62 V, -40 C
+Read access, CLK rise to Q          3.292 ns   Sign-off of commit 814b1c5, schematic
+                                               macro with the extracted column, ss,
+                                               1.62 V, -40 C
 Cycle time                          5.9955 ns  Same
 Clock, access and sense benches     7.5 ns     4.5 ns high, 3.0 ns low
 Clock, macro and front-end benches  6.5 ns     3.5 ns high, 3.0 ns low

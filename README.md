@@ -214,8 +214,8 @@ machine's 24 GB, but not with other large runs beside them.
 
 The whole-macro benches (pattern, front-end, read change and recovery) solve with ngspice's KLU (`.options klu`),
 which factors the macro's 15,500 equations in about a quarter of the time of the default Sparse solver. The pattern
-and front-end benches run at a 6.5 ns clock (3.5 ns high), and in the sign-off above the access bench at ss and -40 C
-reads Q 3.292 ns after CLK rises, 0.208 ns inside the high phase.
+and front-end benches run at a 6.5 ns clock (3.5 ns high), and in the sign-off above the access bench (schematic macro
+with the extracted column) at ss and -40 C reads Q 3.292 ns after CLK rises, 0.208 ns inside the high phase.
 
 ## Pins
 
